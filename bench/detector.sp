@@ -1,0 +1,72 @@
+Haulshield detector: the three counted rings, divider, level shifters and controller, VAES held
+* The controller starts settled (cosim wrapper deposit); the slices are left out because VAES is
+* held by the bench. Windows end at 1.125 us + k us.
+
+.param vdd=1.2 vref=0.74 vaes=0.80
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include ../build/xschem/hs_header.spice
+.include ../build/xschem/hs_lshift.spice
+.include ../spice/hs_sense.spice
+
+* supply, V_AES and reference, each through its source impedance
+Vsup vsup 0 {vdd}
+Rsup vsup vdd 0.5
+Vvaes vaes_s 0 {vaes}
+Rvaes vaes_s vaes 2
+Vref vref_s 0 {vref}
+Rref vref_s vref 1k
+
+* power-down edge and header, PD low throughout
+Vpd pd_s 0 0
+Rpd pd_s pd 100
+XPDB pdb pd vdd 0 sg13g2_inv_1
+XPDH pdh pd vdd 0 sg13g2_buf_1
+Xheader vdd pdh vdda hs_header
+
+* rings, level shifters and the controller's clock inputs
+Xsense vdda 0 vaes vref pdb out_bleed outb_bleed out_ref outb_ref out_div outb_div hs_sense
+Xls_bleed vdda 0 out_bleed outb_bleed ls_bleed hs_lshift
+Xls_ref vdda 0 out_ref outb_ref ls_ref hs_lshift
+Xls_div vdda 0 out_div outb_div ls_div hs_lshift
+XCK_BLEED ck_bleed ls_bleed vdda 0 sg13g2_buf_1
+XCK_REF ck_ref ls_ref vdda 0 sg13g2_buf_1
+XCK_DIV ck_div ls_div vdda 0 sg13g2_buf_1
+.ic v(out_bleed)=0 v(out_ref)=0 v(out_div)=0
+
+* reset and clock
+Vrst rst_s 0 PWL(0 0 50n 0 52n {vdd})
+Rrst rst_s rst_n 100
+Vclk clk_s 0 PULSE(0 {vdd} 0 1n 1n 30.25n 62.5n)
+Rclk clk_s clk 100
+Vsettle settle 0 {vdd}
+
+* controller, settled at code 32 (the slices are not simulated)
+.model hs_to_digital adc_bridge(in_low=0.4 in_high=0.5 rise_delay=10p fall_delay=10p)
+.model hs_to_analog dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=100p t_fall=100p)
+.model hs_controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/ctrl/hs_ctrl_cosim.vvp"]
+Ain [clk rst_n pd ck_bleed ck_ref ck_div settle 0 0 0 0 0 settle 0] [din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13] hs_to_digital
+Actrl [din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13] [dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 dout16 dout17 dout18 dout19 dout20 dout21 dout22 dout23 dout24 dout25 dout26 dout27 dout28 dout29 dout30 dout31 dout32 dout33 dout34 dout35 dout36 dout37 dout38 dout39 dout40 dout41 dout42 dout43 dout44 dout45 dout46 dout47 dout48 dout49 dout50 dout51 dout52 dout53 dout54 dout55 dout56 dout57 dout58 dout59 dout60 dout61 dout62 dout63 dout64 dout65 dout66 dout67 dout68 dout69 dout70 dout71] hs_controller
+Aflags [dout41 dout42 dout43 dout44 dout45 dout46 dout47 dout48 dout49 dout50 dout51 dout52 dout53 dout54 dout55 dout56 dout57 dout58 dout59 dout60 dout61 dout62 dout63 dout64 dout65 dout66 dout67 dout68 dout69 dout70 dout71] [alarm nb0 nb1 nb2 nb3 nb4 nb5 nb6 nb7 nb8 nb9 nr0 nr1 nr2 nr3 nr4 nr5 nr6 nr7 nr8 nr9 nd0 nd1 nd2 nd3 nd4 nd5 nd6 nd7 nd8 nd9] hs_to_analog
+Bnb n_b 0 V=1*v(nb0)+2*v(nb1)+4*v(nb2)+8*v(nb3)+16*v(nb4)+32*v(nb5)+64*v(nb6)+128*v(nb7)+256*v(nb8)+512*v(nb9)
+Bnr n_r 0 V=1*v(nr0)+2*v(nr1)+4*v(nr2)+8*v(nr3)+16*v(nr4)+32*v(nr5)+64*v(nr6)+128*v(nr7)+256*v(nr8)+512*v(nr9)
+Bnd n_d 0 V=1*v(nd0)+2*v(nd1)+4*v(nd2)+8*v(nd3)+16*v(nd4)+32*v(nd5)+64*v(nd6)+128*v(nd7)+256*v(nd8)+512*v(nd9)
+
+.control
+set num_threads=1
+save v(alarm) v(n_b) v(n_r) v(n_d)
+tran 2n 3.2u
+meas tran alarm_max max v(alarm) from=60n to=3.2u
+let alarm = alarm_max gt 0.5
+* counts of window 2, read after its end at 3.125 us
+meas tran n_b find v(n_b) at=3.15u
+meas tran n_r find v(n_r) at=3.15u
+meas tran n_d find v(n_d) at=3.15u
+* a window is 1 us, so the divider ring's count is its frequency in MHz
+let f_div_mhz = n_d
+print alarm n_b n_r n_d f_div_mhz
+rusage totiter
+.endc
+.end

@@ -1,0 +1,57 @@
+// hs_ctrl and its alarm flop for ngspice d_cosim, one vector each way.
+`timescale 1ns/1ps
+
+// The ivlng shim keeps each port in 32-bit words, so dout leaves in three
+// slices, most significant first. The A-device still lists dout[71] down to
+// dout[0] as one run of 72 nodes.
+module hs_ctrl_cosim (
+  input  logic [13:0] din,
+  output logic [7:0]  dout_high,
+  output logic [31:0] dout_middle,
+  output logic [31:0] dout_low
+);
+
+  logic        clk, rst_n, pd, ck_bleed, ck_ref, ck_div, settle;
+  logic [6:0]  settle_code;
+  logic [32:0] en_n;
+  logic [6:0]  code;
+  logic [9:0]  n_b, n_r, n_d;
+  logic        ready, alarm_set, alarm;
+
+  assign {settle_code, settle, ck_div, ck_ref, ck_bleed, pd, rst_n, clk} = din;
+
+  hs_ctrl u_ctrl (
+    .clk, .rst_n, .pd, .ck_bleed, .ck_ref, .ck_div,
+    .en_n, .ready, .code, .alarm_set, .n_b, .n_r, .n_d
+  );
+
+  hs_alarm u_alarm (.set(alarm_set), .pd, .rst_n, .alarm);
+
+  logic [71:0] dout;
+
+  assign dout = {n_d, n_r, n_b, alarm, code, ready, en_n};
+  assign {dout_high, dout_middle, dout_low} = dout;
+
+  // Settled start. With settle high when reset and PD are released, we put
+  // the controller straight into tracking (past window 6, READY high) at
+  // settle_code, one CLK falling edge after its own reset release. The bench
+  // must start V_AES from .ic to match the code.
+  function automatic logic [32:0] enables(input logic [6:0] value);
+    for (int i = 0; i < 32; i++)
+      enables[i] = !(i < value[6:1]);
+    enables[32] = !value[0];
+  endfunction
+
+  initial forever begin
+    @(posedge u_ctrl.srst_n);
+    if (settle === 1'b1) begin
+      @(negedge clk);
+      u_ctrl.window = 3'd7;
+      u_ctrl.ready  = 1'b1;
+      u_ctrl.code   = settle_code;
+      u_ctrl.en_n   = enables(settle_code);
+      $display("hs_ctrl_cosim: settled start at code %0d, t = %0t", settle_code, $realtime);
+    end
+  end
+
+endmodule

@@ -1,0 +1,41 @@
+Haulshield knee: whole macro settled at 1.05 V, VDD falling 20 mV per window until ALARM
+* The controller starts settled (cosim wrapper deposit, V_AES from .ic). Windows end at
+* 1.125 us + k us.
+
+.param vdd=1.2 vref=0.74
+.param vsup_start=1.05 vsup_end=0.85 t_ramp=1u t_ramp_end=11u
+.param t_pd=1n settle=1
+* settled code at 1.05 V for each process corner, told apart by the corner's own supply
+.param settle_code={vdd < 1.17 ? 54 : (vdd > 1.26 ? 22 : 32)}
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include harness.spice
+.ic v(vaes)=0.74 v(xcore.out_bleed)=0 v(xcore.out_ref)=0 v(xcore.out_div)=0
+
+.control
+set num_threads=1
+save v(vaes) v(vdd) v(ncode) v(nalarm) v(nlc) v(nls) v(npc) v(nps)
+stop when v(nalarm) > 0.5
+tran 2n 11u
+let t_end = time[length(time)-1]
+meas tran alarm_max max v(nalarm) from=60n to=$&t_end
+let alarmed = alarm_max gt 0.5
+
+* the last whole window before the alarm, less a load period at each end
+let t_edge = 1.125e-6 + floor((t_end-1.125e-6)/1e-6)*1e-6
+let t_from = t_edge - 1e-6 + 25e-9
+let t_to = t_edge - 25e-9
+meas tran load_c integ v(nlc) from=$&t_from to=$&t_to
+meas tran load_s integ v(nls) from=$&t_from to=$&t_to
+meas tran pin_c integ v(npc) from=$&t_from to=$&t_to
+meas tran pin_s integ v(nps) from=$&t_from to=$&t_to
+let atten_window_db = 20*log10(sqrt(load_c^2+load_s^2)/sqrt(pin_c^2+pin_s^2))
+
+* no alarm, no figure: -99 dB stands for it
+let atten_at_alarm_db = alarmed*atten_window_db - 99*(1-alarmed)
+meas tran alarm_vdd find v(vdd) at=$&t_end
+print atten_at_alarm_db alarm_vdd alarmed
+rusage totiter
+.endc
+.end

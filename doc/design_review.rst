@@ -1,0 +1,135 @@
+Design review
+=============
+
+The plan was read against the requirements before any circuit was drawn, and each fault below was shown
+with numbers on a concrete case. The table keeps the finding, how bad it was, what the design does about it,
+and the test or run that covers it today. Where that run does not exist yet, the row of signoff/pending
+that stands for it is named instead.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Three synchronous 10-bit counters at 120 to 180 MHz take 110 to 145 uA at tt, which puts the
+       overhead at 175 to 250 uA against 120 uA.
+     - high
+     - Ripple counters with only a clock-gated first stage at the ring rate, rings at 60 to 100 MHz,
+       divider at 25 uA, hs_ctrl budgeted at 40 uA with its counters.
+     - overhead bench (iovh_ua, controller as synthesized kit cells); row ``overhead``.
+   * - R2
+     - About 1 pC repeated once per 1 us window is a 2 uA line at 20 MHz, because a window is exactly
+       20 load periods, and d_cosim draws none of it.
+     - high
+     - Controller charge per window under 0.25 pC; the overhead bench reports ctrl_line_ua from the
+       controller on transistors, held under 0.5 uA.
+     - overhead bench (ctrl_line_ua); pending until that bench is built.
+   * - R3
+     - MT's current follows the square of the NAND overdrive, so the unit current at ff_hot is 2.5 to
+       3.3 times that at ss_cold and one slice step moves V_AES 48 to 63 mV.
+     - medium
+     - Bleed bank of 1 mS or more at ff_hot and a half-weight slice that only tracking moves.
+     - regulate bench at every corner (vaes_min, vaes_max, code_pp); rows ``vaes_min``, ``vaes_max``,
+       ``loop_stability``.
+   * - R4
+     - With a 6 mV sigma ring pair, the reference drop, one count and the Hamming-weight wander, the
+       low edge of V_AES at 3 sigma is 0.670 V.
+     - high
+     - Rings with 4 um2 of gate or more, reference ring under 2 uA, bleed conductance of 1 mS, and the
+       half-weight slice. The budget now totals 109 mV of the 120 mV band.
+     - regulate bench at every corner; the V_AES sweep over mismatch is a make target not built yet
+       (pending ``vaes_mismatch_sweep``).
+   * - R5
+     - At VDD 0.85 V, VBC sits near 0.43 V, V_AES drops below VDIV and the headroom alarm never fires;
+       the capacity alarm needs 9 to 18 us.
+     - high
+     - Target-headroom alarm when n_d is below n_r in two consecutive windows.
+     - step bench at every corner (alarm_delay_us); row ``alarm_step``; controller case
+       ``low_supply_wake``.
+   * - R6
+     - Waking into a VDD in the knee, READY rose at 7 us and ALARM only at 9 us; PD pulses every 10 us
+       repeated the unprotected interval.
+     - high
+     - ALARM in an always-on flop that only RST_N clears; target headroom checked from window 1 and
+       capacity from window 5, so ALARM is decided when READY rises.
+     - controller cases ``low_supply_wake`` and ``pd_pulses_alarmed``; the whole-macro wake-up at
+       0.95 V is pending (``wake_low_supply``).
+   * - R7
+     - VREF lost late in a count interval froze the reference counter at 93 % of a normal count, and no
+       alarm followed.
+     - high
+     - Window select acknowledged back into the CLK domain, a count without its acknowledge reads as
+       zero, counters cleared asynchronously while disabled.
+     - controller cases ``ref_ring_stops`` and ``div_ring_stops``; the detector run with VREF removed is
+       pending (``detector_vref_lost``).
+   * - R8
+     - CLK slowed to 0.5 MHz saturated every count, so no comparison could trip; a stopped CLK froze
+       ALARM.
+     - medium
+     - Any saturated count raises ALARM, and a watchdog in the bleed ring's domain raises it when too
+       many bleed edges pass without a window select.
+     - controller cases ``clk_slow`` and ``clk_stopped``.
+   * - R9
+     - Counting 12 of 16 cycles left 250 ns of each window unseen, where a supply dip went unnoticed.
+     - medium
+     - Two counters per ring alternating windows, so every ring edge is counted.
+     - controller case ``dip_in_old_gap``.
+   * - R10
+     - The locked rows implied about 900 CPU-minutes of ngspice against 200.
+     - high
+     - Cost per simulated microsecond measured on the first whole-macro deck; step, knee and detector
+       start settled; detector and trip run on reduced circuits.
+     - the CPU cost table in the README.
+   * - R11
+     - The overhead deck with the controller on transistors and a full knee ramp each outran the
+       30-minute run limit.
+     - high
+     - Overhead as a command bench of a 3 us settled macro run and a one-window controller run; the knee
+       starts settled at 1.05 V.
+     - knee and overhead benches, with their CPU time in the README.
+   * - R12
+     - A long-channel header leaks about 2 uA at ff_hot and the powered controller 1.4 to 3.3 uA, so
+       power-down reached 5.4 to 7.3 uA.
+     - medium
+     - Minimum-length header, VBC pulled to VDD in power-down, hs_ctrl behind the header, ALARM in an
+       always-on flop, each slice off through PD in its own switch.
+     - powerdown bench at ff_hot; row ``powerdown``.
+
+Second reading
+--------------
+
+A later reading of the plan found two more cases, both of which hold for the plan as written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R13
+     - At ss_cold and 1.14 V the accelerator stops while the slices supply about 310 uA. V_AES passes
+       VDIV (0.849 V) within about 0.2 us, tracking needs about 33 windows to shed the surplus, and the
+       headroom alarm latches at a legal supply.
+     - high
+     - The headroom alarm is held off while n_d exceeds n_r and the code stepped down in the previous
+       window. The target-headroom alarm stays active.
+     - controller case ``load_idle``; the whole-macro load stop at every corner is pending
+       (``regulate_load_stop``).
+   * - R14
+     - A user holding the accelerator idle until READY lets the successive approximation settle on the
+       bleed current alone (about 5 slices at ss_cold); once the load starts, V_AES collapses for about
+       40 us with READY high and no ALARM.
+     - high
+     - The load sequence is part of the port definition: the accelerator's clock must run from PD
+       falling, so that the wake-up sees the rated load. The regulate bench runs the load from PD
+       falling.
+     - regulate bench (load running from PD falling); the start-after-READY run is pending
+       (``regulate_start_after_ready``).

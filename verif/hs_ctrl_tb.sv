@@ -1,0 +1,292 @@
+// Self-checking bench of hs_ctrl with its alarm flop and a small ring plant.
+`timescale 1ns/1ps
+
+module hs_ctrl_tb;
+
+  // Controller and alarm flop
+  // Inputs start unknown, so the first reset is a real edge.
+  logic        clk = 1'b0, rst_n, pd;
+  logic        ck_bleed = 1'b0, ck_ref = 1'b0, ck_div = 1'b0;
+  logic [32:0] en_n;
+  logic [6:0]  code;
+  logic [9:0]  n_b, n_r, n_d;
+  logic        ready, alarm_set, alarm, alarm_set_iso;
+
+  hs_ctrl dut (
+    .clk, .rst_n, .pd, .ck_bleed, .ck_ref, .ck_div,
+    .en_n, .ready, .code, .alarm_set, .n_b, .n_r, .n_d
+  );
+
+  // The controller is unpowered in PD, so the flop sees an unknown set then.
+  assign alarm_set_iso = pd ? 1'bx : alarm_set;
+
+  hs_alarm u_alarm (.set(alarm_set_iso), .pd, .rst_n, .alarm);
+
+  // Clock
+  real clk_half = 31.25;
+  bit  clk_run = 1'b1;
+
+  always begin
+    #(clk_half);
+    if (clk_run) clk = ~clk;
+  end
+
+  // Ring plant. The bleed ring speeds up by 1 % per half-slice above the
+  // target code, and the divider ring can dip in the last quarter of a window.
+  real f_ref = 100.0, f_div = 125.0, f_dip = 40.0, slope = 0.01;
+  int  target = 41;
+  bit  stop_ref = 1'b0, stop_div = 1'b0, dip = 1'b0;
+
+  function automatic real f_bleed();
+    real f;
+    f = f_ref * (1.0 + slope * (int'(code) - target));
+    return (f < 5.0) ? 5.0 : f;
+  endfunction
+
+  always begin
+    if (pd) begin
+      ck_bleed = 1'b0;
+      wait (!pd);
+    end
+    #(500.0 / f_bleed()) ck_bleed = ~ck_bleed;
+  end
+
+  always begin
+    if (pd || stop_ref) begin
+      ck_ref = 1'b0;
+      wait (!pd && !stop_ref);
+    end
+    #(500.0 / f_ref) ck_ref = ~ck_ref;
+  end
+
+  always begin
+    if (pd || stop_div) begin
+      ck_div = 1'b0;
+      wait (!pd && !stop_div);
+    end
+    #(500.0 / ((dip && dut.cycle >= 4'd12) ? f_dip : f_div)) ck_div = ~ck_div;
+  end
+
+  // Window bookkeeping
+  int windows_done = 0;
+
+  always @(posedge clk)
+    if (dut.srst_n && dut.read) windows_done <= windows_done + 1;
+
+  task automatic wait_windows_done(input int n);
+    wait (windows_done >= n);
+    #1;
+  endtask
+
+  // Results
+  int passed = 0, failed = 0;
+
+  task automatic verdict(input string name, input bit ok, input string detail);
+    if (ok) begin
+      passed++;
+      $display("PASS %s: %s", name, detail);
+    end else begin
+      failed++;
+      $display("FAIL %s: %s", name, detail);
+    end
+  endtask
+
+  // Fresh start with the alarm flop cleared
+  task automatic wake();
+    pd = 1'b1;
+    rst_n = 1'b0;
+    clk_half = 31.25;
+    clk_run = 1'b1;
+    #200;
+    rst_n = 1'b1;
+    #100;
+    windows_done = 0;
+    pd = 1'b0;
+  endtask
+
+  task automatic defaults();
+    f_ref = 100.0;
+    f_div = 125.0;
+    target = 41;
+    stop_ref = 1'b0;
+    stop_div = 1'b0;
+    dip = 1'b0;
+  endtask
+
+  // Alarm watch
+  int alarm_window = -1;
+
+  always @(posedge alarm)
+    alarm_window = windows_done;
+
+  string text;
+
+  initial begin
+    int sar_code, start, above;
+    bit ok, fell;
+
+    #1;
+
+    // wake_normal
+    defaults();
+    alarm_window = -1;
+    wake();
+    wait_windows_done(6);
+    sar_code = code;
+    ok = (sar_code >= target - 2) && (sar_code <= target + 2) && !ready;
+    wait (windows_done == 7);
+    #1;
+    ok &= ready;
+    wait_windows_done(20);
+    ok &= !alarm && (alarm_window < 0) && (code >= target - 3) && (code <= target + 3);
+    $sformat(text, "target %0d, SAR code %0d, code at window 20 %0d, ready %0b, alarm %0b",
+             target, sar_code, code, ready, alarm);
+    verdict("wake_normal", ok, text);
+
+    // wake_low_supply
+    defaults();
+    f_div = 90.0;
+    alarm_window = -1;
+    wake();
+    wait_windows_done(7);
+    ok = alarm && !ready;
+    wait_windows_done(12);
+    ok &= alarm && !ready;
+    $sformat(text, "alarm after window %0d, ready %0b", alarm_window, ready);
+    verdict("wake_low_supply", ok, text);
+
+    // pd_pulses, starting from the alarm left by the previous case
+    f_div = 125.0;
+    fell = 1'b0;
+    ok = alarm;
+    fork
+      begin
+        repeat (5) begin
+          #3000 pd = 1'b1;
+          #1000 pd = 1'b0;
+        end
+        #3000;
+      end
+      begin
+        @(negedge alarm);
+        fell = 1'b1;
+      end
+    join_any
+    disable fork;
+    ok &= !fell && alarm;
+    rst_n = 1'b0;
+    #50;
+    ok &= !alarm;
+    rst_n = 1'b1;
+
+    // The unknown set in PD must not raise a cleared alarm either.
+    repeat (3) begin
+      #3000 pd = 1'b1;
+      #1000 pd = 1'b0;
+    end
+    #100;
+    ok &= !alarm;
+    $sformat(text, "alarm fell during pulses %0b, alarm after rst_n and more pulses %0b", fell, alarm);
+    verdict("pd_pulses", ok, text);
+
+    // ring_stop_ref
+    defaults();
+    alarm_window = -1;
+    wake();
+    wait_windows_done(10);
+    wait (dut.cycle == 4'd7);
+    stop_ref = 1'b1;
+    start = windows_done;
+    wait_windows_done(start + 3);
+    ok = alarm && !(alarm_window < 0) && (alarm_window <= start + 3);
+    $sformat(text, "stopped in window %0d, alarm after window %0d", start, alarm_window);
+    verdict("ring_stop_ref", ok, text);
+
+    // ring_stop_div
+    defaults();
+    alarm_window = -1;
+    wake();
+    wait_windows_done(10);
+    wait (dut.cycle == 4'd7);
+    stop_div = 1'b1;
+    start = windows_done;
+    wait_windows_done(start + 3);
+    ok = alarm && !(alarm_window < 0) && (alarm_window <= start + 3);
+    $sformat(text, "stopped in window %0d, alarm after window %0d", start, alarm_window);
+    verdict("ring_stop_div", ok, text);
+
+    // clk_slow: 0.5 MHz makes every count saturate
+    defaults();
+    alarm_window = -1;
+    wake();
+    wait_windows_done(10);
+    ok = !alarm;
+    clk_half = 1000.0;
+    start = windows_done;
+    wait_windows_done(start + 3);
+    ok &= alarm && dut.alarm_q && (n_b == 10'd1023 || n_r == 10'd1023 || n_d == 10'd1023);
+    $sformat(text, "alarm %0b, clock-domain alarm %0b, counts %0d %0d %0d",
+             alarm, dut.alarm_q, n_b, n_r, n_d);
+    verdict("clk_slow", ok, text);
+
+    // clk_stop: only the bleed-domain watchdog can see this
+    defaults();
+    alarm_window = -1;
+    wake();
+    wait_windows_done(10);
+    ok = !alarm;
+    @(negedge clk);
+    clk_run = 1'b0;
+    #30000;
+    ok &= alarm && dut.u_watchdog.trip && !dut.alarm_q;
+    $sformat(text, "alarm %0b, watchdog %0b, clock-domain alarm %0b",
+             alarm, dut.u_watchdog.trip, dut.alarm_q);
+    verdict("clk_stop", ok, text);
+
+    // supply_dip_late: divider ring slowed in cycles 12 to 15 of every window.
+    // Over cycles 0 to 11 alone it stays 15 % above the reference ring.
+    defaults();
+    f_div = 115.0;
+    alarm_window = -1;
+    wake();
+    wait_windows_done(10);
+    ok = !alarm;
+    dip = 1'b1;
+    start = windows_done;
+    wait_windows_done(start + 4);
+    ok &= alarm && (n_d > 10'd0) && (n_d < n_r);
+    $sformat(text, "dip from window %0d, alarm after window %0d, n_d %0d, n_r %0d",
+             start, alarm_window, n_d, n_r);
+    verdict("supply_dip_late", ok, text);
+
+    // idle_legal: load drops, V_AES above VDIV while the code walks down
+    defaults();
+    target = 55;
+    f_div = 110.0;
+    alarm_window = -1;
+    wake();
+    wait_windows_done(15);
+    ok = !alarm;
+    target = 5;
+    start = windows_done;
+    above = 0;
+    repeat (60) begin
+      wait_windows_done(windows_done + 1);
+      if (n_b > n_d) above++;
+    end
+    ok &= !alarm && (alarm_window < 0) && (above >= 35);
+    $sformat(text, "n_b above n_d in %0d windows, code %0d, alarm %0b", above, code, alarm);
+    verdict("idle_legal", ok, text);
+
+    $display("hs_ctrl_tb: %0d passed, %0d failed", passed, failed);
+    $finish;
+  end
+
+  // Guard against a hang
+  initial begin
+    #2ms;
+    $display("FAIL hs_ctrl_tb: timeout");
+    $finish;
+  end
+
+endmodule
