@@ -44,11 +44,12 @@ Rclk clk_s clk 100
 Vsettle settle 0 {vdd}
 
 * controller, settled at code 32 (the slices are not simulated)
-.model hs_to_digital adc_bridge(in_low=0.4 in_high=0.5 rise_delay=10p fall_delay=10p)
+.model hs_to_digital adc_bridge(in_low=0.5 in_high=0.5 rise_delay=10p fall_delay=10p)
 .model hs_to_analog dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=100p t_fall=100p)
 .model hs_controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/ctrl/hs_ctrl_cosim.vvp"]
 Ain [clk rst_n pd ck_bleed ck_ref ck_div settle 0 0 0 0 0 settle 0] [din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13] hs_to_digital
-Actrl [din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13] [dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 dout16 dout17 dout18 dout19 dout20 dout21 dout22 dout23 dout24 dout25 dout26 dout27 dout28 dout29 dout30 dout31 dout32 dout33 dout34 dout35 dout36 dout37 dout38 dout39 dout40 dout41 dout42 dout43 dout44 dout45 dout46 dout47 dout48 dout49 dout50 dout51 dout52 dout53 dout54 dout55 dout56 dout57 dout58 dout59 dout60 dout61 dout62 dout63 dout64 dout65 dout66 dout67 dout68 dout69 dout70 dout71] hs_controller
+* d_cosim takes each vector most significant bit first
+Actrl [din13 din12 din11 din10 din9 din8 din7 din6 din5 din4 din3 din2 din1 din0] [dout71 dout70 dout69 dout68 dout67 dout66 dout65 dout64 dout63 dout62 dout61 dout60 dout59 dout58 dout57 dout56 dout55 dout54 dout53 dout52 dout51 dout50 dout49 dout48 dout47 dout46 dout45 dout44 dout43 dout42 dout41 dout40 dout39 dout38 dout37 dout36 dout35 dout34 dout33 dout32 dout31 dout30 dout29 dout28 dout27 dout26 dout25 dout24 dout23 dout22 dout21 dout20 dout19 dout18 dout17 dout16 dout15 dout14 dout13 dout12 dout11 dout10 dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0] hs_controller
 Aflags [dout41 dout42 dout43 dout44 dout45 dout46 dout47 dout48 dout49 dout50 dout51 dout52 dout53 dout54 dout55 dout56 dout57 dout58 dout59 dout60 dout61 dout62 dout63 dout64 dout65 dout66 dout67 dout68 dout69 dout70 dout71] [alarm nb0 nb1 nb2 nb3 nb4 nb5 nb6 nb7 nb8 nb9 nr0 nr1 nr2 nr3 nr4 nr5 nr6 nr7 nr8 nr9 nd0 nd1 nd2 nd3 nd4 nd5 nd6 nd7 nd8 nd9] hs_to_analog
 Bnb n_b 0 V=1*v(nb0)+2*v(nb1)+4*v(nb2)+8*v(nb3)+16*v(nb4)+32*v(nb5)+64*v(nb6)+128*v(nb7)+256*v(nb8)+512*v(nb9)
 Bnr n_r 0 V=1*v(nr0)+2*v(nr1)+4*v(nr2)+8*v(nr3)+16*v(nr4)+32*v(nr5)+64*v(nr6)+128*v(nr7)+256*v(nr8)+512*v(nr9)

@@ -6,7 +6,7 @@ Haulshield knee: whole macro settled at 1.05 V, VDD falling 20 mV per window unt
 .param vsup_start=1.05 vsup_end=0.85 t_ramp=1u t_ramp_end=11u
 .param t_pd=1n settle=1
 * settled code at 1.05 V for each process corner, told apart by the corner's own supply
-.param settle_code={vdd < 1.17 ? 54 : (vdd > 1.26 ? 22 : 32)}
+.param settle_code={vdd < 1.17 ? 56 : (vdd > 1.26 ? 28 : 30)}
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -34,7 +34,8 @@ let atten_window_db = 20*log10(sqrt(load_c^2+load_s^2)/sqrt(pin_c^2+pin_s^2))
 
 * no alarm, no figure: -99 dB stands for it
 let atten_at_alarm_db = alarmed*atten_window_db - 99*(1-alarmed)
-meas tran alarm_vdd find v(vdd) at=$&t_end
+let t_last = t_end - 1e-9
+meas tran alarm_vdd find v(vdd) at=$&t_last
 print atten_at_alarm_db alarm_vdd alarmed
 rusage totiter
 .endc

@@ -1,5 +1,6 @@
 Haulshield trip bench: VDD where the divider ring catches the bleed ring
 .param vdd=1.2
+* The search drives its own supply, so the corner's vdd is not used here.
 .param vsup=1.0
 
 .lib cornerMOSlv.lib mos_tt

@@ -50,22 +50,22 @@ that stands for it is named instead.
      - high
      - Target-headroom alarm when n_d is below n_r in two consecutive windows.
      - step bench at every corner (alarm_delay_us); row ``alarm_step``; controller case
-       ``low_supply_wake``.
+       ``wake_low_supply``.
    * - R6
      - Waking into a VDD in the knee, READY rose at 7 us and ALARM only at 9 us; PD pulses every 10 us
        repeated the unprotected interval.
      - high
      - ALARM in an always-on flop that only RST_N clears; target headroom checked from window 1 and
        capacity from window 5, so ALARM is decided when READY rises.
-     - controller cases ``low_supply_wake`` and ``pd_pulses_alarmed``; the whole-macro wake-up at
-       0.95 V is pending (``wake_low_supply``).
+     - controller cases ``wake_low_supply`` and ``pd_pulses``; the whole-macro wake-up at
+       0.95 V is pending (``wake_at_0v95``).
    * - R7
      - VREF lost late in a count interval froze the reference counter at 93 % of a normal count, and no
        alarm followed.
      - high
      - Window select acknowledged back into the CLK domain, a count without its acknowledge reads as
        zero, counters cleared asynchronously while disabled.
-     - controller cases ``ref_ring_stops`` and ``div_ring_stops``; the detector run with VREF removed is
+     - controller cases ``ring_stop_ref`` and ``ring_stop_div``; the detector run with VREF removed is
        pending (``detector_vref_lost``).
    * - R8
      - CLK slowed to 0.5 MHz saturated every count, so no comparison could trip; a stopped CLK froze
@@ -73,12 +73,12 @@ that stands for it is named instead.
      - medium
      - Any saturated count raises ALARM, and a watchdog in the bleed ring's domain raises it when too
        many bleed edges pass without a window select.
-     - controller cases ``clk_slow`` and ``clk_stopped``.
+     - controller cases ``clk_slow`` and ``clk_stop``.
    * - R9
      - Counting 12 of 16 cycles left 250 ns of each window unseen, where a supply dip went unnoticed.
      - medium
      - Two counters per ring alternating windows, so every ring edge is counted.
-     - controller case ``dip_in_old_gap``.
+     - controller case ``supply_dip_late``.
    * - R10
      - The locked rows implied about 900 CPU-minutes of ngspice against 200.
      - high
@@ -121,7 +121,7 @@ A later reading of the plan found two more cases, both of which hold for the pla
      - high
      - The headroom alarm is held off while n_d exceeds n_r and the code stepped down in the previous
        window. The target-headroom alarm stays active.
-     - controller case ``load_idle``; the whole-macro load stop at every corner is pending
+     - controller case ``idle_legal``; the whole-macro load stop at every corner is pending
        (``regulate_load_stop``).
    * - R14
      - A user holding the accelerator idle until READY lets the successive approximation settle on the

@@ -25,10 +25,12 @@ Slice array output resistance at 20 MHz
   that into output current. Each bias line now carries 10 pF, at the cost of a slower start-up
   (VBC settles in 594 ns at ss_cold).
 
-Multiplied subcircuit with kit capacitors
-  The bleed bank was first one instance of hs_ring with m=40. ngspice passes m into every device
-  of the subcircuit, and the kit's cparasitic and cap_cmim subcircuits take no such parameter, so
-  the deck stopped with "0 formal but 1 actual params".
+Bleed bank as a multiplied ring instance
+  The bleed bank was first one instance of hs_ring with m=40 inside hs_sense. At the top level of
+  a deck ngspice takes that m as a multiplier, but inside a subcircuit it passed m to hs_ring as a
+  parameter, which the ring does not declare, and stopped with "0 formal but 1 actual params". The
+  ring decks run by hand had the instance at the top level, so only the whole-macro deck showed it.
+  The bank is now hs_ring's own devices with m=40, in a subcircuit hs_bank of hs_sense.
 
 Load word times rounded to four digits
   The load's drive waveforms were first written with four significant digits. Past 10 us a 1 ns
@@ -39,3 +41,20 @@ Measure arithmetic reported as failed
   ngspice printed its .meas results twice, and in the second pass every `.meas ... param=` line
   read "failed" even where the first pass had a value. The benches now do their arithmetic with
   `let` in the control block, on measures taken there.
+
+Stale frequencies in the trip search
+  In the bisection loop of the trip bench, `let` of a measure result updates a vector that
+  survives into the next step, so a measure that failed left the previous step's frequency in
+  place. Both frequencies are now cleared before each step's measures and checked afterwards, and
+  a trip outside the search range prints no figure.
+
+Trip bench time step
+  The trip bench first ran with a 20 ps print step, which ngspice also takes as its largest time
+  step, and took 130 CPU-seconds a run. With 0.5 ns it takes about 10 s, and the trip moved by
+  0.3 mV.
+
+Measure windows for the slow rings
+  The frequency windows of the first trip bench were too short for the rings at ss_cold and for
+  the divider ring near 0.95 V, and the measures fell out of their interval. The windows are now
+  420 ns long after a 150 ns delay, and the divider starts from its loaded value, because it
+  settles with a time constant near 90 ns.

@@ -25,7 +25,7 @@ module hs_ctrl #(
   output logic [9:0]  n_d
 );
 
-  localparam logic [9:0] FULL = 10'd1023;
+  localparam logic [10:0] COUNT_FULL = 11'd1023;
   localparam logic [6:0] CODE_TOP = 7'd65;
   localparam logic [6:0] SAR_TOP = 7'd62;
 
@@ -115,19 +115,20 @@ module hs_ctrl #(
       clear_d <= (clear_slot && ack[2] == sel) ? (sel ? 2'b01 : 2'b10) : 2'b00;
     end
 
-  // Counts of the interval that just closed
-  logic [9:0] bleed, refer, divid;
+  // Counts of the interval that just closed, widened for the sums below
+  logic [10:0] bleed, reference, divider;
 
-  assign bleed = (ack[0] == sel) ? (sel ? count_b0 : count_b1) : 10'd0;
-  assign refer = (ack[1] == sel) ? (sel ? count_r0 : count_r1) : 10'd0;
-  assign divid = (ack[2] == sel) ? (sel ? count_d0 : count_d1) : 10'd0;
+  assign bleed     = (ack[0] == sel) ? {1'b0, sel ? count_b0 : count_b1} : 11'd0;
+  assign reference = (ack[1] == sel) ? {1'b0, sel ? count_r0 : count_r1} : 11'd0;
+  assign divider   = (ack[2] == sel) ? {1'b0, sel ? count_d0 : count_d1} : 11'd0;
 
   // Watchdog in the bleed domain
   logic watchdog_trip;
   logic [1:0] watchdog_sync;
 
+  // A stopped or slowed CLK stops the clear pulses, so the count runs on.
   hs_ctrl_watchdog #(.LIMIT(WATCHDOG_LIMIT)) u_watchdog (
-    .ck(ck_bleed), .arst_n, .ring_sel(ring_sel_b), .trip(watchdog_trip)
+    .ck(ck_bleed), .arst_n, .clear(|clear_b), .trip(watchdog_trip)
   );
 
   always_ff @(posedge clk or negedge srst_n)
@@ -135,17 +136,12 @@ module hs_ctrl #(
     else         watchdog_sync <= {watchdog_sync[0], watchdog_trip};
 
   // Comparisons
-  logic [10:0] bleed_w, refer_w, divid_w;
-  logic        floor_low, saturated, target_low, capacity_low, headroom_low;
-  logic        at_top;
-
-  assign bleed_w = {1'b0, bleed};
-  assign refer_w = {1'b0, refer};
-  assign divid_w = {1'b0, divid};
+  logic floor_low, saturated, target_low, capacity_low, headroom_low;
+  logic at_top;
 
   // Wake-up windows count eight cycles, so the floor is halved there.
-  assign floor_low = sar_phase ? (refer_w < 11'(REF_FLOOR / 2)) : (refer_w < 11'(REF_FLOOR));
-  assign saturated = (bleed == FULL) || (refer == FULL) || (divid == FULL);
+  assign floor_low = sar_phase ? (reference < 11'(REF_FLOOR / 2)) : (reference < 11'(REF_FLOOR));
+  assign saturated = (bleed == COUNT_FULL) || (reference == COUNT_FULL) || (divider == COUNT_FULL);
 
   // The highest code that the wake-up search can reach is 62, so that is the
   // top until tracking has had a window to move.
@@ -154,12 +150,12 @@ module hs_ctrl #(
   logic stepped_down;
   logic target_prev, capacity_prev, headroom_prev;
 
-  assign target_low   = (divid_w < refer_w);
-  assign capacity_low = at_top && (bleed_w < refer_w);
+  assign target_low   = (divider < reference);
+  assign capacity_low = at_top && (bleed < reference);
 
   // An idle accelerator lifts V_AES above VDIV for many windows while we step
   // down, so the headroom check waits while the target itself has headroom.
-  assign headroom_low = (bleed_w > divid_w) && !(divid_w > refer_w && stepped_down);
+  assign headroom_low = (bleed > divider) && !(divider > reference && stepped_down);
 
   logic fault;
 
@@ -174,9 +170,9 @@ module hs_ctrl #(
 
   assign units     = code[6:1];
   assign trial_bit = 6'd32 >> window;
-  assign kept      = (bleed_w <= refer_w) ? units : (units & ~trial_bit);
-  assign step_up   = (bleed_w + 11'(DEADBAND) < refer_w) && (code != CODE_TOP);
-  assign step_down = (bleed_w > refer_w + 11'(DEADBAND)) && (code != 7'd0);
+  assign kept      = (bleed <= reference) ? units : (units & ~trial_bit);
+  assign step_up   = (bleed + 11'(DEADBAND) < reference) && (code != CODE_TOP);
+  assign step_down = (bleed > reference + 11'(DEADBAND)) && (code != 7'd0);
 
   always_comb begin
     code_next = code;
@@ -223,9 +219,9 @@ module hs_ctrl #(
       alarm_q       <= alarm_q || fault;
       if (window == 3'd6 && !alarm_q && !fault && !watchdog_sync[1])
         ready <= 1'b1;
-      n_b <= bleed;
-      n_r <= refer;
-      n_d <= divid;
+      n_b <= bleed[9:0];
+      n_r <= reference[9:0];
+      n_d <= divider[9:0];
     end
 
   // Both sources are sticky flops, so the OR cannot glitch.
@@ -291,27 +287,23 @@ module hs_ctrl_ripple (
 endmodule
 
 
-// Counts bleed edges since the select last moved. The clear is a one-period
-// pulse from the select edge, so a trip can come one edge late, which is fine.
+// Counts bleed edges since the idle bleed counter was last cleared, which
+// happens once per select change while CLK runs.
 module hs_ctrl_watchdog #(
   parameter int LIMIT = 2047
 ) (
   input  logic ck,
   input  logic arst_n,
-  input  logic ring_sel,
+  input  logic clear,
   output logic trip
 );
 
   localparam int BITS = $clog2(LIMIT + 1);
 
-  logic          sel_last, clear_n;
+  logic          clear_n;
   logic [BITS:0] edges;
 
-  always_ff @(posedge ck or negedge arst_n)
-    if (!arst_n) sel_last <= 1'b0;
-    else         sel_last <= ring_sel;
-
-  assign clear_n = arst_n & ~(ring_sel ^ sel_last);
+  assign clear_n = arst_n & ~clear;
 
   always_ff @(posedge ck or negedge clear_n)
     if (!clear_n) edges[0] <= 1'b0;
@@ -324,7 +316,7 @@ module hs_ctrl_watchdog #(
   end
 
   always_ff @(posedge ck or negedge arst_n)
-    if (!arst_n)                           trip <= 1'b0;
-    else if (edges >= (BITS+1)'(LIMIT))    trip <= 1'b1;
+    if (!arst_n)                        trip <= 1'b0;
+    else if (edges >= (BITS+1)'(LIMIT)) trip <= 1'b1;
 
 endmodule

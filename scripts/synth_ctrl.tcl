@@ -16,10 +16,16 @@ foreach top {hs_ctrl hs_alarm} {
     abc -liberty $liberty
     opt_clean -purge
 
-    # Constants from tie cells, bracket-free port bits, and a buffer wherever
-    # one net would otherwise carry two names
+    # Constants from tie cells. A copy with vector ports, renamed, is kept
+    # for gate-level simulation beside the RTL.
     setundef -zero
     hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
+    yosys rename $top ${top}_gates
+    write_verilog -noattr $out/${top}_gates.v
+    yosys rename ${top}_gates $top
+
+    # Bracket-free port bits, and a buffer wherever one net would carry two
+    # names
     splitnets -ports -format _
     insbuf -buf sg13g2_buf_1 A X
     opt_clean -purge

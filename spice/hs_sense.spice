@@ -6,14 +6,15 @@
 .subckt hs_sense VDDA VSS VAES VREF RUN OUT_BLEED OUTB_BLEED OUT_REF OUTB_REF OUT_DIV OUTB_DIV
 
 * counted rings
-* one instance each, so that every ring draws its own mismatch
+* Each is its own instance, so that every ring draws its own mismatch.
 Xbleed VAES VSS RUN OUT_BLEED OUTB_BLEED hs_ring
 Xref VREF VSS RUN OUT_REF OUTB_REF hs_ring
 Xdivring VDIV VSS RUN OUT_DIV OUTB_DIV hs_ring
 
 * bleed bank
-* m=40: 58 uA at ss_cold, the most that the slices can spare there; 0.36 mS at ff_hot
-Xbank VAES VSS RUN bank_out bank_outb hs_ring m=40
+* 40 rings' worth draws 58 uA at ss_cold, about what the slices can spare there. It gives only
+* 0.35 mS at ff_hot, since the bank current rises just 0.36 % per mV there.
+Xbank VAES VSS RUN bank_out bank_outb hs_bank
 
 * divider and replica decoupling
 Xdivider VDDA VSS VDIV hs_divider
@@ -21,3 +22,19 @@ Xdivider VDDA VSS VDIV hs_divider
 Xref_decap VREF VSS cap_cmim w=80e-6 l=80e-6 m=1
 
 .ends
+
+* The bank is hs_ring's own devices, each with m=40. ngspice cannot pass m= to an instance of
+* hs_ring inside this subcircuit, because the kit's wire-load subcircuit takes no m.
+.subckt hs_bank VR VSS EN OUT OUTB
+XM1 nand OUT VR VR sg13_lv_pmos w=0.53u l=1.68u ng=1 m=40
+XM2 nand EN VR VR sg13_lv_pmos w=0.15u l=0.13u ng=1 m=40
+XM3 nand OUT stack VSS sg13_lv_nmos w=0.265u l=1.68u ng=1 m=40
+XM4 stack EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=40
+XM5 OUTB nand VR VR sg13_lv_pmos w=0.53u l=1.68u ng=1 m=40
+XM6 OUTB nand VSS VSS sg13_lv_nmos w=0.265u l=1.68u ng=1 m=40
+XM7 OUT OUTB VR VR sg13_lv_pmos w=0.53u l=1.68u ng=1 m=40
+XM8 OUT OUTB VSS VSS sg13_lv_nmos w=0.265u l=1.68u ng=1 m=40
+* 40 fF: the rings' own wire loads together
+XC1 OUT VSS cparasitic C=40f
+XC2 OUTB VSS cparasitic C=40f
+.ends hs_bank

@@ -10,12 +10,21 @@ module hs_ctrl_reset_tb;
   logic [9:0]  n_b, n_r, n_d;
   logic        ready, alarm_set, alarm;
 
+  // GATES checks the synthesized netlists instead of the RTL.
+`ifdef GATES
+  hs_ctrl_gates dut (
+`else
   hs_ctrl dut (
+`endif
     .clk, .rst_n, .pd, .ck_bleed, .ck_ref, .ck_div,
     .en_n, .ready, .code, .alarm_set, .n_b, .n_r, .n_d
   );
 
+`ifdef GATES
+  hs_alarm_gates u_alarm (.set(alarm_set), .pd, .rst_n, .alarm);
+`else
   hs_alarm u_alarm (.set(alarm_set), .pd, .rst_n, .alarm);
+`endif
 
   always #31.25 clk = ~clk;
   always #5.1   ck_bleed = ~ck_bleed;

@@ -3,8 +3,8 @@
 
 module hs_ctrl_tb;
 
-  // Controller and alarm flop
-  // Inputs start unknown, so the first reset is a real edge.
+  // Controller and alarm flop. Inputs start unknown, so that the first reset
+  // is a real edge.
   logic        clk = 1'b0, rst_n, pd;
   logic        ck_bleed = 1'b0, ck_ref = 1'b0, ck_div = 1'b0;
   logic [32:0] en_n;
@@ -16,6 +16,33 @@ module hs_ctrl_tb;
     .clk, .rst_n, .pd, .ck_bleed, .ck_ref, .ck_div,
     .en_n, .ready, .code, .alarm_set, .n_b, .n_r, .n_d
   );
+
+`ifdef GATES
+  // Gate netlist in lockstep with the RTL, compared on every CLK falling edge
+  logic [32:0] gates_en_n;
+  logic [6:0]  gates_code;
+  logic [9:0]  gates_n_b, gates_n_r, gates_n_d;
+  logic        gates_ready, gates_alarm_set;
+  int          mismatches = 0, compared = 0;
+
+  hs_ctrl_gates gates (
+    .clk, .rst_n, .pd, .ck_bleed, .ck_ref, .ck_div,
+    .en_n(gates_en_n), .ready(gates_ready), .code(gates_code), .alarm_set(gates_alarm_set),
+    .n_b(gates_n_b), .n_r(gates_n_r), .n_d(gates_n_d)
+  );
+
+  always @(negedge clk)
+    if (rst_n === 1'b1 && pd === 1'b0) begin
+      compared++;
+      if ({gates_en_n, gates_ready, gates_code, gates_alarm_set, gates_n_b, gates_n_r, gates_n_d}
+          !== {en_n, ready, code, alarm_set, n_b, n_r, n_d}) begin
+        if (mismatches < 5)
+          $display("gates differ at %0t: code %0d/%0d n_b %0d/%0d alarm_set %b/%b",
+                   $time, gates_code, code, gates_n_b, n_b, gates_alarm_set, alarm_set);
+        mismatches++;
+      end
+    end
+`endif
 
   // The controller is unpowered in PD, so the flop sees an unknown set then.
   assign alarm_set_iso = pd ? 1'bx : alarm_set;
@@ -277,6 +304,11 @@ module hs_ctrl_tb;
     ok &= !alarm && (alarm_window < 0) && (above >= 35);
     $sformat(text, "n_b above n_d in %0d windows, code %0d, alarm %0b", above, code, alarm);
     verdict("idle_legal", ok, text);
+
+`ifdef GATES
+    $sformat(text, "%0d of %0d CLK edges differ", mismatches, compared);
+    verdict("gates_match", mismatches == 0 && compared > 1000, text);
+`endif
 
     $display("hs_ctrl_tb: %0d passed, %0d failed", passed, failed);
     $finish;

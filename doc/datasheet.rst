@@ -1,0 +1,173 @@
+Haulshield datasheet
+====================
+
+Haulshield feeds a crypto accelerator's rail V_AES from VDD through 32 cascoded PMOS slices and one
+half-weight slice, into 300 pF of MIM capacitance. At 20 MHz the capacitor is about 27 ohm while the
+cascoded array looks like tens of kilohms and more, so the accelerator's data-dependent current is
+drawn from the capacitor and only a small part of it reaches the VDD pin. A slow digital loop sets
+how many slices are on so that their current matches the average load. The same loop compares ring
+oscillator counts to decide whether the slices still have headroom, and raises ALARM when an attacker
+lowers VDD far enough to push them out of saturation.
+
+Figures below name the run that made them. All of them come from schematic netlists (no layout is
+drawn yet) simulated in ngspice 45 with the kit's models, the controller in Icarus through d_cosim.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Meaning
+   * - VDD, VSS
+     - supply
+     - 1.14 to 1.32 V. VDD feeds the slices (VDDS) and, through the power header, the control
+       blocks and hs_ctrl (VDDA).
+   * - VAES
+     - output
+     - accelerator rail, 0.68 to 0.80 V under rated load (250 uA at 20 MHz)
+   * - VREF
+     - input
+     - the chip's 0.74 V reference, seen through 1 kohm
+   * - CLK
+     - input
+     - 16 MHz controller clock; a window is 16 cycles (1 us)
+   * - RST_N
+     - input
+     - asynchronous reset, active low; the only way to clear ALARM
+   * - PD
+     - input
+     - power-down, active high
+   * - ALARM
+     - output
+     - headroom, capacity, reference or clock lost; sticky until RST_N
+   * - READY
+     - output
+     - V_AES regulated and ALARM decided
+   * - CODE[6:0]
+     - output
+     - slices on, in half-slice steps (0 to 65)
+
+The accelerator's clock must run from PD falling. The wake-up search sizes the slice array for the
+load that it sees during windows 1 to 5, so an accelerator held idle until READY would find about
+five slices on at ss_cold and pull V_AES far out of band when it starts, for tens of windows, with
+READY high and no ALARM. The regulate testbench runs the load from the start for this reason.
+
+Operation
+---------
+
+After PD falls, the bias generators settle within about 0.6 us and the controller counts windows
+of 16 CLK cycles. Window 0 turns every unit slice on to charge V_AES. Windows 1 to 5 search the
+unit count by successive approximation, bits 16 down to 1, keeping a bit while the bleed ring's
+count n_b is at most the reference ring's n_r. From window 6 the code tracks in half-slice steps
+whenever n_b and n_r differ by more than two counts, and READY rises at the end of window 6 if no
+alarm is pending.
+
+The bleed ring and its bank run on V_AES. They are both the loop's sensor and a fast local load
+that damps V_AES between code steps. The reference ring runs on VREF and the divider ring on an
+rppd divider at 0.745 VDD. All three counted rings are one cell, so their comparison follows corner,
+temperature, load and slice count. ALARM is set when n_b passes n_d in two consecutive windows
+(headroom), when n_d falls below n_r in two consecutive windows (target headroom), when the code
+is at its top and n_b stays below n_r (capacity), when n_r is below its floor, when any count
+saturates, or when the bleed-domain watchdog sees too many bleed edges without a window select.
+ALARM lives in an always-on flop that only RST_N clears.
+
+The headroom alarm is held off while n_d exceeds n_r and the code stepped down in the previous
+window. When the accelerator stops at a legal supply the surplus slice current lifts V_AES above
+VDIV for many windows while tracking sheds half a slice a window, and without the hold-off that
+would latch a false ALARM. The target-headroom alarm stays active throughout.
+
+Blocks
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Content
+     - First-cut figures (schematic)
+   * - hs_slice
+     - MT 32u/0.5u in 2 um fingers, MC 20u/0.5u in its own well, PMOS pass from VBP on a local
+       ENB, pull-ups on EN and PDB
+     - 13.6 uA at ss_cold, 26.1 uA at tt, 44.6 uA at ff_hot (all 33 on, V_AES 0.74 V)
+   * - hs_slices
+     - 32 unit slices and one half-weight slice, one instance each
+     - output conductance 5.3 to 18 uS at 1 kHz and 24 to 80 uS at 20 MHz; 0.09 to 0.19 pF from
+       V_AES to VDD
+   * - hs_vaes_cap
+     - 80 cap_cmim plates of 50 x 50 um
+     - 300 pF, 0.2 mm2
+   * - hs_bias_top
+     - self-biased NAND (MP1 18u/0.5u, two series NMOS 0.8u/1u), PDB input, 10 pF to VDD
+     - 15.6 uA at tt; VBP 0.67 to 0.93 V
+   * - hs_bias_casc
+     - self-biased inverter (1.2u/0.5u, 0.9u/1u), PDB pull-up and switch, 10 pF to VSS
+     - 10.2 uA at tt; VBC 0.50 to 0.59 V
+   * - hs_ring
+     - enable NAND and two inverters, 0.53u/0.265u at L = 1.68u, 4.1 um2 of gate
+     - 61 MHz and 1.9 uA at 0.74 V, tt
+   * - hs_sense
+     - bleed ring, bank (the ring's devices 40 times), reference ring, divider ring, divider,
+       9.6 pF on VREF
+     - bank 58 uA at ss_cold and 94 uA at ff_hot (0.35 mS)
+   * - hs_divider
+     - 11.9 k and 38.1 k of rppd, 9.6 pF
+     - 26 uA at tt; loaded ratio 0.745 at the trip
+   * - hs_lshift
+     - cross-coupled level shifter, 0.6u input NMOS, 0.3u/1.2u loads
+     - 2.9 to 5.2 uA; toggles at 0.63 V input swing
+   * - hs_header
+     - PMOS 130u/0.13u in 52 fingers
+     - 1.8 mV at 120 uA (tt); 0.78 uA off at ff_hot
+   * - hs_ctrl
+     - SystemVerilog, 943 kit cells after synthesis (179 flops)
+     - see the controller section
+
+The block figures come from characterization decks of the schematic netlists run by hand at each
+corner while the blocks were sized; the testbench figures in the README come from `signoff` runs.
+
+Budgets missed by the first cut
+-------------------------------
+
+- The bleed bank gives 0.35 mS at ff_hot against the planned 1 mS, because this ring's current
+  rises only about 4 % per volt near 0.74 V. Reaching 1 mS would take about 115 rings' worth,
+  170 uA at ss_cold, which leaves the slices almost no spare current there. The half-slice step
+  at ff_hot therefore moves V_AES by about 30 mV instead of 15 mV.
+- The reference ring draws 2.4 uA at ff_hot against 2 uA, so its drop across the 1 kohm is 2.4 mV.
+- The divider ring's level shifter draws 5.2 uA at ff_hot against 4 uA.
+- VBC settles in 594 ns at ss_cold against the 500 ns budget (the limit is 1 us).
+- The header leaks 0.78 uA at ff_hot against its 0.7 uA share of the power-down budget.
+- The synthesized controller has 9,800 transistors. A short transistor-level run just after reset
+  drew about 93 uA with three rings at 100 MHz, above its 40 uA budget, and its per-window charge
+  (budget 0.25 pC) has not been measured.
+
+Controller
+----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+   * - window
+     - 16 CLK cycles; counts from the end of cycle 12 of one window to cycle 12 of the next
+   * - search windows
+     - 1 to 5, counting cycles 5 to 12 after five cycles of settling
+   * - tracking deadband
+     - 2 counts
+   * - n_r floor
+     - 16 counts (8 in the search windows)
+   * - watchdog
+     - 2047 bleed edges without a counter clear
+   * - counters
+     - 10-bit ripple, two per ring, saturating at 1023
+
+A ring must give two edges within one CLK period (above about 32 MHz) for its count to be
+acknowledged in time; a slower ring reads as zero, which raises ALARM.
+
+Note that hs_ctrl sits behind the header, so when PD falls its supply is still ramping while its
+own PD input is already low. Its flops could power up without a reset and request an alarm. The
+PD edge to hs_ctrl must be released only once VDDA is up; the current testbenches run the
+controller in d_cosim, which does not show this, and the delayed release is not designed yet.
