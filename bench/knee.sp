@@ -19,8 +19,8 @@ save v(vaes) v(vdd) v(ncode) v(nalarm) v(nlc) v(nls) v(npc) v(nps)
 stop when v(nalarm) > 0.5
 tran 2n 11u
 let t_end = time[length(time)-1]
-meas tran alarm_max max v(nalarm) from=60n to=$&t_end
-let alarmed = alarm_max gt 0.5
+* the run stops where ALARM rises, so an early end is the alarm
+let alarmed = t_end lt 10.99e-6
 
 * the last whole window before the alarm, less a load period at each end
 let t_edge = 1.125e-6 + floor((t_end-1.125e-6)/1e-6)*1e-6

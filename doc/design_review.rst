@@ -14,7 +14,7 @@ that stands for it is named instead.
      - Failing case
      - Severity
      - Fix
-     - Covered by
+     - Test or run
    * - R1
      - Three synchronous 10-bit counters at 120 to 180 MHz take 110 to 145 uA at tt, which puts the
        overhead at 175 to 250 uA against 120 uA.
@@ -113,7 +113,7 @@ A later reading of the plan found two more cases, both of which hold for the pla
      - Failing case
      - Severity
      - Fix
-     - Covered by
+     - Test or run
    * - R13
      - At ss_cold and 1.14 V the accelerator stops while the slices supply about 310 uA. V_AES passes
        VDIV (0.849 V) within about 0.2 us, tracking needs about 33 windows to shed the surplus, and the

@@ -11,6 +11,7 @@
 + EN_N0 EN_N1 EN_N2 EN_N3 EN_N4 EN_N5 EN_N6 EN_N7 EN_N8 EN_N9 EN_N10 EN_N11 EN_N12 EN_N13 EN_N14 EN_N15 EN_N16 EN_N17 EN_N18 EN_N19 EN_N20 EN_N21 EN_N22 EN_N23 EN_N24 EN_N25 EN_N26 EN_N27 EN_N28 EN_N29 EN_N30 EN_N31 EN_N32
 
 * power-down edge, always on
+* smallest kit cells: PDB drives 33 slice gates and the biases (about 0.1 pF), PDH the header's gate
 XPDB PDB PD VDD VSS sg13g2_inv_1
 XPDH PDH PD VDD VSS sg13g2_buf_1
 Xheader VDD PDH VDDA hs_header
@@ -20,6 +21,7 @@ Xbias_top VDD VSS PDB VBP hs_bias_top
 Xbias_casc VDD VSS PDB VBC hs_bias_casc
 
 * slice enables from the controller, one kit inverter each on VDDA
+* inv_1: each drives one slice's EN, about 5 fF, and settles well inside a CLK cycle
 XEN0 EN0 EN_N0 VDDA VSS sg13g2_inv_1
 XEN1 EN1 EN_N1 VDDA VSS sg13g2_inv_1
 XEN2 EN2 EN_N2 VDDA VSS sg13g2_inv_1
@@ -66,6 +68,7 @@ Xls_ref VDDA VSS OUT_REF OUTB_REF LS_REF hs_lshift
 Xls_div VDDA VSS OUT_DIV OUTB_DIV LS_DIV hs_lshift
 
 * ring clocks into the controller
+* buf_1 on each, so the three rings see the same load
 XCK_BLEED CK_BLEED LS_BLEED VDDA VSS sg13g2_buf_1
 XCK_REF CK_REF LS_REF VDDA VSS sg13g2_buf_1
 XCK_DIV CK_DIV LS_DIV VDDA VSS sg13g2_buf_1

@@ -35,7 +35,30 @@ BENCH` at the corner named, made while building this cut; the CI run is `signoff
 signoff/haulshield.toml`. Rows that are not met stand in [signoff/pending](signoff/pending) with the
 reason.
 
-@RESULTS@
+| Row | What | Limit | Figure | Run | From |
+|---|---|---|---|---|---|
+| `function_tt` | attenuation at 20 MHz, whole macro, tt | ≥ 34 dB | 62.2 dB | sim regulate, tt | schematic |
+| `function` | attenuation at 20 MHz, whole macro, every corner | ≥ 34 dB | 57.4 dB (ff_hot); 62.2 tt, 62.4 ss_cold | sim regulate, 3 corners | schematic |
+| `attenuation` | attenuation, extracted core | ≥ 34 dB | 57.4 dB, from the schematic: no layout yet | sim regulate, 3 corners | schematic |
+| `attenuation_stretch` | attenuation, stretch | ≥ 46 dB | 57.4 dB (ff_hot) | sim regulate, 3 corners | schematic |
+| `vaes_min` | lowest V_AES in steady state | ≥ 0.68 V | 0.703 V (ff_hot) | sim regulate, 3 corners | schematic |
+| `vaes_max` | highest V_AES in steady state | ≤ 0.80 V | 0.777 V (tt) | sim regulate, 3 corners | schematic |
+| `loop_stability` | code peak to peak in steady state | ≤ 2 slices | 1 slice (tt, ss_cold) | sim regulate, 3 corners | schematic |
+| `wakeup` | PD falling to V_AES in band, READY | ≤ 8 us | 7.11 us | sim regulate, 3 corners | schematic |
+| `alarm_quiet_loaded` | alarms at rated load | 0 | 0 | sim regulate, 3 corners | schematic |
+| `alarm_quiet` | alarm at 1.14 and 1.32 V, V_AES 0.80 V | 0 | 0 in 30 runs | sim detector, 3 corners x 2 supplies x 5 samples | schematic |
+| `alarm_before_knee` | attenuation in the window before ALARM, VDD falling | ≥ 20 dB | @KNEE@ | sim knee, 3 corners x 3 samples | schematic |
+| `offset_sigma` | detector offset in VDD, sigma | ≤ 15 mV | 4.71 mV (mean trip 991 mV) | sim trip, 30 samples at tt | schematic |
+| `alarm_step` | ALARM after VDD steps 1.20 to 0.85 V | ≤ 5 us | @STEP@ | sim step, 3 corners | schematic |
+| `bias_top_startup` | VBP settled after PD falls | ≤ 1000 ns | 430 ns (ss_cold) | sim bias, 3 corners | schematic |
+| `bias_casc_startup` | VBC settled after PD falls | ≤ 1000 ns | 594 ns (ss_cold) | sim bias, 3 corners | schematic |
+| `powerdown` | VDD current in power-down, ff_hot | ≤ 5 uA | 1.09 uA | sim powerdown, ff_hot | schematic, controller as kit cells |
+| `overhead` | VDD current other than the slices', tt | ≤ 120 uA | not measured: the macro alone draws 64.0 uA; the controller on transistors is not run yet | sim overhead, tt | schematic |
+| `model_agreement` | model against extracted core | ≤ 2 dB | not built yet |  | model |
+| `correlation_stretch` | peak correlation ratio, model | ≤ 0.1 | not built yet |  | model |
+| `ctrl_bench` | controller bench failures | 0 | not a signoff bench yet (make check runs 9 Icarus cases, all passing) |  |  |
+| `ctrl_reset` | unknown outputs after reset | 0 | not a signoff bench yet (make check: unknown_outputs = 0) |  |  |
+| `flow_violations`, `flow_setup_slow`, `flow_hold_slow`, `flow_setup_fast`, `flow_hold_fast` | controller flow | 0 violations, slack ≥ 0 | not built yet |  |  |
 
 `attenuation` asks for the extracted core. In a configuration of kind models the tool judges it on
 whatever netlist the bench simulates, which is the schematic here, so its figure is the schematic's
@@ -60,7 +83,27 @@ fails stands in signoff/pending, which CI prints.
 
 ## Simulation cost
 
-@COST@
+One simulated microsecond of the whole macro (about 430 PSP transistors, four free-running rings,
+the load and d_cosim) costs 4.3 CPU-minutes at tt, 3.2 at ss_cold and 5.0 at ff_hot, with 8,600 to
+13,600 timepoints and about 5.7 Newton iterations a timepoint. These rates come from the regulate
+runs (`signoff sim signoff/haulshield.toml regulate`), each on one thread with the machine loaded by
+up to eight runs. The CPU time of each bench, from the same `signoff sim` runs:
+
+| Bench | Runs per CI | Simulated | CPU per run | CPU per CI |
+|---|---|---|---|---|
+| regulate | 3 | 8.35 us | 27 to 42 min | 104 min |
+| step | 3 | to ALARM, about 4 us | 12 min | about 36 min |
+| knee | 9 | to ALARM, about 6 us | 17 min | about 150 min |
+| detector | 30 | 3.2 us, reduced circuit | 1.6 min | 47 min |
+| trip | 30 | 8 short steps | 0.3 min | 10 min |
+| bias | 3 | 3 us, biases and slices | 0.3 min | 1 min |
+| powerdown | 1 | 1 us, controller as 9,800 kit-cell transistors | 13 min | 13 min |
+| overhead | 1 | 2.15 us settled | 8.7 min | 9 min |
+
+So a CI run takes about 370 CPU-minutes of ngspice, 170 over the 200 CPU-minute aim; regulate and
+knee take 254 of them. On this machine's 8 cores the run is bounded by the slowest regulate run and
+@CI@. The synthesized controller on transistors, which the overhead row needs, costs about 2 s a
+timepoint (a 20 ns run took 12 minutes), so it is not run at all yet.
 
 ## Files
 
