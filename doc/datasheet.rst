@@ -79,6 +79,18 @@ window. When the accelerator stops at a legal supply the surplus slice current l
 VDIV for many windows while tracking sheds half a slice a window, and without the hold-off that
 would latch a false ALARM. The target-headroom alarm stays active throughout.
 
+Wake-up
+-------
+
+.. image:: wakeup_tt.png
+   :alt: V_AES, CODE, READY and the load and pin currents from PD falling at tt
+
+The plot is made by ``make plots``, which runs bench/wakeup_plot.sp (the regulate stimulus, by hand
+at tt, schematic netlists) and scripts/plot_wakeup.py. PD falls at 0.2 us. In window 0 every unit
+slice is on and V_AES overshoots to about 1.1 V, which is why the headroom check waits for window 6.
+The search then tries 16, 8, 12, 14 and 13 units and ends on 12 (code 24), and READY rises at
+7.3 us with V_AES at about 0.74 V. The pin current stays flat while the load draws its 20 MHz pulses.
+
 Blocks
 ------
 

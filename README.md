@@ -30,30 +30,29 @@ ring on the 0.74 V reference, and a divider ring on 0.745 VDD. The design is des
 Every locked row of the specification, with the run that made its figure. All figures come from
 schematic netlists (nothing is drawn yet), simulated in ngspice 45 with the kit's models; the
 controller runs as RTL in Icarus through d_cosim except in the powerdown bench, where it is the
-synthesized kit-cell netlist on transistors. "sim" runs are `signoff sim signoff/haulshield.toml
-BENCH` at the corner named, made while building this cut; the CI run is `signoff run
-signoff/haulshield.toml`. Rows that are not met stand in [signoff/pending](signoff/pending) with the
-reason.
+synthesized kit-cell netlist on transistors. "CI run" is `signoff run signoff/haulshield.toml`
+within `.ci/run` on a clean clone of this cut; the earlier `signoff sim` runs of each bench gave the
+same figures. Rows that are not met stand in [signoff/pending](signoff/pending) with the reason.
 
 | Row | What | Limit | Figure | Run | From |
 |---|---|---|---|---|---|
-| `function_tt` | attenuation at 20 MHz, whole macro, tt | ≥ 34 dB | 62.2 dB | sim regulate, tt | schematic |
-| `function` | attenuation at 20 MHz, whole macro, every corner | ≥ 34 dB | 57.4 dB (ff_hot); 62.2 tt, 62.4 ss_cold | sim regulate, 3 corners | schematic |
-| `attenuation` | attenuation, extracted core | ≥ 34 dB | 57.4 dB, from the schematic: no layout yet | sim regulate, 3 corners | schematic |
-| `attenuation_stretch` | attenuation, stretch | ≥ 46 dB | 57.4 dB (ff_hot) | sim regulate, 3 corners | schematic |
-| `vaes_min` | lowest V_AES in steady state | ≥ 0.68 V | 0.703 V (ff_hot) | sim regulate, 3 corners | schematic |
-| `vaes_max` | highest V_AES in steady state | ≤ 0.80 V | 0.777 V (tt) | sim regulate, 3 corners | schematic |
-| `loop_stability` | code peak to peak in steady state | ≤ 2 slices | 1 slice (tt, ss_cold) | sim regulate, 3 corners | schematic |
-| `wakeup` | PD falling to V_AES in band, READY | ≤ 8 us | 7.11 us | sim regulate, 3 corners | schematic |
-| `alarm_quiet_loaded` | alarms at rated load | 0 | 0 | sim regulate, 3 corners | schematic |
-| `alarm_quiet` | alarm at 1.14 and 1.32 V, V_AES 0.80 V | 0 | 0 in 30 runs | sim detector, 3 corners x 2 supplies x 5 samples | schematic |
-| `alarm_before_knee` | attenuation in the window before ALARM, VDD falling | ≥ 20 dB | @KNEE@ | sim knee, 3 corners x 3 samples | schematic |
-| `offset_sigma` | detector offset in VDD, sigma | ≤ 15 mV | 4.71 mV (mean trip 991 mV) | sim trip, 30 samples at tt | schematic |
-| `alarm_step` | ALARM after VDD steps 1.20 to 0.85 V | ≤ 5 us | @STEP@ | sim step, 3 corners | schematic |
-| `bias_top_startup` | VBP settled after PD falls | ≤ 1000 ns | 430 ns (ss_cold) | sim bias, 3 corners | schematic |
-| `bias_casc_startup` | VBC settled after PD falls | ≤ 1000 ns | 594 ns (ss_cold) | sim bias, 3 corners | schematic |
-| `powerdown` | VDD current in power-down, ff_hot | ≤ 5 uA | 1.09 uA | sim powerdown, ff_hot | schematic, controller as kit cells |
-| `overhead` | VDD current other than the slices', tt | ≤ 120 uA | not measured: the macro alone draws 64.0 uA; the controller on transistors is not run yet | sim overhead, tt | schematic |
+| `function_tt` | attenuation at 20 MHz, whole macro, tt | ≥ 34 dB | 62.2 dB | CI run, regulate, tt | schematic |
+| `function` | attenuation at 20 MHz, whole macro, every corner | ≥ 34 dB | 57.4 dB (ff_hot); 62.2 tt, 62.4 ss_cold | CI run, regulate, 3 corners | schematic |
+| `attenuation` | attenuation, extracted core | ≥ 34 dB | 57.4 dB, from the schematic: no layout yet | CI run, regulate, 3 corners | schematic |
+| `attenuation_stretch` | attenuation, stretch | ≥ 46 dB | 57.4 dB (ff_hot) | CI run, regulate, 3 corners | schematic |
+| `vaes_min` | lowest V_AES in steady state | ≥ 0.68 V | 0.703 V (ff_hot) | CI run, regulate, 3 corners | schematic |
+| `vaes_max` | highest V_AES in steady state | ≤ 0.80 V | 0.777 V (tt) | CI run, regulate, 3 corners | schematic |
+| `loop_stability` | code peak to peak in steady state | ≤ 2 slices | 1 slice (tt, ss_cold) | CI run, regulate, 3 corners | schematic |
+| `wakeup` | PD falling to V_AES in band, READY | ≤ 8 us | 7.11 us | CI run, regulate, 3 corners | schematic |
+| `alarm_quiet_loaded` | alarms at rated load | 0 | 0 | CI run, regulate, 3 corners | schematic |
+| `alarm_quiet` | alarm at 1.14 and 1.32 V, V_AES 0.80 V | 0 | 0 in 30 runs | CI run, detector, 3 corners x 2 supplies x 5 samples | schematic |
+| `alarm_before_knee` | attenuation in the window before ALARM, VDD falling | ≥ 20 dB | 49.3 dB (ff_hot sample 1); ALARM at VDD 0.927 to 0.947 V | CI run, knee, 3 corners x 3 samples | schematic |
+| `offset_sigma` | detector offset in VDD, sigma | ≤ 15 mV | 4.71 mV (mean trip 991 mV) | CI run, trip, 30 samples at tt | schematic |
+| `alarm_step` | ALARM after VDD steps 1.20 to 0.85 V | ≤ 5 us | 2.63 us at every corner | CI run, step, 3 corners | schematic |
+| `bias_top_startup` | VBP settled after PD falls | ≤ 1000 ns | 430 ns (ss_cold) | CI run, bias, 3 corners | schematic |
+| `bias_casc_startup` | VBC settled after PD falls | ≤ 1000 ns | 594 ns (ss_cold) | CI run, bias, 3 corners | schematic |
+| `powerdown` | VDD current in power-down, ff_hot | ≤ 5 uA | 1.09 uA | CI run, powerdown, ff_hot | schematic, controller as kit cells |
+| `overhead` | VDD current other than the slices', tt | ≤ 120 uA | not measured: the macro alone draws 64.0 uA; the controller on transistors is not run yet | CI run, overhead, tt | schematic |
 | `model_agreement` | model against extracted core | ≤ 2 dB | not built yet |  | model |
 | `correlation_stretch` | peak correlation ratio, model | ≤ 0.1 | not built yet |  | model |
 | `ctrl_bench` | controller bench failures | 0 | not a signoff bench yet (make check runs 9 Icarus cases, all passing) |  |  |
@@ -101,8 +100,9 @@ up to eight runs. The CPU time of each bench, from the same `signoff sim` runs:
 | overhead | 1 | 2.15 us settled | 8.7 min | 9 min |
 
 So a CI run takes about 370 CPU-minutes of ngspice, 170 over the 200 CPU-minute aim; regulate and
-knee take 254 of them. On this machine's 8 cores the run is bounded by the slowest regulate run and
-@CI@. The synthesized controller on transistors, which the overhead row needs, costs about 2 s a
+knee take 254 of them. On this machine's 8 cores the spec check of the clean-clone CI run took 4,966 s (83 minutes),
+with other simulations sharing the machine for its first 25 minutes; the whole `.ci/run` took
+about 85 minutes. The synthesized controller on transistors, which the overhead row needs, costs about 2 s a
 timepoint (a 20 ns run took 12 minutes), so it is not run at all yet.
 
 ## Files
