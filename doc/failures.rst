@@ -58,3 +58,38 @@ Measure windows for the slow rings
   the divider ring near 0.95 V, and the measures fell out of their interval. The windows are now
   420 ns long after a 150 ns delay, and the divider starts from its loaded value, because it
   settles with a time constant near 90 ns.
+
+Controller vectors in the wrong bit order
+  The first whole-macro decks listed the d_cosim input and output nodes least significant bit first.
+  d_cosim takes each vector most significant bit first, so CLK landed on a code input and every
+  count read zero. The A-device lines now list din[13] down to din[0] and dout[71] down to dout[0].
+
+Ring clocks counted twice through the input bridge
+  With different in_low and in_high levels, adc_bridge passes each clock edge through the unknown
+  state, and Icarus counted 0 to X to 1 as two edges. Both levels are now equal.
+
+Wide output port hung the Icarus link
+  A 72-bit output port made ngspice's Icarus shim spin without producing outputs, because it keeps
+  each port in 32-bit words. The wrapper now drives three output ports of at most 32 bits, which
+  the A-device still lists as one run of 72 nodes.
+
+Controller without a reset edge at time zero
+  Inputs given values in their declarations never produced a reset edge in Icarus, so the watchdog
+  stayed unknown and READY never rose. The bench inputs now start unknown and reset is applied at
+  1 ns or later.
+
+Alarm latch lost its reset in synthesis
+  Yosys with read_slang turned the latch-based alarm into a plain latch whose data and enable race
+  when RST_N is released, which could raise a false alarm. hs_alarm is now a flop clocked by the
+  set request, with its reset on RST_N.
+
+Supply-dip case passing for the wrong reason
+  The first dip case slowed the divider ring so far that its acknowledge came late and the count
+  read as zero, so the alarm came from the missing count and not from the dip. The dip is now
+  smaller and the case checks that n_d is a real count.
+
+Knee alarm flag at the stop point
+  The knee bench stops where ALARM rises, and its first alarm flag took the largest ALARM level up
+  to the last timepoint, which the measure window missed by rounding. Every run then reported no
+  alarm. The flag now comes from the run ending before its full length, and the supply at the alarm
+  is read one nanosecond before the end.

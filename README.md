@@ -77,6 +77,7 @@ fails stands in signoff/pending, which CI prints.
 | `make` | netlists the xschem leaves, builds the controller for d_cosim, synthesizes it to kit cells as SPICE, and checks the bench load's words against their generator |
 | `make sim` | runs the regulate bench at tt and prints its figures |
 | `make check` | the test command: everything above, the controller's Icarus cases, then `signoff run` on each configuration |
+| `make plots` | reruns the wake-up at tt with its waveforms kept and redraws doc/wakeup_tt.png (about 40 CPU-minutes) |
 
 `.ci/run` installs what the build uses and calls `make check`.
 
