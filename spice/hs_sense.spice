@@ -23,8 +23,9 @@ Xref_decap VREF VSS cap_cmim w=80e-6 l=80e-6 m=1
 
 .ends
 
-* The bank is hs_ring's own devices, each with m=40. ngspice cannot pass m= to an instance of
-* hs_ring inside this subcircuit, because the kit's wire-load subcircuit takes no m.
+* The bank is hs_ring's own devices, each with m=40, and must follow hs_ring's sizes. Inside this
+* subcircuit ngspice hands m=40 on an hs_ring instance to the ring as a parameter that it does not
+* declare, and stops.
 .subckt hs_bank VR VSS EN OUT OUTB
 XM1 nand OUT VR VR sg13_lv_pmos w=0.53u l=1.68u ng=1 m=40
 XM2 nand EN VR VR sg13_lv_pmos w=0.15u l=0.13u ng=1 m=40
