@@ -10,11 +10,15 @@ LEAVES := $(patsubst xschem/%.sch,%,$(wildcard xschem/*.sch))
 NETLISTS := $(patsubst %,$(BUILD)/xschem/%.spice,$(LEAVES))
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists words sim check plots clean
+.PHONY: all netlists layouts words sim check plots clean
 
-all: netlists ctrl words
+all: netlists ctrl words layouts
 
 include ctrl.mk
+include $(wildcard layout/*.mk)
+
+# Drawn blocks: each layout/CELL.mk adds its GDS to LAYOUT_GDS
+layouts: $(LAYOUT_GDS)
 
 netlists: $(NETLISTS)
 

@@ -1,0 +1,18 @@
+# Slice array layout, drawn by Magic on the kit's device generators
+
+LAYOUT_GDS += build/gds/hs_slices.gds
+
+MAGIC ?= magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+
+# Magic keeps running after a script error, so the GDS is removed first and checked after.
+build/gds/hs_slices.gds: layout/hs_slices.tcl
+	@mkdir -p $(@D)
+	rm -f $@
+	$(MAGIC) layout/hs_slices.tcl < /dev/null > build/gds/hs_slices.log 2>&1
+	@test -s $@ || { tail -20 build/gds/hs_slices.log; exit 1; }
+
+.PHONY: layout_plots
+layout_plots: doc/hs_slices_layout.png
+doc/hs_slices_layout.png: build/gds/hs_slices.gds layout/plot_layout.py
+	$(PYTHON_EXE) layout/plot_layout.py $< hs_slices $@
