@@ -10,7 +10,7 @@ LEAVES := $(patsubst xschem/%.sch,%,$(wildcard xschem/*.sch))
 NETLISTS := $(patsubst %,$(BUILD)/xschem/%.spice,$(LEAVES))
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists layouts words sim check plots clean
+.PHONY: all netlists layouts words sim check plots records xtrtol_check load_stop start_after_ready wake_0v95 clean
 
 all: netlists ctrl words layouts
 
@@ -58,6 +58,40 @@ doc/wakeup_tt.png: bench/wakeup_plot.sp bench/harness.spice scripts/plot_wakeup.
 	ln -s $(CURDIR)/$(BUILD)/ctrl/hs_ctrl_cosim.vvp $(PLOTS)/hs_ctrl_cosim.vvp
 	cd $(PLOTS) && ngspice -b wakeup_plot.sp > wakeup_plot.log 2>&1
 	python3 scripts/plot_wakeup.py $(PLOTS)/wakeup_tt.txt $@
+
+# Recorded runs outside CI. Each keeps what signoff printed, a failed run too, in doc/records/NAME.txt.
+RECORDS := doc/records
+SWEEPS := sweeps/sweeps.toml
+RECORD_RUNS := build/records
+# $(call record,NAME,BENCH,CORNER[,--at NAME=VALUE])
+define record
+	@mkdir -p $(RECORDS) $(RECORD_RUNS)/$(1)
+	{ echo "# make $@: signoff sim $(SWEEPS) $(2) --corner $(3) $(4)"; \
+	  signoff sim $(SWEEPS) $(2) --corner $(3) $(4) --out $(RECORD_RUNS)/$(1) 2>&1; echo "# exit $$?"; \
+	  grep -h '^window_' $(RECORD_RUNS)/$(1)/spec/$(2)/*/run.log 2>/dev/null || true; } > $(RECORDS)/$(1).txt
+	@cat $(RECORDS)/$(1).txt
+	@! grep -q '^# exit [1-9]' $(RECORDS)/$(1).txt
+endef
+
+# XSPICE time-step tolerance: the settled macro at tt with and without xtrtol=7
+build/sweeps/xtrtol_off.sp: bench/xtrtol_check.sp
+	@mkdir -p $(@D)
+	sed -e '/^set xtrtol=7$$/d' -e 's#^\.include \([a-z_]*\.spice\)#.include ../../bench/\1#' $< > $@
+xtrtol_check: all build/sweeps/xtrtol_off.sp
+	$(call record,xtrtol_on_tt,xtrtol_on,tt)
+	$(call record,xtrtol_off_tt,xtrtol_off,tt)
+
+# The accelerator's clock bank stopping and restarting at ss_cold, settled at rated load
+load_stop: all
+	$(call record,load_stop_ss_cold,load_stop,ss_cold)
+
+# Wake-up with the clock bank held back until READY (tt), and into a 0.95 V supply (ss_cold)
+start_after_ready: all
+	$(call record,start_after_ready_tt,wake_events,tt,--at load_on=7.345e-6)
+wake_0v95: all
+	$(call record,wake_0v95_ss_cold,wake_events,ss_cold,--at vsup=0.95)
+
+records: xtrtol_check load_stop start_after_ready wake_0v95
 
 clean:
 	rm -rf $(BUILD)

@@ -57,6 +57,8 @@ Bnd n_d 0 V=1*v(nd0)+2*v(nd1)+4*v(nd2)+8*v(nd3)+16*v(nd4)+32*v(nd5)+64*v(nd6)+12
 
 .control
 set num_threads=1
+* XSPICE bridges would force trtol to 1 (see doc/xtrtol.rst)
+set xtrtol=7
 save v(alarm) v(n_b) v(n_r) v(n_d)
 tran 2n 3.2u
 meas tran alarm_max max v(alarm) from=60n to=3.2u

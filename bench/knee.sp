@@ -1,29 +1,32 @@
-Haulshield knee: whole macro settled at 1.05 V, VDD falling 20 mV per window until ALARM
-* The controller starts settled (cosim wrapper deposit, V_AES from .ic). Windows end at
-* 1.125 us + k us.
+Haulshield knee: whole macro settled at 1.00 V, VDD falling 20 mV per window until ALARM
+* The controller starts settled (cosim wrapper deposit; V_AES, biases and divider tap from .ic).
+* Windows end at 0.125 us + k us. The alarm comes near 0.93 to 0.95 V, so 1.00 V leaves about
+* two windows of ramp before the checks see the first low window.
 
 .param vdd=1.2 vref=0.74
-.param vsup_start=1.05 vsup_end=0.85 t_ramp=1u t_ramp_end=11u
+.param vsup_start=1.00 vsup_end=0.85 t_ramp=0.125u t_ramp_end=7.625u
 .param t_pd=1n settle=1
-* settled code at 1.05 V for each process corner, told apart by the corner's own supply
-.param settle_code={vdd < 1.17 ? 56 : (vdd > 1.26 ? 28 : 30)}
+* settled code at 1.00 V for each process corner, told apart by the corner's own supply
+.param settle_code={vdd < 1.17 ? 58 : (vdd > 1.26 ? 32 : 32)}
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .include harness.spice
-.ic v(vaes)=0.74 v(xcore.out_bleed)=0 v(xcore.out_ref)=0 v(xcore.out_div)=0
+.include settled.spice
 
 .control
 set num_threads=1
+* XSPICE bridges would force trtol to 1 (see doc/xtrtol.rst)
+set xtrtol=7
 save v(vaes) v(vdd) v(ncode) v(nalarm) v(nlc) v(nls) v(npc) v(nps)
 stop when v(nalarm) > 0.5
-tran 2n 11u
+tran 2n 7u
 let t_end = time[length(time)-1]
 * the run stops where ALARM rises, so an early end is the alarm
-let alarmed = t_end lt 10.99e-6
+let alarmed = t_end lt 6.99e-6
 
 * the last whole window before the alarm, less a load period at each end
-let t_edge = 1.125e-6 + floor((t_end-1.125e-6)/1e-6)*1e-6
+let t_edge = 0.125e-6 + floor((t_end-0.125e-6)/1e-6)*1e-6
 let t_from = t_edge - 1e-6 + 25e-9
 let t_to = t_edge - 25e-9
 meas tran load_c integ v(nlc) from=$&t_from to=$&t_to

@@ -14,7 +14,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 set run $env(SIGNOFF_DIR)
 set vdd [expr {[info exists env(SIGNOFF_VDD)] ? $env(SIGNOFF_VDD) : 1.2}]
 set vref [expr {[info exists env(SIGNOFF_VREF)] ? $env(SIGNOFF_VREF) : 0.74}]
-foreach needed [list $root/build/ctrl/hs_ctrl_cosim.vvp $root/bench/harness.spice] {
+foreach needed [list $root/build/ctrl/hs_ctrl_cosim.vvp $root/bench/harness.spice $root/bench/settled.spice] {
     if {![file exists $needed]} {
         puts stderr "overhead: $needed is missing; run make first"
         exit 2
@@ -44,6 +44,7 @@ set harness [regsub -all -line {^\.include \.\./} $harness ".include $root/"]
 set harness [regsub -all -line {^\.include hs_load} $harness ".include $root/bench/hs_load"]
 set harness [string map [list {$ROOT/build/ctrl/hs_ctrl_cosim.vvp} ./hs_ctrl_cosim.vvp] $harness]
 spit $run/harness.spice $harness
+file copy -force $root/bench/settled.spice $run/settled.spice
 
 # The macro settled at rated load; the controller draws nothing in d_cosim.
 # Windows end at 1.125 us + k us, and window 1 is measured.
@@ -55,9 +56,10 @@ spit $run/macro.sp [string map [list @VDD@ $vdd @VREF@ $vref] {overhead, macro s
 .param t_pd=1n settle=1
 .param settle_code=27
 .include harness.spice
-.ic v(vaes)=0.74 v(xcore.out_bleed)=0 v(xcore.out_ref)=0 v(xcore.out_div)=0
+.include settled.spice
 .control
 set num_threads=1
+set xtrtol=7
 save i(Vsup) i(Vmslices) v(vaes)
 tran 2n 2.15u
 meas tran isup avg i(Vsup) from=1.125u to=2.125u

@@ -11,6 +11,8 @@ Haulshield regulate: whole macro from PD falling to steady state at rated load
 
 .control
 set num_threads=1
+* XSPICE bridges would force trtol to 1 (see doc/xtrtol.rst)
+set xtrtol=7
 save v(vaes) v(nlc) v(nls) v(npc) v(nps) v(ncode) v(nalarm) v(nready) i(Vmload) i(Vsup) i(Vmslices)
 tran 2n 8.35u
 
@@ -40,7 +42,8 @@ meas tran code_max max v(ncode) from=6.3125u to=8.3125u
 let code_pp = (code_max-code_min)/2
 let code_end = code_max
 
-* wake-up: READY's low time after PD falls, so that a READY that never rises reads as the whole run
+* wake-up: READY's low time after PD falls, so that a READY that never rises reads as the whole run.
+* hs_ctrl raises READY only once every alarm check has been decided, so READY is the wake-up.
 let ready_low_v = 1-v(nready)
 meas tran ready_low integ ready_low_v from=200n to=8.3125u
 let wake_us = ready_low*1e6

@@ -11,6 +11,8 @@ Haulshield wake-up waveforms at tt for the datasheet plot (make plots)
 
 .control
 set num_threads=1
+* XSPICE bridges would force trtol to 1 (see doc/xtrtol.rst)
+set xtrtol=7
 save v(vaes) v(ncode) v(nready) v(nalarm) i(Vsup) i(Vmload)
 tran 2n 8.35u
 linearize

@@ -1,0 +1,51 @@
+Haulshield deadband edges: V_AES and attenuation with the loop resting at either edge
+* The controller starts settled at one of the two codes either side of the tracking point at the
+* corner's supply (side 0 below, side 1 above), with V_AES from .ic near where that code rests.
+* The count difference stays inside the deadband there, so the code holds through window 0
+* (0.125 to 1.125 us), whose second half is measured.
+
+.param vdd=1.2 vref=0.74 side=0
+.param vsup_start={vdd} vsup_end={vdd} t_ramp=1 t_ramp_end=2
+.param t_pd=1n settle=1
+* resting codes and V_AES for each corner, told apart by its own supply (from the regulate runs)
+.param code_below={vdd < 1.17 ? 50 : (vdd > 1.26 ? 22 : 25)}
+.param vaes_below={vdd < 1.17 ? 0.73 : (vdd > 1.26 ? 0.73 : 0.73)}
+.param vaes_above={vdd < 1.17 ? 0.75 : (vdd > 1.26 ? 0.75 : 0.75)}
+.param settle_code={code_below+side}
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include harness.spice
+.include settled.spice
+.param vaes_ic={side > 0.5 ? vaes_above : vaes_below}
+
+.control
+set num_threads=1
+* XSPICE bridges would force trtol to 1 (see doc/xtrtol.rst)
+set xtrtol=7
+save v(vaes) v(ncode) v(nalarm) v(nlc) v(nls) v(npc) v(nps) v(xcore.out_bleed) v(xcore.out_ref)
+tran 2n 1.1u
+
+* ten load periods in the second half of window 0
+meas tran vaes_min min v(vaes) from=0.575u to=1.075u
+meas tran vaes_max max v(vaes) from=0.575u to=1.075u
+meas tran load_c integ v(nlc) from=0.575u to=1.075u
+meas tran load_s integ v(nls) from=0.575u to=1.075u
+meas tran pin_c integ v(npc) from=0.575u to=1.075u
+meas tran pin_s integ v(nps) from=0.575u to=1.075u
+let atten_db = 20*log10(sqrt(load_c^2+load_s^2)/sqrt(pin_c^2+pin_s^2))
+
+* bleed less reference count over a 1 us window, from 25 periods of each ring
+meas tran tb0 when v(xcore.out_bleed)=0.37 rise=1 from=0.575u
+meas tran tb1 when v(xcore.out_bleed)=0.37 rise=26 from=0.575u
+meas tran tr0 when v(xcore.out_ref)=0.37 rise=1 from=0.575u
+meas tran tr1 when v(xcore.out_ref)=0.37 rise=26 from=0.575u
+let count_error = (25/(tb1-tb0) - 25/(tr1-tr0))*1e-6
+
+meas tran code_held min v(ncode) from=0.2u to=1.1u
+meas tran alarm_max max v(nalarm) from=60n to=1.1u
+let alarms = alarm_max gt 0.5
+print vaes_min vaes_max atten_db count_error code_held alarms
+rusage totiter
+.endc
+.end
