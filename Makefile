@@ -10,7 +10,7 @@ LEAVES := $(patsubst xschem/%.sch,%,$(wildcard xschem/*.sch))
 NETLISTS := $(patsubst %,$(BUILD)/xschem/%.spice,$(LEAVES))
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists layouts words sim check plots records xtrtol_check load_stop start_after_ready wake_0v95 clean
+.PHONY: all netlists layouts words sim check plots records xtrtol_check load_stop start_after_ready wake_0v95 crossed clean
 
 all: netlists ctrl words layouts
 
@@ -91,7 +91,19 @@ start_after_ready: all
 wake_0v95: all
 	$(call record,wake_0v95_ss_cold,wake_events,ss_cold,--at vsup=0.95)
 
-records: xtrtol_check load_stop start_after_ready wake_0v95
+# Each block's shortest bench at the crossed corners, nominal devices
+CROSSED := sweeps/crossed.toml
+CROSSED_CORNERS := ss_hot ff_hot_low ff_cold ss_cold_bcs ff_hot_wcs
+CROSSED_BENCHES := bias detector trip slices
+crossed: all
+	@mkdir -p $(RECORDS)
+	@status=0; for bench in $(CROSSED_BENCHES); do for corner in $(CROSSED_CORNERS); do \
+	  { echo "# make crossed: signoff sim $(CROSSED) $$bench --corner $$corner --samples 0"; \
+	    signoff sim $(CROSSED) $$bench --corner $$corner --samples 0 --out $(RECORD_RUNS)/crossed_$${bench}_$$corner 2>&1; \
+	    code=$$?; echo "# exit $$code"; } > $(RECORDS)/crossed_$${bench}_$$corner.txt; \
+	  [ $$code -eq 0 ] || status=1; head -3 $(RECORDS)/crossed_$${bench}_$$corner.txt; done; done; exit $$status
+
+records: xtrtol_check load_stop start_after_ready wake_0v95 crossed
 
 clean:
 	rm -rf $(BUILD)

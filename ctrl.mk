@@ -10,14 +10,16 @@ CTRL_STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g
 CTRL_IVERILOG := iverilog -g2012
 
 # SPICE port orders after VDD and VSS
-CTRL_PORTS := clk rst_n pd ck_bleed ck_ref ck_div \
+CTRL_PORTS := clk rst_n ck_bleed ck_ref ck_div \
   $(addprefix en_n_,$(shell seq 0 32)) ready $(addprefix code_,$(shell seq 0 6)) alarm_set \
   $(addprefix n_b_,$(shell seq 0 9)) $(addprefix n_r_,$(shell seq 0 9)) $(addprefix n_d_,$(shell seq 0 9))
-ALARM_PORTS := set pd rst_n alarm
+ALARM_PORTS := set sleep rst_n clk alarm ctrl_rst_n
+CONE_PORTS := rst_n alarm_set
 
 .PHONY: ctrl verif verif_gates
 
-ctrl: $(CTRL_DIR)/hs_ctrl_cosim.vvp $(CTRL_DIR)/hs_ctrl.spice $(CTRL_DIR)/hs_alarm.spice
+ctrl: $(CTRL_DIR)/hs_ctrl_cosim.vvp $(CTRL_DIR)/hs_ctrl.spice $(CTRL_DIR)/hs_alarm.spice \
+  $(CTRL_DIR)/hs_ctrl_alarm.spice
 
 $(CTRL_DIR)/hs_ctrl_cosim.vvp: bench/hs_ctrl_cosim.sv $(CTRL_RTL)
 	@mkdir -p $(@D)
@@ -37,6 +39,17 @@ $(CTRL_DIR)/hs_alarm.spice: $(CTRL_DIR)/hs_alarm_syn.v scripts/ctrl_spice.tcl
 	tclsh scripts/ctrl_spice.tcl $< $(CTRL_STDCELL_SPICE) $@ $(ALARM_PORTS) > $(CTRL_DIR)/hs_alarm_cells.txt
 	@cat $(CTRL_DIR)/hs_alarm_cells.txt | head -1
 
+# alarm_set cone of hs_ctrl for the power-up bench. The flops start 50 mV
+# towards a one, so that they come up requesting an alarm.
+$(CTRL_DIR)/hs_ctrl_alarm_syn.v: $(CTRL_DIR)/hs_ctrl_syn.v scripts/alarm_cone.tcl
+	TMPDIR=/tmp CTRL_BUILD=$(CTRL_DIR) yosys -q -l $(CTRL_DIR)/alarm_cone.log -c scripts/alarm_cone.tcl
+
+$(CTRL_DIR)/hs_ctrl_alarm.spice: $(CTRL_DIR)/hs_ctrl_alarm_syn.v scripts/ctrl_spice.tcl scripts/start_flops.tcl
+	tclsh scripts/ctrl_spice.tcl $< $(CTRL_STDCELL_SPICE) $@.cells $(CONE_PORTS) > $(CTRL_DIR)/hs_ctrl_alarm_cells.txt
+	tclsh scripts/start_flops.tcl $@.cells 0.05 > $@
+	@rm -f $@.cells
+	@cat $(CTRL_DIR)/hs_ctrl_alarm_cells.txt | head -1
+
 $(CTRL_DIR)/hs_ctrl_tb.vvp: verif/hs_ctrl_tb.sv $(CTRL_RTL)
 	@mkdir -p $(@D)
 	$(CTRL_IVERILOG) -s hs_ctrl_tb -o $@ $^
@@ -54,7 +67,7 @@ verif: $(CTRL_DIR)/hs_ctrl_tb.vvp $(CTRL_DIR)/hs_ctrl_reset_tb.vvp verif/misses.
 CTRL_CELL_MODELS := $(addprefix $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/,sg13g2_stdcell.v sg13g2_udp.v)
 CTRL_GATES_FLAGS := -DGATES -gno-specify
 
-$(CTRL_DIR)/gates/hs_ctrl_tb.vvp: verif/hs_ctrl_tb.sv $(CTRL_RTL) $(CTRL_DIR)/hs_ctrl_gates.v
+$(CTRL_DIR)/gates/hs_ctrl_tb.vvp: verif/hs_ctrl_tb.sv $(CTRL_RTL) $(CTRL_DIR)/hs_ctrl_gates.v $(CTRL_DIR)/hs_alarm_gates.v
 	@mkdir -p $(@D)
 	$(CTRL_IVERILOG) $(CTRL_GATES_FLAGS) -s hs_ctrl_tb -o $@ $^ $(CTRL_CELL_MODELS) 2>&1 | { grep -v '^.*sorry: ifnone' || true; }
 	@test -s $@

@@ -1,17 +1,19 @@
 Haulshield deadband edges: V_AES and attenuation with the loop resting at either edge
-* The controller starts settled at one of the two codes either side of the tracking point at the
-* corner's supply (side 0 below, side 1 above), with V_AES from .ic near where that code rests.
-* The count difference stays inside the deadband there, so the code holds through window 0
-* (0.125 to 1.125 us), whose second half is measured.
+* The controller starts settled at the lowest (side 0) or highest (side 1) code at which the loop
+* rests at the corner's supply, with V_AES from .ic near where that code rests. The count
+* difference stays inside the deadband there, so the code holds through window 0 (0.125 to
+* 1.125 us), whose second half is measured.
 
 .param vdd=1.2 vref=0.74 side=0
 .param vsup_start={vdd} vsup_end={vdd} t_ramp=1 t_ramp_end=2
 .param t_pd=1n settle=1
-* resting codes and V_AES for each corner, told apart by its own supply (from the regulate runs)
-.param code_below={vdd < 1.17 ? 50 : (vdd > 1.26 ? 22 : 25)}
-.param vaes_below={vdd < 1.17 ? 0.73 : (vdd > 1.26 ? 0.73 : 0.73)}
-.param vaes_above={vdd < 1.17 ? 0.75 : (vdd > 1.26 ? 0.75 : 0.75)}
-.param settle_code={code_below+side}
+* Lowest and highest resting codes at each corner's supply, told apart by that supply, with the
+* V_AES where each rests. They are the codes whose bleed less reference count stayed within the
+* deadband in settled runs of this bench on the schematic slices (doc/datasheet.rst, V_AES budget).
+.param code_below={vdd < 1.17 ? 51 : (vdd > 1.26 ? 14 : 25)}
+.param code_above={vdd < 1.17 ? 54 : (vdd > 1.26 ? 15 : 26)}
+.param vaes_below=0.72 vaes_above=0.75
+.param settle_code={side > 0.5 ? code_above : code_below}
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -35,12 +37,12 @@ meas tran pin_c integ v(npc) from=0.575u to=1.075u
 meas tran pin_s integ v(nps) from=0.575u to=1.075u
 let atten_db = 20*log10(sqrt(load_c^2+load_s^2)/sqrt(pin_c^2+pin_s^2))
 
-* bleed less reference count over a 1 us window, from 25 periods of each ring
+* bleed less reference count over a 1 us window, from 15 periods of each ring
 meas tran tb0 when v(xcore.out_bleed)=0.37 rise=1 from=0.575u
-meas tran tb1 when v(xcore.out_bleed)=0.37 rise=26 from=0.575u
+meas tran tb1 when v(xcore.out_bleed)=0.37 rise=16 from=0.575u
 meas tran tr0 when v(xcore.out_ref)=0.37 rise=1 from=0.575u
-meas tran tr1 when v(xcore.out_ref)=0.37 rise=26 from=0.575u
-let count_error = (25/(tb1-tb0) - 25/(tr1-tr0))*1e-6
+meas tran tr1 when v(xcore.out_ref)=0.37 rise=16 from=0.575u
+let count_error = (15/(tb1-tb0) - 15/(tr1-tr0))*1e-6
 
 meas tran code_held min v(ncode) from=0.2u to=1.1u
 meas tran alarm_max max v(nalarm) from=60n to=1.1u

@@ -11,39 +11,40 @@ module hs_ctrl_cosim (
   output logic [31:0] dout_low
 );
 
-  logic        clk, rst_n, pd, ck_bleed, ck_ref, ck_div, settle;
+  logic        clk, rst_n, sleep, ck_bleed, ck_ref, ck_div, settle;
   logic [6:0]  settle_code;
   logic [32:0] en_n;
   logic [6:0]  code;
   logic [9:0]  n_b, n_r, n_d;
-  logic        ready, alarm_set, alarm;
+  logic        ctrl_rst_n, ready, alarm_set, alarm;
 
-  assign {settle_code, settle, ck_div, ck_ref, ck_bleed, pd, rst_n, clk} = din;
+  // sleep is hs_core's SLEEP: PD high, or VDDA not up yet. A deck whose PD
+  // stays low from the start may feed PD instead.
+  assign {settle_code, settle, ck_div, ck_ref, ck_bleed, sleep, rst_n, clk} = din;
+
+  hs_alarm u_alarm (.clk, .rst_n, .sleep, .set(alarm_set), .ctrl_rst_n, .alarm);
 
   hs_ctrl u_ctrl (
-    .clk, .rst_n, .pd, .ck_bleed, .ck_ref, .ck_div,
+    .clk, .rst_n(ctrl_rst_n), .ck_bleed, .ck_ref, .ck_div,
     .en_n, .ready, .code, .alarm_set, .n_b, .n_r, .n_d
   );
 
-  hs_alarm u_alarm (.set(alarm_set), .pd, .rst_n, .alarm);
-
-  logic [71:0] dout;
-
-  assign dout = {n_d, n_r, n_b, alarm, code, ready, en_n};
-  assign {dout_high, dout_middle, dout_low} = dout;
-
-  // Settled start. With settle high when reset and PD are released, we put
-  // the controller straight into tracking (past window 6, READY high) at
-  // settle_code, one CLK falling edge after its own reset release. The bench
-  // must start V_AES from .ic to match the code.
+  // Settled start. With settle high when hs_alarm releases the controller's
+  // reset, we put it straight into tracking (past window 6, READY high) at
+  // settle_code, one CLK falling edge after that release. Until then the slices
+  // see settle_code too, not the reset state with every unit on, which would
+  // lift V_AES by tenths of a volt. The bench must start V_AES from .ic to
+  // match the code.
   function automatic logic [32:0] enables(input logic [6:0] value);
     for (int i = 0; i < 32; i++)
       enables[i] = !(i < value[6:1]);
     enables[32] = !value[0];
   endfunction
 
+  logic settle_pending = 1'b1;
+
   initial forever begin
-    @(posedge u_ctrl.srst_n);
+    @(posedge ctrl_rst_n);
     if (settle === 1'b1) begin
       @(negedge clk);
       u_ctrl.window = 3'd7;
@@ -52,6 +53,13 @@ module hs_ctrl_cosim (
       u_ctrl.en_n   = enables(settle_code);
       $display("hs_ctrl_cosim: settled start at code %0d, t = %0t", settle_code, $realtime);
     end
+    settle_pending = 1'b0;
   end
+
+  logic [71:0] dout;
+
+  assign dout = {n_d, n_r, n_b, alarm, code, ready,
+                 (settle === 1'b1 && settle_pending) ? enables(settle_code) : en_n};
+  assign {dout_high, dout_middle, dout_low} = dout;
 
 endmodule

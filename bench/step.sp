@@ -7,7 +7,7 @@ Haulshield step: whole macro settled at 1.20 V, VDD stepped to 0.85 V in 100 ns
 .param vsup_start=1.2 vsup_end=0.85 t_ramp=0.5u t_ramp_end=0.6u
 .param t_pd=1n settle=1
 * settled code at 1.20 V for each process corner, told apart by the corner's own supply
-.param settle_code={vdd < 1.17 ? 50 : (vdd > 1.26 ? 20 : 26)}
+.param settle_code={vdd < 1.17 ? 48 : (vdd > 1.26 ? 18 : 25)}
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ

@@ -1,9 +1,12 @@
 // Haulshield slice controller.
 // Each 1 us window (16 CLK cycles) the bleed, reference and divider rings are
 // counted by pairs of ripple counters that take turns, so no ring edge goes
-// uncounted. After PD falls we run one window with all units on, five windows
-// of successive approximation and then track in half-slice steps, while the
-// count comparisons below decide the alarm request for the always-on flop.
+// uncounted. After reset we run one window with all units on, five windows of
+// successive approximation and then track, one slice per window on a large
+// count error and half a slice on a small one, while the count comparisons
+// below decide the alarm request for the always-on flop. The reset comes from
+// hs_alarm on VDD, which holds it until VDDA is up and releases it on a CLK
+// rising edge, so it needs no synchronizer here.
 
 module hs_ctrl #(
   parameter int DEADBAND = 2,
@@ -12,7 +15,6 @@ module hs_ctrl #(
 ) (
   input  logic        clk,
   input  logic        rst_n,
-  input  logic        pd,
   input  logic        ck_bleed,
   input  logic        ck_ref,
   input  logic        ck_div,
@@ -28,22 +30,6 @@ module hs_ctrl #(
   localparam logic [10:0] COUNT_FULL = 11'd1023;
   localparam logic [6:0] CODE_TOP = 7'd65;
   localparam logic [6:0] SAR_TOP = 7'd62;
-
-  // PD also resets every flop, because this block sits behind the header and
-  // powers up with unknown state.
-  logic arst_n;
-  assign arst_n = rst_n & ~pd;
-
-  // Reset release, synchronized to CLK
-  logic [1:0] reset_pipe;
-  logic       srst_n;
-
-  always_ff @(posedge clk or negedge arst_n)
-    if (!arst_n) reset_pipe <= 2'b00;
-    else         reset_pipe <= {reset_pipe[0], 1'b1};
-
-  assign srst_n = reset_pipe[1];
-
   // Window timing
   logic [3:0] cycle;
   logic [2:0] window;
@@ -58,8 +44,8 @@ module hs_ctrl #(
   assign clear_slot = (cycle == 4'd10) || (sar_phase && cycle == 4'd2);
   assign read       = (cycle == 4'd15);
 
-  always_ff @(posedge clk or negedge srst_n)
-    if (!srst_n) begin
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
       cycle  <= 4'd0;
       window <= 3'd0;
       sel    <= 1'b0;
@@ -75,25 +61,25 @@ module hs_ctrl #(
   logic [1:0] clear_b, clear_r, clear_d;
 
   hs_ctrl_ring u_ring_b (
-    .ck(ck_bleed), .arst_n, .sel, .clear(clear_b),
+    .ck(ck_bleed), .arst_n(rst_n), .sel, .clear(clear_b),
     .ring_sel(ring_sel_b), .count0(count_b0), .count1(count_b1)
   );
 
   hs_ctrl_ring u_ring_r (
-    .ck(ck_ref), .arst_n, .sel, .clear(clear_r),
+    .ck(ck_ref), .arst_n(rst_n), .sel, .clear(clear_r),
     .ring_sel(ring_sel_r), .count0(count_r0), .count1(count_r1)
   );
 
   hs_ctrl_ring u_ring_d (
-    .ck(ck_div), .arst_n, .sel, .clear(clear_d),
+    .ck(ck_div), .arst_n(rst_n), .sel, .clear(clear_d),
     .ring_sel(ring_sel_d), .count0(count_d0), .count1(count_d1)
   );
 
   // Select acknowledge
   logic [2:0] ack_meta, ack;
 
-  always_ff @(posedge clk or negedge srst_n)
-    if (!srst_n) begin
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
       ack_meta <= 3'b000;
       ack      <= 3'b000;
     end else begin
@@ -104,8 +90,8 @@ module hs_ctrl #(
   // Clear the idle counter of each ring one cycle before it starts again. A
   // ring whose acknowledge is missing keeps its counter, which then reads as
   // zero anyway.
-  always_ff @(posedge clk or negedge srst_n)
-    if (!srst_n) begin
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
       clear_b <= 2'b00;
       clear_r <= 2'b00;
       clear_d <= 2'b00;
@@ -128,12 +114,12 @@ module hs_ctrl #(
 
   // A stopped or slowed CLK stops the clear pulses, so the count runs on.
   hs_ctrl_watchdog #(.LIMIT(WATCHDOG_LIMIT)) u_watchdog (
-    .ck(ck_bleed), .arst_n, .clear(|clear_b), .trip(watchdog_trip)
+    .ck(ck_bleed), .arst_n(rst_n), .clear(|clear_b), .trip(watchdog_trip)
   );
 
-  always_ff @(posedge clk or negedge srst_n)
-    if (!srst_n) watchdog_sync <= 2'b00;
-    else         watchdog_sync <= {watchdog_sync[0], watchdog_trip};
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) watchdog_sync <= 2'b00;
+    else        watchdog_sync <= {watchdog_sync[0], watchdog_trip};
 
   // Comparisons
   logic floor_low, saturated, target_low, capacity_low, headroom_low;
@@ -157,22 +143,29 @@ module hs_ctrl #(
   // down, so the headroom check waits while the target itself has headroom.
   assign headroom_low = (bleed > divider) && !(divider > reference && stepped_down);
 
+  // V_AES has settled by window 6, so that window alone decides headroom and
+  // READY cannot rise ahead of it. Tracking then asks for two windows in a row.
   logic fault;
 
   assign fault = (window >= 3'd1) && (floor_low || saturated || (target_low && target_prev))
               || (window >= 3'd5) && capacity_low && capacity_prev
-              || (window >= 3'd6) && headroom_low && headroom_prev;
+              || (window == 3'd6) && headroom_low
+              || (window == 3'd7) && headroom_low && headroom_prev;
 
   // Next code
   logic [6:0] code_next;
   logic [5:0] units, trial_bit, kept;
-  logic       step_up, step_down;
+  logic       step_up, step_down, slice_up, slice_down;
 
   assign units     = code[6:1];
   assign trial_bit = 6'd32 >> window;
   assign kept      = (bleed <= reference) ? units : (units & ~trial_bit);
   assign step_up   = (bleed + 11'(DEADBAND) < reference) && (code != CODE_TOP);
   assign step_down = (bleed > reference + 11'(DEADBAND)) && (code != 7'd0);
+
+  // Whole-slice steps beyond twice the deadband, half a slice at the limits
+  assign slice_up   = (bleed + 11'(2 * DEADBAND) < reference) && (code < CODE_TOP - 7'd1);
+  assign slice_down = (bleed > reference + 11'(2 * DEADBAND)) && (code > 7'd1);
 
   always_comb begin
     code_next = code;
@@ -181,9 +174,9 @@ module hs_ctrl #(
     else if (window <= 3'd5)
       code_next = {kept | (trial_bit >> 1), 1'b0};
     else if (step_up)
-      code_next = code + 7'd1;
+      code_next = code + (slice_up ? 7'd2 : 7'd1);
     else if (step_down)
-      code_next = code - 7'd1;
+      code_next = code - (slice_down ? 7'd2 : 7'd1);
   end
 
   // Slice enables
@@ -196,8 +189,8 @@ module hs_ctrl #(
   // Window update
   logic alarm_q;
 
-  always_ff @(posedge clk or negedge srst_n)
-    if (!srst_n) begin
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
       code          <= 7'd64;
       en_n          <= {1'b1, 32'h0};
       ready         <= 1'b0;
@@ -224,8 +217,10 @@ module hs_ctrl #(
       n_d <= divider[9:0];
     end
 
-  // Both sources are sticky flops, so the OR cannot glitch.
-  assign alarm_set = alarm_q | watchdog_trip;
+  // Both sources are sticky flops, so the OR cannot glitch. The reset gates it
+  // too, because a flop can show a one while VDDA ramps, and a static gate
+  // holds alarm_set low from the first few hundred millivolts of VDDA.
+  assign alarm_set = (alarm_q | watchdog_trip) & rst_n;
 
 endmodule
 
@@ -320,3 +315,4 @@ module hs_ctrl_watchdog #(
     else if (edges >= (BITS+1)'(LIMIT)) trip <= 1'b1;
 
 endmodule
+

@@ -7,7 +7,7 @@
 .include hs_slices.spice
 .include hs_sense.spice
 
-.subckt hs_core VDD VDDS VSS VAES VREF PD VDDA PDB CK_BLEED CK_REF CK_DIV
+.subckt hs_core VDD VDDS VSS VAES VREF PD VDDA PDB SLEEP CK_BLEED CK_REF CK_DIV
 + EN_N0 EN_N1 EN_N2 EN_N3 EN_N4 EN_N5 EN_N6 EN_N7 EN_N8 EN_N9 EN_N10 EN_N11 EN_N12 EN_N13 EN_N14 EN_N15 EN_N16 EN_N17 EN_N18 EN_N19 EN_N20 EN_N21 EN_N22 EN_N23 EN_N24 EN_N25 EN_N26 EN_N27 EN_N28 EN_N29 EN_N30 EN_N31 EN_N32
 
 * power-down edge, always on
@@ -15,6 +15,10 @@
 XPDB PDB PD VDD VSS sg13g2_inv_1
 XPDH PDH PD VDD VSS sg13g2_buf_1
 Xheader VDD PDH VDDA hs_header
+
+* controller power-good, always on
+* SLEEP is high while PD is high or VDDA is not up, and hs_alarm holds hs_ctrl in reset on it.
+XSLEEP SLEEP PD VDDA VDD VSS sg13g2_nand2b_1
 
 * gate biases
 Xbias_top VDD VSS PDB VBP hs_bias_top

@@ -3,12 +3,19 @@
 
 module hs_ctrl_reset_tb;
 
-  logic        clk = 1'b0, rst_n, pd;
+  logic        clk = 1'b0, rst_n, pd, sleep, ctrl_rst_n;
   logic        ck_bleed = 1'b0, ck_ref = 1'b0, ck_div = 1'b0;
   logic [32:0] en_n;
   logic [6:0]  code;
   logic [9:0]  n_b, n_r, n_d;
   logic        ready, alarm_set, alarm;
+
+  // VDDA follows PD after a few ns, as the header makes it.
+  logic vdda_up;
+
+  always @(pd) vdda_up <= #5 !pd;
+
+  assign sleep = pd | !vdda_up;
 
   // GATES checks the synthesized netlists instead of the RTL.
 `ifdef GATES
@@ -16,15 +23,17 @@ module hs_ctrl_reset_tb;
 `else
   hs_ctrl dut (
 `endif
-    .clk, .rst_n, .pd, .ck_bleed, .ck_ref, .ck_div,
+    .clk, .rst_n(ctrl_rst_n), .ck_bleed, .ck_ref, .ck_div,
     .en_n, .ready, .code, .alarm_set, .n_b, .n_r, .n_d
   );
 
 `ifdef GATES
-  hs_alarm_gates u_alarm (.set(alarm_set), .pd, .rst_n, .alarm);
+  hs_alarm_gates u_alarm (
 `else
-  hs_alarm u_alarm (.set(alarm_set), .pd, .rst_n, .alarm);
+  hs_alarm u_alarm (
 `endif
+    .clk, .rst_n, .sleep, .set(alarm_set), .ctrl_rst_n, .alarm
+  );
 
   always #31.25 clk = ~clk;
   always #5.1   ck_bleed = ~ck_bleed;
@@ -33,9 +42,9 @@ module hs_ctrl_reset_tb;
 
   // Unknown or floating bits over all outputs
   function automatic int unknown_bits();
-    logic [80:0] all;
+    logic [81:0] all;
     int n;
-    all = {en_n, ready, code, alarm_set, n_b, n_r, n_d, alarm};
+    all = {en_n, ready, code, alarm_set, n_b, n_r, n_d, alarm, ctrl_rst_n};
     n = 0;
     foreach (all[i])
       if (all[i] === 1'bx || all[i] === 1'bz) n++;

@@ -3,51 +3,66 @@
 
 module hs_ctrl_tb;
 
-  // Controller and alarm flop. Inputs start unknown, so that the first reset
-  // is a real edge.
+  // Controller and its always-on part. Inputs start unknown, so that the
+  // first reset is a real edge.
   logic        clk = 1'b0, rst_n, pd;
   logic        ck_bleed = 1'b0, ck_ref = 1'b0, ck_div = 1'b0;
   logic [32:0] en_n;
   logic [6:0]  code;
   logic [9:0]  n_b, n_r, n_d;
-  logic        ready, alarm_set, alarm, alarm_set_iso;
+  logic        ready, alarm_set, alarm, alarm_set_iso, ctrl_rst_n, sleep;
+
+  // VDDA behind the header: up 5 ns after PD falls, lost 50 ns after it
+  // rises. The kit gate on VDD turns that into sleep.
+  logic vdda_up;
+
+  always @(negedge pd) #5  if (pd === 1'b0) vdda_up = 1'b1;
+  always @(posedge pd) #50 if (pd === 1'b1) vdda_up = 1'b0;
+
+  assign sleep = pd | !vdda_up;
 
   hs_ctrl dut (
-    .clk, .rst_n, .pd, .ck_bleed, .ck_ref, .ck_div,
+    .clk, .rst_n(ctrl_rst_n), .ck_bleed, .ck_ref, .ck_div,
     .en_n, .ready, .code, .alarm_set, .n_b, .n_r, .n_d
   );
 
 `ifdef GATES
-  // Gate netlist in lockstep with the RTL, compared on every CLK falling edge
+  // Gate netlists in lockstep with the RTL, compared on every CLK falling edge
   logic [32:0] gates_en_n;
   logic [6:0]  gates_code;
   logic [9:0]  gates_n_b, gates_n_r, gates_n_d;
-  logic        gates_ready, gates_alarm_set;
+  logic        gates_ready, gates_alarm_set, gates_alarm, gates_ctrl_rst_n;
   int          mismatches = 0, compared = 0;
 
   hs_ctrl_gates gates (
-    .clk, .rst_n, .pd, .ck_bleed, .ck_ref, .ck_div,
+    .clk, .rst_n(ctrl_rst_n), .ck_bleed, .ck_ref, .ck_div,
     .en_n(gates_en_n), .ready(gates_ready), .code(gates_code), .alarm_set(gates_alarm_set),
     .n_b(gates_n_b), .n_r(gates_n_r), .n_d(gates_n_d)
   );
 
+  hs_alarm_gates gates_alarm_flop (
+    .clk, .rst_n, .sleep, .set(alarm_set_iso), .ctrl_rst_n(gates_ctrl_rst_n), .alarm(gates_alarm)
+  );
+
   always @(negedge clk)
-    if (rst_n === 1'b1 && pd === 1'b0) begin
+    if (rst_n === 1'b1 && ctrl_rst_n === 1'b1) begin
       compared++;
-      if ({gates_en_n, gates_ready, gates_code, gates_alarm_set, gates_n_b, gates_n_r, gates_n_d}
-          !== {en_n, ready, code, alarm_set, n_b, n_r, n_d}) begin
+      if ({gates_en_n, gates_ready, gates_code, gates_alarm_set, gates_n_b, gates_n_r, gates_n_d,
+           gates_alarm, gates_ctrl_rst_n}
+          !== {en_n, ready, code, alarm_set, n_b, n_r, n_d, alarm, ctrl_rst_n}) begin
         if (mismatches < 5)
-          $display("gates differ at %0t: code %0d/%0d n_b %0d/%0d alarm_set %b/%b",
-                   $time, gates_code, code, gates_n_b, n_b, gates_alarm_set, alarm_set);
+          $display("gates differ at %0t: code %0d/%0d n_b %0d/%0d alarm_set %b/%b alarm %b/%b",
+                   $time, gates_code, code, gates_n_b, n_b, gates_alarm_set, alarm_set,
+                   gates_alarm, alarm);
         mismatches++;
       end
     end
 `endif
 
-  // The controller is unpowered in PD, so the flop sees an unknown set then.
-  assign alarm_set_iso = pd ? 1'bx : alarm_set;
+  // The controller is unpowered while VDDA is down, so its set is unknown then.
+  assign alarm_set_iso = vdda_up ? alarm_set : 1'bx;
 
-  hs_alarm u_alarm (.set(alarm_set_iso), .pd, .rst_n, .alarm);
+  hs_alarm u_alarm (.clk, .rst_n, .sleep, .set(alarm_set_iso), .ctrl_rst_n, .alarm);
 
   // Clock
   real clk_half = 31.25;
@@ -59,15 +74,16 @@ module hs_ctrl_tb;
   end
 
   // Ring plant. The bleed ring speeds up by 1 % per half-slice above the
-  // target code, and the divider ring can dip in the last quarter of a window.
-  real f_ref = 100.0, f_div = 125.0, f_dip = 40.0, slope = 0.01;
+  // target code, down to a floor, and the divider ring can dip in the last
+  // quarter of a window.
+  real f_ref = 100.0, f_div = 125.0, f_dip = 40.0, slope = 0.01, f_floor = 5.0;
   int  target = 41;
   bit  stop_ref = 1'b0, stop_div = 1'b0, dip = 1'b0;
 
   function automatic real f_bleed();
     real f;
     f = f_ref * (1.0 + slope * (int'(code) - target));
-    return (f < 5.0) ? 5.0 : f;
+    return (f < f_floor) ? f_floor : f;
   endfunction
 
   always begin
@@ -98,7 +114,7 @@ module hs_ctrl_tb;
   int windows_done = 0;
 
   always @(posedge clk)
-    if (dut.srst_n && dut.read) windows_done <= windows_done + 1;
+    if (ctrl_rst_n && dut.read) windows_done <= windows_done + 1;
 
   task automatic wait_windows_done(input int n);
     wait (windows_done >= n);
@@ -134,6 +150,7 @@ module hs_ctrl_tb;
   task automatic defaults();
     f_ref = 100.0;
     f_div = 125.0;
+    f_floor = 5.0;
     target = 41;
     stop_ref = 1'b0;
     stop_div = 1'b0;
@@ -149,8 +166,9 @@ module hs_ctrl_tb;
   string text;
 
   initial begin
-    int sar_code, start, above;
-    bit ok, fell;
+    int sar_code, start, above, prev, expected, wrong, slices, halves, least_margin, low_min, top_max;
+    int targets[4];
+    bit ok, fell, saw_set;
 
     #1;
 
@@ -301,9 +319,99 @@ module hs_ctrl_tb;
       wait_windows_done(windows_done + 1);
       if (n_b > n_d) above++;
     end
-    ok &= !alarm && (alarm_window < 0) && (above >= 35);
+    ok &= !alarm && (alarm_window < 0) && (above >= 15) && (int'(code) <= target + 3);
     $sformat(text, "n_b above n_d in %0d windows, code %0d, alarm %0b", above, code, alarm);
     verdict("idle_legal", ok, text);
+
+    // wake_1v05: VDD at 1.05 V puts VDIV at 0.78 V, between VREF and a V_AES
+    // held near 0.81 V, so n_b passes n_d from wake-up while n_d stays above n_r.
+    defaults();
+    f_div = 105.0;
+    f_floor = 110.0;
+    alarm_window = -1;
+    least_margin = 1000;
+    wake();
+    repeat (7) begin
+      wait_windows_done(windows_done + 1);
+      if (int'(n_d) - int'(n_r) < least_margin) least_margin = int'(n_d) - int'(n_r);
+    end
+    ok = alarm && dut.alarm_q && !ready && (alarm_window >= 0) && (alarm_window <= 7) && (n_b > n_d);
+    repeat (5) begin
+      wait_windows_done(windows_done + 1);
+      if (int'(n_d) - int'(n_r) < least_margin) least_margin = int'(n_d) - int'(n_r);
+    end
+    ok &= alarm && !ready && (least_margin > 0);
+    $sformat(text, "alarm after window %0d, ready %0b, n_b %0d, n_d %0d, n_d - n_r at least %0d",
+             alarm_window, ready, n_b, n_d, least_margin);
+    verdict("wake_1v05", ok, text);
+
+    // track_slice: every tracking step against the counts that made it, while
+    // the target walks down, up, below code 0 and beyond code 65
+    defaults();
+    alarm_window = -1;
+    wake();
+    wait_windows_done(10);
+    targets = '{21, 61, -20, 90};
+    wrong = 0;
+    slices = 0;
+    halves = 0;
+    low_min = 100;
+    top_max = 0;
+    foreach (targets[i]) begin
+      target = targets[i];
+      repeat (40) begin
+        prev = code;
+        wait_windows_done(windows_done + 1);
+        expected = prev;
+        if (int'(n_b) + 2 < int'(n_r) && prev != 65)
+          expected = prev + ((int'(n_b) + 4 < int'(n_r) && prev < 64) ? 2 : 1);
+        else if (int'(n_b) > int'(n_r) + 2 && prev != 0)
+          expected = prev - ((int'(n_b) > int'(n_r) + 4 && prev > 1) ? 2 : 1);
+        if (code != expected) begin
+          if (wrong < 3)
+            $display("track_slice: code %0d to %0d at n_b %0d, n_r %0d, expected %0d",
+                     prev, code, n_b, n_r, expected);
+          wrong++;
+        end
+        if (code == prev + 2 || code == prev - 2) slices++;
+        if (code == prev + 1 || code == prev - 1) halves++;
+        if (code < low_min) low_min = code;
+        if (code > top_max) top_max = code;
+      end
+    end
+    ok = (wrong == 0) && (slices >= 20) && (halves >= 2) && (low_min == 0) && (top_max == 65);
+    $sformat(text, "%0d wrong steps, %0d whole-slice and %0d half-slice steps, code from %0d to %0d",
+             wrong, slices, halves, low_min, top_max);
+    verdict("track_slice", ok, text);
+
+    // powerup_reset: hs_ctrl comes up requesting an alarm, with its window
+    // and code unknown, while hs_alarm still holds its reset
+    defaults();
+    alarm_window = -1;
+    wake();
+    @(posedge vdda_up);
+    dut.alarm_q = 1'b1;
+    dut.u_watchdog.trip = 1'b1;
+    dut.window = 3'bx;
+    dut.code = 7'bx;
+    #0.1;
+    ok = (dut.alarm_q === 1'b1) && (dut.u_watchdog.trip === 1'b1) && (ctrl_rst_n === 1'b0);
+    saw_set = 1'b0;
+    fork
+      begin
+        wait (ctrl_rst_n === 1'b1);
+      end
+      begin
+        forever @(alarm_set_iso, alarm) if (alarm_set_iso !== 1'b0 || alarm !== 1'b0) saw_set = 1'b1;
+      end
+    join_any
+    disable fork;
+    ok &= !saw_set && (alarm_set === 1'b0) && (alarm === 1'b0);
+    wait_windows_done(10);
+    ok &= !alarm && (alarm_window < 0) && ready;
+    $sformat(text, "set or alarm seen under reset %0b, alarm %b, ready at window 10 %0b",
+             saw_set, alarm, ready);
+    verdict("powerup_reset", ok, text);
 
 `ifdef GATES
     $sformat(text, "%0d of %0d CLK edges differ", mismatches, compared);
