@@ -10,15 +10,22 @@ LEAVES := $(patsubst xschem/%.sch,%,$(wildcard xschem/*.sch))
 NETLISTS := $(patsubst %,$(BUILD)/xschem/%.spice,$(LEAVES))
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists layouts words sim check plots records xtrtol_check load_stop start_after_ready wake_0v95 crossed clean
+.PHONY: all netlists layouts words sim check plots plot_deps records xtrtol_check load_stop start_after_ready wake_0v95 crossed clean
 
 all: netlists ctrl words layouts
 
 include ctrl.mk
 include $(wildcard layout/*.mk)
 
-# Drawn blocks: each layout/CELL.mk adds its GDS to LAYOUT_GDS
-layouts: $(LAYOUT_GDS)
+# Drawn blocks: each layout/CELL.mk adds its GDS to LAYOUT_GDS. Magic's extraction of each, through
+# signoff extract (which also runs the LVS match), is cut down to one device a transistor.
+PEX := $(patsubst build/gds/%.gds,build/pex/%.spice,$(LAYOUT_GDS))
+layouts: $(LAYOUT_GDS) $(PEX)
+
+build/pex/%.spice: build/gds/%.gds signoff/%.toml scripts/merge_fingers.tcl $(NETLISTS)
+	@mkdir -p $(@D)
+	signoff extract signoff/$*.toml $* > build/pex/$*.log 2>&1 || { cat build/pex/$*.log; exit 1; }
+	tclsh scripts/merge_fingers.tcl build/extracted/$*.spice $@
 
 netlists: $(NETLISTS)
 
@@ -46,18 +53,21 @@ check: all verif
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 	@echo "== signoff/pending"; grep -v '^#' signoff/pending
 
-# Datasheet plot: the regulate stimulus at tt, run by hand with its waveforms kept (about 40 CPU-minutes)
+# Datasheet plots: the wake-up is the regulate stimulus at tt with its waveforms kept (about 20
+# CPU-minutes, through signoff so that the drawn blocks are extracted), and the two layouts.
 PLOTS := $(BUILD)/plots
-plots: doc/wakeup_tt.png
-doc/wakeup_tt.png: bench/wakeup_plot.sp bench/harness.spice scripts/plot_wakeup.py | all
-	rm -rf $(PLOTS) && mkdir -p $(PLOTS)
-	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(PLOTS)/
-	sed -e 's#$$ROOT/build/ctrl/hs_ctrl_cosim.vvp#./hs_ctrl_cosim.vvp#' -e 's#^\.include \.\./#.include $(CURDIR)/#' \
-	    -e 's#^\.include hs_load#.include $(CURDIR)/bench/hs_load#' bench/harness.spice > $(PLOTS)/harness.spice
-	cp bench/wakeup_plot.sp $(PLOTS)/
-	ln -s $(CURDIR)/$(BUILD)/ctrl/hs_ctrl_cosim.vvp $(PLOTS)/hs_ctrl_cosim.vvp
-	cd $(PLOTS) && ngspice -b wakeup_plot.sp > wakeup_plot.log 2>&1
-	python3 scripts/plot_wakeup.py $(PLOTS)/wakeup_tt.txt $@
+PLOT_PYTHON ?= python3
+plots: plot_deps doc/wakeup_tt.png layout_plots
+plot_deps:
+	@$(PLOT_PYTHON) -c 'import matplotlib, numpy' 2>/dev/null || { \
+	  echo "make plots: matplotlib or numpy is missing for $(PLOT_PYTHON); installing both from PyPI"; \
+	  $(PLOT_PYTHON) -m pip install --quiet matplotlib numpy; }
+	@$(PLOT_PYTHON) -c 'import matplotlib, numpy' || { \
+	  echo "make plots: matplotlib and numpy are needed for the plots and could not be installed" >&2; exit 1; }
+doc/wakeup_tt.png: bench/wakeup_plot.sp bench/harness.spice scripts/plot_wakeup.py | all plot_deps
+	rm -rf $(PLOTS)
+	signoff sim $(SWEEPS) wakeup_plot --corner tt --out $(PLOTS)
+	$(PLOT_PYTHON) scripts/plot_wakeup.py $(PLOTS)/spec/wakeup_plot/tt/wakeup_tt.txt $@
 
 # Recorded runs outside CI. Each keeps what signoff printed, a failed run too, in doc/records/NAME.txt.
 RECORDS := doc/records

@@ -1,5 +1,5 @@
 Haulshield wake-up waveforms at tt for the datasheet plot (make plots)
-* Same harness and stimulus as the regulate bench, run by hand at the typical corner.
+* Same harness and stimulus as the regulate bench, run at the typical corner by make plots.
 
 .param vdd=1.2 vref=0.74
 .param vsup_start={vdd} vsup_end={vdd} t_ramp=1 t_ramp_end=2
@@ -19,5 +19,7 @@ linearize
 set wr_singlescale
 set wr_vecnames
 wrdata wakeup_tt.txt v(vaes) v(ncode) v(nready) v(nalarm) i(Vsup) i(Vmload)
+meas tran vaes_end avg v(vaes) from=7.3u to=8.3u
+print vaes_end
 .endc
 .end

@@ -93,3 +93,49 @@ Knee alarm flag at the stop point
   to the last timepoint, which the measure window missed by rounding. Every run then reported no
   alarm. The flag now comes from the run ending before its full length, and the supply at the alarm
   is read one nanosecond before the end.
+
+XSPICE instances tripled the time steps
+  Every whole-macro deck took about three times the timepoints it needed, because ngspice lowers
+  trtol to 1 for the whole circuit when a deck holds any XSPICE instance. Each deck with d_cosim now
+  sets xtrtol=7, which doc/xtrtol.rst checks against a run without it.
+
+Settled starts began with every slice on
+  The settled decks deposit the tracking code one CLK edge after hs_ctrl leaves reset, and until
+  then the slices saw the reset state, 32 units on. At ff_hot that lifted V_AES by about half a
+  volt before the deposit, and the step bench saw 0.80 V instead of 0.74 V just before its step.
+  The cosim wrapper now drives the settled code's enables from time zero.
+
+Slice array wires and DRC
+  The first slice layout drew wires only to their centre lines, which left narrow metal1 junctions
+  at corners (M1.a), and wires drawn out from gate-pad centres came within 0.14 to 0.16 um of
+  neighbouring metal (M1.b). The tap strips stopped 0.2 um from the n-well edge where 0.24 um is
+  needed (NW.e), and a gate-tie via in the dummies sat next to the generator's own via (V1.b).
+  Wires now have square ends and stop at the pad centres, taps are inset by 0.35 um, and the
+  dummies tie their gates on metal2.
+
+Top-level labels without metal under them
+  Magic moved the port labels of the slice array to "space", because the top cell had no paint
+  under them, and LVS found no ports. Each label now sits on a small metal pad in the top cell.
+
+Delay chain on VDDA as the controller's power-good
+  A chain of kit delay cells on VDDA was tried first as the release of hs_ctrl's reset, to avoid
+  leakage on the always-on supply. On transistors its output rose with the 2 ns VDDA ramp and
+  released the reset after 0.3 ns. The release is now two always-on CLK flops behind a kit gate
+  that senses VDDA.
+
+alarm_set pulse with the reset held
+  In the power-up bench alarm_set reached 0.66 VDD while VDDA ramped, even with hs_ctrl's reset
+  held, because the flops' outputs follow their own supply before the reset takes hold. alarm_set
+  is now gated by the reset, and hs_alarm ignores it until the release.
+
+Power-up bench time step
+  The header's inrush through the 0.5 ohm supply stopped the power-up bench with "timestep too
+  small" on the supply node at reltol 1e-3. The deck runs at reltol 1e-4.
+
+Power-up bench start state
+  The flops start 50 mV towards a one from .ic, and at ff_hot that lead leaked away within about
+  300 ns, so the old reset scheme no longer failed when PD fell at 300 ns. PD falls at 150 ns.
+
+Release flops never reset in the RTL bench
+  With sleep already high at time zero, the release flops' asynchronous clear saw no edge and
+  hs_ctrl stayed unknown. The bench starts VDDA unknown, so that sleep has an edge.
