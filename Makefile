@@ -51,6 +51,7 @@ sim: all
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 check: all verif
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+	@echo "== simulation CPU"; tclsh scripts/bench_cpu.tcl $(patsubst signoff/%.toml,build/signoff/%,$(CONFIGS))
 	@echo "== signoff/pending"; grep -v '^#' signoff/pending
 
 # Datasheet plots: the wake-up is the regulate stimulus at tt with its waveforms kept (about 20

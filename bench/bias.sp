@@ -119,5 +119,6 @@ echo "vbc_drift_mv = $&vbc_drift_mv"
 echo "itop_ua = $&itop_ua"
 echo "icas_ua = $&icas_ua"
 echo "islice_ua = $&islice_ua"
+rusage time
 .endc
 .end

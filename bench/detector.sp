@@ -71,5 +71,6 @@ meas tran n_d find v(n_d) at=3.15u
 let f_div_mhz = n_d
 print alarm n_b n_r n_d f_div_mhz
 rusage totiter
+rusage time
 .endc
 .end

@@ -49,5 +49,6 @@ meas tran alarm_max max v(nalarm) from=60n to=1.1u
 let alarms = alarm_max gt 0.5
 print vaes_min vaes_max atten_db count_error code_held alarms
 rusage totiter
+rusage time
 .endc
 .end

@@ -41,5 +41,6 @@ let t_last = t_end - 1e-9
 meas tran alarm_vdd find v(vdd) at=$&t_last
 print atten_at_alarm_db alarm_vdd alarmed
 rusage totiter
+rusage time
 .endc
 .end

@@ -47,5 +47,6 @@ meas tran alarm_max max v(nalarm) from=0.125u to=12.125u
 let alarms = alarm_max gt 0.5
 print vaes_top alarms
 rusage totiter
+rusage time
 .endc
 .end

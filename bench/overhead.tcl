@@ -67,6 +67,7 @@ meas tran islices avg i(Vmslices) from=1.125u to=2.125u
 let iovh_macro_ua = (-isup-islices)*1e6
 meas tran vaes_avg avg v(vaes) from=1.125u to=2.125u
 print iovh_macro_ua vaes_avg
+rusage time
 .endc
 .end
 }]

@@ -48,5 +48,6 @@ meas tran vdda_pd avg v(vdda) from=0.5u to=1u
 meas tran vaes_pd avg v(vaes) from=0.5u to=1u
 print ipd_ua vdda_pd vaes_pd
 rusage totiter
+rusage time
 .endc
 .end

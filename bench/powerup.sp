@@ -72,5 +72,6 @@ let alarm_pulses = (alarm_set_max gt 0.5) + (alarm gt 0.5) gt 0
 
 print alarm_pulses alarm_set_max alarm vdda_up_ns sleep_ns release_ns ion_pd_na
 rusage totiter
+rusage time
 .endc
 .end

@@ -52,5 +52,6 @@ let alarms = alarm_max gt 0.5
 
 print atten_db iload_ua ipin_ua iovh_macro_ua atten_code_steps vaes_min vaes_max code_pp code_end wake_us alarms
 rusage totiter
+rusage time
 .endc
 .end

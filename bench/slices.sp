@@ -92,5 +92,6 @@ ac lin 1 20meg 20meg
 let ipin = mag(i(vsup))
 let atten_db = -20*log10(ipin)
 echo "atten_db = $&atten_db"
+rusage time
 .endc
 .end

@@ -34,5 +34,6 @@ meas tran vaes_pre avg v(vaes) from=0.2u to=0.5u
 meas tran code_pre avg v(ncode) from=0.2u to=0.5u
 print alarm_delay_us alarm_pre vaes_pre code_pre
 rusage totiter
+rusage time
 .endc
 .end

@@ -48,5 +48,6 @@ meas tran alarm_low integ alarm_low_v from=200n to=13.3125u
 let alarm_us = alarm_low*1e6
 print wake_us alarm_us
 rusage totiter
+rusage time
 .endc
 .end

@@ -58,15 +58,15 @@ that stands for it is named instead.
      - ALARM in an always-on flop that only RST_N clears; target headroom checked from window 1 and
        capacity from window 5, so ALARM is decided when READY rises.
      - controller cases ``wake_low_supply`` and ``pd_pulses``; the whole-macro wake-up at
-       0.95 V is pending (``wake_at_0v95``).
+       0.95 V, ``make wake_0v95`` (doc/records/wake_0v95_ss_cold.txt).
    * - R7
      - VREF lost late in a count interval froze the reference counter at 93 % of a normal count, and no
        alarm followed.
      - high
      - Window select acknowledged back into the CLK domain, a count without its acknowledge reads as
        zero, counters cleared asynchronously while disabled.
-     - controller cases ``ring_stop_ref`` and ``ring_stop_div``; the detector run with VREF removed is
-       pending (``detector_vref_lost``).
+     - controller cases ``ring_stop_ref`` and ``ring_stop_div``; the detector bench with VREF at
+       0 V at every corner, row ``vref_lost``.
    * - R8
      - CLK slowed to 0.5 MHz saturated every count, so no comparison could trip; a stopped CLK froze
        ALARM.
@@ -121,8 +121,8 @@ A later reading of the plan found two more cases, both of which hold for the pla
      - high
      - The headroom alarm is held off while n_d exceeds n_r and the code stepped down in the previous
        window. The target-headroom alarm stays active.
-     - controller case ``idle_legal``; the whole-macro load stop at every corner is pending
-       (``regulate_load_stop``).
+     - controller case ``idle_legal``; the whole-macro load stop and restart at ss_cold,
+       ``make load_stop`` (doc/records/load_stop_ss_cold.txt).
    * - R14
      - A user holding the accelerator idle until READY lets the successive approximation settle on the
        bleed current alone (about 5 slices at ss_cold); once the load starts, V_AES collapses for about
@@ -131,5 +131,97 @@ A later reading of the plan found two more cases, both of which hold for the pla
      - The load sequence is part of the port definition: the accelerator's clock must run from PD
        falling, so that the wake-up sees the rated load. The regulate bench runs the load from PD
        falling.
-     - regulate bench (load running from PD falling); the start-after-READY run is pending
-       (``regulate_start_after_ready``).
+     - regulate bench (load running from PD falling); the load held back until READY at tt,
+       ``make start_after_ready`` (doc/records/start_after_ready_tt.txt).
+
+Review of the first cut
+-----------------------
+
+The first cut was read as a design review, from its netlists, its clean-clone CI run and waveforms
+of the whole macro settled at tt and ss_cold, and a second reading of the revised plan followed.
+R24 and R25 belong to the controller's overhead and the model, which come next.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R15
+     - A CI run took 88 minutes on 8 cores and 370 to 490 CPU-minutes, because any XSPICE instance
+       makes ngspice take about three times the timepoints.
+     - high
+     - xtrtol=7 in every deck with d_cosim, checked in doc/xtrtol.rst; step and knee start settled
+       near their events with the biases from .ic; the extracted blocks are simulated with one device
+       a transistor.
+     - ``make xtrtol_check``; the README's cost table from the clean-clone run.
+   * - R16
+     - At ss_cold the accelerator's clock bank stopped while its data went on. V_AES rose to 1.06 V,
+       both slice devices went into triode, and tracking needed about 45 windows with the headroom
+       alarm held off.
+     - high
+     - The datasheet's ports give the load contract and what a stop costs; tracking moves a whole
+       slice a window on a large count error (R23).
+     - ``make load_stop`` (doc/records/load_stop_ss_cold.txt).
+   * - R17
+     - The loop rests anywhere within its deadband, and a settled start at tt reached 0.791 V with
+       58.4 dB against the 0.777 V and 62.2 dB that the regulate bench saw.
+     - medium
+     - V_AES and attenuation are shown with the loop resting at the lowest and the highest code of
+       its deadband at every corner, and the datasheet gives the V_AES budget with measured terms.
+     - edges bench; rows ``vaes_min_edges``, ``vaes_max_edges``, ``attenuation_edges``.
+   * - R18
+     - hs_ctrl powers up behind the header with PD already low, so its flops start at random and
+       alarm_set can pulse while ALARM's flop listens.
+     - high
+     - A kit gate on VDD senses VDDA, and two always-on CLK flops in hs_alarm hold hs_ctrl's reset
+       until two CLK edges after VDDA is up. hs_alarm ignores alarm_set until then, and alarm_set is
+       gated by the reset.
+     - powerup bench on transistors at every corner, flops started towards a one; row
+       ``powerup_alarm``; controller case ``powerup_reset``.
+   * - R19
+     - The overhead row has no figure, and the controller on transistors drew about 93 uA after
+       reset against its 40 uA budget.
+     - high
+     - Open: the controller's current by clock domain on transistors comes with R24.
+     - pending ``haulshield:spec:overhead``.
+   * - R20
+     - The trip bench included the rings and divider directly, so it would stay on the schematic
+       once hs_sense is drawn.
+     - medium
+     - The trip bench instantiates hs_sense.
+     - trip bench in both signoff/haulshield.toml and signoff/hs_sense.toml.
+   * - R21
+     - ``make plots`` stopped at ``import matplotlib`` on a fresh machine.
+     - low
+     - The plots target checks matplotlib and numpy and installs them from PyPI, with a message.
+     - ``make plots``.
+   * - R22
+     - READY rose at the end of window 6 while the two-window headroom check could fire only at the
+       end of window 7.
+     - medium
+     - Window 6 decides headroom on its own, the two-window filter runs from window 7, and READY
+       needs every check clear.
+     - controller case ``wake_1v05``; regulate bench (wake_us is READY, alarms at 1.14 V);
+       ``make wake_0v95``.
+   * - R23
+     - Tracking moved half a slice a window where one slice is specified.
+     - medium
+     - One slice a window beyond twice the deadband, half a slice beyond the deadband.
+     - controller case ``track_slice``; regulate rows ``loop_stability``; ``make load_stop``.
+   * - R24
+     - The controller's ring-rate flops break the overhead budget, and its share must be on
+       transistors.
+     - high
+     - Open for the controller's overhead work.
+     - pending ``haulshield:spec:overhead``, ``ctrl_current``.
+   * - R25
+     - The model's agreement row cannot see a circuit fault, because the model is refitted from the
+       same netlist.
+     - medium
+     - Open for the model: a row on the model's own attenuation, and circuit faults in blocks that
+       stay schematic (the bias generator fault here already is).
+     - pending ``model``, ``fault_circuit_model``.
