@@ -41,11 +41,13 @@ Rckl ckl_s ckl 50
 .control
 set num_threads=1
 save i(Vsup) v(vdda) v(vaes)
-tran 2n 1u
-meas tran isup avg i(Vsup) from=0.5u to=1u
+* The supply current is leakage plus what CLK and the load's clock cost at the always-on inputs,
+* so two CLK cycles after the start do. Each timepoint of the 9,800 transistors costs about 0.3 s.
+tran 2n 0.4u
+meas tran isup avg i(Vsup) from=0.275u to=0.4u
 let ipd_ua = -isup*1e6
-meas tran vdda_pd avg v(vdda) from=0.5u to=1u
-meas tran vaes_pd avg v(vaes) from=0.5u to=1u
+meas tran vdda_pd avg v(vdda) from=0.275u to=0.4u
+meas tran vaes_pd avg v(vaes) from=0.275u to=0.4u
 print ipd_ua vdda_pd vaes_pd
 rusage totiter
 rusage time
