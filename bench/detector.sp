@@ -60,13 +60,14 @@ set num_threads=1
 * XSPICE bridges would force trtol to 1 (see doc/xtrtol.rst)
 set xtrtol=7
 save v(alarm) v(n_b) v(n_r) v(n_d)
-tran 2n 3.2u
-meas tran alarm_max max v(alarm) from=60n to=3.2u
+tran 2n 2.2u
+meas tran alarm_max max v(alarm) from=60n to=2.2u
 let alarm = alarm_max gt 0.5
-* counts of window 2, read after its end at 3.125 us
-meas tran n_b find v(n_b) at=3.15u
-meas tran n_r find v(n_r) at=3.15u
-meas tran n_d find v(n_d) at=3.15u
+* counts of window 1, read after its end at 2.125 us; by then both two-window filters have had
+* their two reads
+meas tran n_b find v(n_b) at=2.15u
+meas tran n_r find v(n_r) at=2.15u
+meas tran n_d find v(n_d) at=2.15u
 * a window is 1 us, so the divider ring's count is its frequency in MHz
 let f_div_mhz = n_d
 print alarm n_b n_r n_d f_div_mhz

@@ -1,12 +1,12 @@
-Haulshield knee: whole macro settled at 1.00 V, VDD falling 20 mV per window until ALARM
+Haulshield knee: whole macro settled at 0.99 V, VDD falling 20 mV per window until ALARM
 * The controller starts settled (cosim wrapper deposit; V_AES, biases and divider tap from .ic).
-* Windows end at 0.125 us + k us. The alarm comes near 0.93 to 0.95 V, so 1.00 V leaves about
-* two windows of ramp before the checks see the first low window.
+* Windows end at 0.125 us + k us. Earlier runs from 1.05 V raised ALARM at 0.93 to 0.96 V, so the
+* ramp starts a little above that and the alarm comes in the second to fourth window.
 
 .param vdd=1.2 vref=0.74
-.param vsup_start=1.00 vsup_end=0.85 t_ramp=0.125u t_ramp_end=7.625u
+.param vsup_start=0.99 vsup_end=0.85 t_ramp=0.125u t_ramp_end=7.125u
 .param t_pd=1n settle=1
-* settled code at 1.00 V for each process corner, told apart by the corner's own supply
+* settled code at 0.99 V for each process corner, told apart by the corner's own supply
 .param settle_code={vdd < 1.17 ? 58 : (vdd > 1.26 ? 32 : 32)}
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
