@@ -22,9 +22,11 @@ include $(wildcard layout/*.mk)
 PEX := $(patsubst build/gds/%.gds,build/pex/%.spice,$(LAYOUT_GDS))
 layouts: $(LAYOUT_GDS) $(PEX)
 
+# The block's own configuration names this netlist, so the extraction reads a copy without it.
 build/pex/%.spice: build/gds/%.gds signoff/%.toml scripts/merge_fingers.tcl $(NETLISTS)
 	@mkdir -p $(@D)
-	signoff extract signoff/$*.toml $* > build/pex/$*.log 2>&1 || { cat build/pex/$*.log; exit 1; }
+	sed '/^extracted = /d' signoff/$*.toml > build/pex/$*.toml
+	signoff extract build/pex/$*.toml $* > build/pex/$*.log 2>&1 || { cat build/pex/$*.log; exit 1; }
 	tclsh scripts/merge_fingers.tcl build/extracted/$*.spice $@
 
 netlists: $(NETLISTS)
