@@ -1,6 +1,8 @@
 * hs_sense: bleed ring and bank, reference and divider replicas, divider
 
-.include ../build/xschem/hs_ring.spice
+* The drawn core is matched against this netlist, so hs_ring comes without its estimated wire loads
+* (layout/hs_sense.mk); the extracted capacitance takes their place.
+.include ../build/layout/hs_ring.spice
 .include ../build/xschem/hs_divider.spice
 
 .subckt hs_sense VDDA VSS VAES VREF RUN OUT_BLEED OUTB_BLEED OUT_REF OUTB_REF OUT_DIV OUTB_DIV
@@ -18,8 +20,9 @@ Xbank VAES VSS RUN bank_out bank_outb hs_bank
 
 * divider and replica decoupling
 Xdivider VDDA VSS VDIV hs_divider
-* 9.6 pF: same as the divider's, so the two replica rails ripple alike
-Xref_decap VREF VSS cap_cmim w=80e-6 l=80e-6 m=1
+* 9.7 pF: same as the divider's, so the two replica rails ripple alike; four units, since one MIM
+* may not exceed 5625 um2
+Xref_decap VREF VSS cap_cmim w=40e-6 l=40e-6 m=4
 
 .ends
 
@@ -35,7 +38,4 @@ XM5 OUTB nand VR VR sg13_lv_pmos w=0.53u l=1.68u ng=1 m=40
 XM6 OUTB nand VSS VSS sg13_lv_nmos w=0.265u l=1.68u ng=1 m=40
 XM7 OUT OUTB VR VR sg13_lv_pmos w=0.53u l=1.68u ng=1 m=40
 XM8 OUT OUTB VSS VSS sg13_lv_nmos w=0.265u l=1.68u ng=1 m=40
-* 40 fF: the rings' own wire loads together
-XC1 OUT VSS cparasitic C=40f
-XC2 OUTB VSS cparasitic C=40f
 .ends hs_bank
