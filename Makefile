@@ -22,11 +22,11 @@ include $(wildcard layout/*.mk)
 PEX := $(patsubst build/gds/%.gds,build/pex/%.spice,$(LAYOUT_GDS))
 layouts: $(LAYOUT_GDS) $(PEX)
 
-# The block's own configuration names this netlist, so the extraction reads a copy without it.
+# The block's own configuration names this netlist through its [vars] entry extracted, which the
+# extraction that makes it takes away.
 build/pex/%.spice: build/gds/%.gds signoff/%.toml scripts/merge_fingers.tcl $(NETLISTS)
 	@mkdir -p $(@D)
-	sed '/^extracted = /d' signoff/$*.toml > build/pex/$*.toml
-	signoff extract build/pex/$*.toml $* > build/pex/$*.log 2>&1 || { cat build/pex/$*.log; exit 1; }
+	signoff extract -D extracted= signoff/$*.toml $* > build/pex/$*.log 2>&1 || { cat build/pex/$*.log; exit 1; }
 	tclsh scripts/merge_fingers.tcl build/extracted/$*.spice $@
 
 netlists: $(NETLISTS)
