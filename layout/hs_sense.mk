@@ -16,11 +16,7 @@ build/gds/hs_sense.gds: layout/hs_sense.tcl layout/add_extblock.py
 # extracted capacitance replaces and which no layout can match
 netlists: build/layout/hs_ring.spice
 
-# Extraction with the configuration's own extracted netlist taken away, since that is what it makes
-build/pex/hs_sense.spice: build/gds/hs_sense.gds signoff/hs_sense.toml scripts/merge_fingers.tcl build/layout/hs_ring.spice $(NETLISTS)
-	@mkdir -p $(@D)
-	signoff extract -D extracted= signoff/hs_sense.toml hs_sense > build/pex/hs_sense.log 2>&1 || { cat build/pex/hs_sense.log; exit 1; }
-	tclsh scripts/merge_fingers.tcl build/extracted/hs_sense.spice $@
+build/pex/hs_sense.spice: build/layout/hs_ring.spice
 
 build/layout/hs_ring.spice: build/xschem/hs_ring.spice
 	@mkdir -p $(@D)

@@ -1,4 +1,4 @@
-# hs_sense layout: three counted rings in common centroid inside the bleed bank, rppd divider, replica decoupling
+# hs_sense layout: three counted rings side by side inside the bleed bank, rppd divider, replica decoupling
 # Run from the project root; writes build/gds/hs_sense.gds.
 
 drc off
@@ -168,7 +168,7 @@ foreach {x orientation sign} [list $c1 "" -1 $c2 h 1] {
 
 # Ring array
 # Rows 0 to 10, the counted row in the middle. Bank rows alternate X and Y halves (4 rings' worth each).
-# The counted row is dummy, A B C (X halves), C B A (Y halves), dummy: A bleed, B reference, C divider.
+# The counted row is dummy, A, B, C, dummy: A bleed, B reference, C divider.
 load hs_sense -force
 
 set columns 8
@@ -185,7 +185,7 @@ set vss_x -5.8
 
 set y 0
 for {set row 0} {$row < $rows} {incr row} {
-    set channel [expr {$row == $counted ? 19.4 : 3.5}]
+    set channel [expr {$row == $counted + 1 ? 7.1 : 3.5}]
     if {$row > 0} { set y [expr {$y + 5.4 + 0.4 + $channel}] }
     set row_y($row) $y
     set channel_bottom($row) [expr {$y - $channel + 0.3}]
@@ -193,29 +193,19 @@ for {set row 0} {$row < $rows} {incr row} {
 set array_top [expr {$row_y([expr {$rows - 1}]) + 5.4}]
 set array_bottom [expr {$channel_bottom(0) - 0.3}]
 
-# The counted rows' tracks are far apart: at the bank's pitch, neighbours add some 10 fF to a ring node.
 proc track_y {row k} {
-    set pitch [expr {$row == $::counted ? 1.4 : $::pitch}]
-    return [expr {$::row_y($row) - 0.5 - $k * $pitch}]
+    return [expr {$::row_y($row) - 0.5 - $k * $::pitch}]
 }
 
-proc track {row k x1 x2 {layer metal2}} {
+proc track {row k x1 x2} {
     set y [track_y $row $k]
-    set half [expr {$row == $::counted ? 0.1 : 0.14}]
-    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+    rect metal2 $x1 [expr {$y - 0.14}] $x2 [expr {$y + 0.14}]
 }
 
-# Pin stub from the half's via down to its track; a stub with no track ends under the rail
-proc pin {row x ystart k {end -1}} {
-    if {$end < 0} { set end $k }
-    set bottom [expr {$k >= 0 ? [track_y $row $end] - 0.2 : $::row_y($row) - 0.3}]
-    rect metal3 [expr {$x - 0.13}] $bottom [expr {$x + 0.13}] [expr {$ystart + 0.18}]
-    if {$k < 0} { return }
-    if {$row == $::counted && $k < 13} {
-        stack 3 5 $x [track_y $row $k]
-    } else {
-        via 2 $x [track_y $row $k]
-    }
+# Pin stub from the half's via down to its track
+proc pin {row x ystart k} {
+    rect metal3 [expr {$x - 0.13}] [expr {[track_y $row $k] - 0.2}] [expr {$x + 0.13}] [expr {$ystart + 0.18}]
+    via 2 $x [track_y $row $k]
 }
 
 set x_pins {nand -1.065 out 0 en 3.2 stack 2.28}
@@ -252,86 +242,71 @@ for {set row 0} {$row < $rows} {incr row} {
         continue
     }
 
-    # counted row: a group of Metal5 tracks for each ring (nand, OUT, OUTB), C nearest the row, then B
-    # and A, with VSS tracks around each group, and RUN last on Metal2. Rings that share wire
-    # capacitance lock to each other, so the groups are shielded on both sides and in the layer below.
-    # Every ring track spans A's halves and every ring stub reaches the last group, so that the three
-    # rings carry the same wire.
-    foreach k {1 2 3 5 6 7 9 10 11} { track $row $k [expr {$slot_width + 0.6}] [expr {7 * $slot_width - 1.6}] metal5 }
-    foreach k {0 4 8 12} {
-        track $row $k 2.9 [expr {7 * $slot_width - 1.6}] metal5
-        stack 3 5 3.1 [track_y $row $k]
-    }
-    stack 1 3 3.1 [expr {$y + 0.3}]
-    rect metal3 2.97 [expr {[track_y $row 12] - 0.2}] 3.23 [expr {$y + 0.5}]
-    track $row 13 [expr {[dict get $bus_x run] - 0.15}] [expr {4 * $slot_width}]
-    via 2 [dict get $bus_x run] [track_y $row 13]
-    set order {dummy x:0 x:1 x:2 y:2 y:1 y:0 dummy}
+    # counted row
+    # Each ring is its inverter half, mirrored, back to back with its NAND half on one well, so that
+    # nand and OUT link over a few um and the three rings are one drawing repeated. Their nodes stay
+    # some 5 um from the next ring's, which keeps ring-to-ring coupling near 0.005 fF without shields.
+    place half_dummy 0 $y
+    place half_dummy [expr {7 * $slot_width}] $y
+    set run_y [expr {$y - 1.5}]
+    set nand_y [expr {$y + 1.9}]
+    set pin_y [expr {$y + $ymid}]
+    foreach ring {0 1 2} {
+        set x0 [expr {(2 + 2 * $ring) * $slot_width}]
+        set ring_x($ring) $x0
+        place half_y $x0 $y h
+        place half_x $x0 $y
 
-    # A VSS Metal4 plane between the stubs and the tracks shields the crossings; each stub's via
-    # to its own track passes through a hole.
-    set plane_x1 [expr {$slot_width + 0.6}]
-    set plane_x2 [expr {7 * $slot_width - 1.3}]
-    rect metal4 $plane_x1 [expr {[track_y $row 11] - 0.7}] $plane_x2 [expr {[track_y $row 1] + 0.7}]
-    for {set column 1} {$column < 7} {incr column} {
-        lassign [split [lindex $order $column] :] kind ring
-        set first [expr {1 + 4 * (2 - $ring)}]
-        set x0 [expr {$column * $slot_width + $c1}]
-        if {$kind eq "x"} {
-            set holes [list [expr {$x0 - 1.065}] $first $x0 [expr {$first + 1}]]
-        } else {
-            set holes [list [expr {$x0 - 1.065}] [expr {$first + 2}] $x0 $first [expr {$x0 + 4.265}] [expr {$first + 1}]]
-        }
-        foreach {x k} $holes {
-            box [um [expr {$x - 0.5}]] [um [expr {[track_y $row $k] - 0.5}]] [um [expr {$x + 0.5}]] [um [expr {[track_y $row $k] + 0.5}]]
-            erase metal4
-        }
-    }
-    foreach k {4 8} { via 4 [expr {$plane_x1 + 0.6}] [track_y $row $k] }
+        # seam
+        rect nwell [expr {$x0 - $nwell_x1}] [expr {$y + 2.3}] [expr {$x0 + $nwell_x1}] [expr {$y + 5.4}]
+        rect psd [expr {$x0 - 0.3}] [expr {$y + 0.05}] [expr {$x0 + 0.3}] [expr {$y + 0.55}]
+        rect psc [expr {$x0 - 0.45}] [expr {$y + 0.15}] [expr {$x0 + 0.45}] [expr {$y + 0.45}]
 
-    for {set column 0} {$column < $columns} {incr column} {
-        set x [expr {$column * $slot_width}]
-        lassign [split [lindex $order $column] :] kind ring
-        if {$kind eq "dummy"} {
-            place half_dummy $x $y
-            continue
-        }
-        set first [expr {1 + 4 * (2 - $ring)}]
-        if {$kind eq "x"} {
-            place half_x $x $y
-            foreach {name k} [list nand $first out [expr {$first + 1}] en 13 stack -1] {
-                set ystart [expr {$name eq "stack" ? $y + $yn - 0.095 : $y + $ymid}]
-                pin $row [expr {$x + $c1 + [dict get $x_pins $name]}] $ystart $k [expr {$k >= 0 && $k < 13 ? 11 : $k}]
-            }
-        } else {
-            place half_y $x $y
-            foreach {name k} [list outb [expr {$first + 2}] nand $first out [expr {$first + 1}]] {
-                pin $row [expr {$x + $c1 + [dict get $y_pins $name]}] [expr {$y + $ymid}] $k 11
-            }
-        }
-    }
+        # nand on Metal3, under the OUTB pin
+        rect metal3 [expr {$x0 - 2.13}] [expr {$nand_y - 0.13}] [expr {$x0 + 1.065}] [expr {$nand_y + 0.13}]
+        rect metal3 [expr {$x0 - 2.13}] [expr {$nand_y - 0.13}] [expr {$x0 - 1.87}] $pin_y
+        rect metal3 [expr {$x0 + 0.805}] [expr {$nand_y - 0.13}] [expr {$x0 + 1.065}] $pin_y
 
-    # Replica rails, each on its own Metal4 track over the row
-    set rail_y(vaes) [expr {$y + 2.4}]
-    set rail_y(vref) [expr {$y + 3.6}]
-    set rail_y(vdiv) [expr {$y + 4.8}]
-    foreach {net first last} {vaes 0 1 vref 2 2 vdiv 3 4 vref 5 5 vaes 6 7} {
+        # OUT straight across on Metal4
+        via 3 [expr {$x0 - $c2 - 1.065}] $pin_y
+        via 3 [expr {$x0 + $c1}] $pin_y
+        rect metal4 [expr {$x0 - $c2 - 1.265}] [expr {$pin_y - 0.13}] [expr {$x0 + $c1 + 0.2}] [expr {$pin_y + 0.13}]
+
+        # OUTB pad, repeated here for its label
+        rect metal3 [expr {$x0 - $c1 + 0.865}] [expr {$pin_y - 0.2}] [expr {$x0 - $c1 + 1.265}] [expr {$pin_y + 0.2}]
+
+        # enable, down to RUN
+        set en_x [expr {$x0 + $c2}]
+        rect metal3 [expr {$en_x - 0.13}] [expr {$run_y - 0.2}] [expr {$en_x + 0.13}] [expr {$pin_y + 0.18}]
+        via 2 $en_x $run_y
+    }
+    rect metal2 [expr {[dict get $bus_x run] - 0.15}] [expr {$run_y - 0.14}] [expr {$ring_x(2) + $c2 + 0.2}] [expr {$run_y + 0.14}]
+    via 2 [dict get $bus_x run] $run_y
+
+    # Replica rails: a Metal1 strip over each ring's taps, up to its own Metal4 track above the row
+    set rail_y(vaes) [expr {$y + 6.4}]
+    set rail_y(vref) [expr {$y + 7.4}]
+    set rail_y(vdiv) [expr {$y + 8.4}]
+    set riser(0) [expr {$ring_x(0) + 4.5}]
+    set riser(3) [expr {$ring_x(1) + 4.5}]
+    set riser(5) [expr {$ring_x(2) + 4.5}]
+    set riser(7) [expr {7 * $slot_width + 3.1}]
+    foreach {net first last} {vaes 0 2 vref 3 4 vdiv 5 6 vaes 7 7} {
         set x1 [expr {$first * $slot_width + 0.2}]
         set x2 [expr {$last * $slot_width + 7.0}]
         rect metal1 $x1 [expr {$y + 4.5}] $x2 [expr {$y + 5.1}]
-        set xs [expr {$first * $slot_width + 3.1}]
+        set xs $riser($first)
         stack 1 3 $xs [expr {$y + 4.8}]
-        rect metal3 [expr {$xs - 0.15}] [expr {$rail_y($net) - 0.15}] [expr {$xs + 0.15}] [expr {$y + 4.95}]
+        rect metal3 [expr {$xs - 0.15}] [expr {$y + 4.65}] [expr {$xs + 0.15}] [expr {$rail_y($net) + 0.15}]
         via 3 $xs $rail_y($net)
     }
-    # All three rail tracks cross the whole row, so that every ring sees the same Metal4 above it.
     rect metal4 [expr {$vaes_x - 0.4}] [expr {$rail_y(vaes) - 0.3}] $array_right [expr {$rail_y(vaes) + 0.3}]
-}
 
-# Ring outputs, labelled on their tracks
-set ports {10 OUT_BLEED 11 OUTB_BLEED 6 OUT_REF 7 OUTB_REF 2 OUT_DIV 3 OUTB_DIV}
-foreach {k name} $ports {
-    port_label $name metal5 [expr {7 * $slot_width - 1.8}] [track_y $counted $k]
+    # Ring outputs, labelled on their pads
+    foreach {ring name} {0 BLEED 1 REF 2 DIV} {
+        port_label OUT_$name metal4 [expr {$ring_x($ring) - 4.0}] $pin_y
+        port_label OUTB_$name metal3 [expr {$ring_x($ring) - $c1 + 1.065}] $pin_y
+    }
 }
 
 # Bank buses and supply trunks
@@ -428,8 +403,8 @@ via 3 $riser_x $vdiv_y
 
 # Replica rails to their capacitors
 set vref_x [expr {$port_x + 2.0}]
-rect metal4 0 [expr {$rail_y(vref) - 0.3}] [expr {$vref_x + 0.4}] [expr {$rail_y(vref) + 0.3}]
-rect metal4 0 [expr {$rail_y(vdiv) - 0.3}] [expr {$riser_x + 0.3}] [expr {$rail_y(vdiv) + 0.3}]
+rect metal4 [expr {$riser(3) - 0.4}] [expr {$rail_y(vref) - 0.3}] [expr {$vref_x + 0.4}] [expr {$rail_y(vref) + 0.3}]
+rect metal4 [expr {$riser(5) - 0.4}] [expr {$rail_y(vdiv) - 0.3}] [expr {$riser_x + 0.3}] [expr {$rail_y(vdiv) + 0.3}]
 rect metal4 [expr {$riser_x - 0.3}] [expr {$rail_y(vdiv) - 0.3}] [expr {$riser_x + 0.3}] [expr {$vdiv_y + 0.3}]
 
 # Decoupling: 2 x 2 units of 40 um x 40 um each, plates joined by straps
