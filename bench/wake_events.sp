@@ -10,6 +10,9 @@ Haulshield wake-up events: the macro woken from PD with the load held back or th
 .lib cornerCAP.lib cap_typ
 .include harness.spice
 .param t_load_on={load_on}
+* At ss_cold and 0.95 V the run stopped with "timestep too small" at the end of window 0 under
+* reltol 1e-3.
+.option reltol=1e-4
 
 .control
 set num_threads=1
