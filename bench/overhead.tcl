@@ -47,25 +47,26 @@ spit $run/harness.spice $harness
 file copy -force $root/bench/settled.spice $run/settled.spice
 
 # The macro settled at rated load; the controller draws nothing in d_cosim.
-# Windows end at 1.125 us + k us, and window 1 is measured.
+# Windows end at 0.125 us + k us. The biases start settled, so window 0 is measured over 19 load
+# periods.
 spit $run/macro.sp [string map [list @VDD@ $vdd @VREF@ $vref] {overhead, macro settled at rated load
 .include header.spice
 .include cells.spice
 .param vdd=@VDD@ vref=@VREF@
 .param vsup_start={vdd} vsup_end={vdd} t_ramp=1 t_ramp_end=2
 .param t_pd=1n settle=1
-.param settle_code=27
+.param settle_code=25
 .include harness.spice
 .include settled.spice
 .control
 set num_threads=1
 set xtrtol=7
 save i(Vsup) i(Vmslices) v(vaes)
-tran 2n 2.15u
-meas tran isup avg i(Vsup) from=1.125u to=2.125u
-meas tran islices avg i(Vmslices) from=1.125u to=2.125u
+tran 2n 1.125u
+meas tran isup avg i(Vsup) from=0.15u to=1.1u
+meas tran islices avg i(Vmslices) from=0.15u to=1.1u
 let iovh_macro_ua = (-isup-islices)*1e6
-meas tran vaes_avg avg v(vaes) from=1.125u to=2.125u
+meas tran vaes_avg avg v(vaes) from=0.15u to=1.1u
 print iovh_macro_ua vaes_avg
 rusage time
 .endc
