@@ -107,12 +107,16 @@ wake_0v95: all
 # Each block's shortest bench at the crossed corners, nominal devices
 CROSSED := sweeps/crossed.toml
 CROSSED_CORNERS := ss_hot ff_hot_low ff_cold ss_cold_bcs ff_hot_wcs
-CROSSED_BENCHES := bias detector trip slices
+CROSSED_BENCHES ?= bias detector trip slices
+# detector as in the quiet row (V_AES at its band top), slices at both ends of the V_AES band
+CROSSED_AT_detector := --at vaes=0.8
+CROSSED_AT_slices := --at vaes=0.68,0.8
 crossed: all
 	@mkdir -p $(RECORDS)
 	@status=0; for bench in $(CROSSED_BENCHES); do for corner in $(CROSSED_CORNERS); do \
-	  { echo "# make crossed: signoff sim $(CROSSED) $$bench --corner $$corner --samples 0"; \
-	    signoff sim $(CROSSED) $$bench --corner $$corner --samples 0 --out $(RECORD_RUNS)/crossed_$${bench}_$$corner 2>&1; \
+	  at=""; [ $$bench = detector ] && at="$(CROSSED_AT_detector)"; [ $$bench = slices ] && at="$(CROSSED_AT_slices)"; \
+	  { echo "# make crossed: signoff sim $(CROSSED) $$bench --corner $$corner --samples 0 $$at"; \
+	    signoff sim $(CROSSED) $$bench --corner $$corner --samples 0 $$at --out $(RECORD_RUNS)/crossed_$${bench}_$$corner 2>&1; \
 	    code=$$?; echo "# exit $$code"; } > $(RECORDS)/crossed_$${bench}_$$corner.txt; \
 	  [ $$code -eq 0 ] || status=1; head -3 $(RECORDS)/crossed_$${bench}_$$corner.txt; done; done; exit $$status
 

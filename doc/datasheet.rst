@@ -9,8 +9,11 @@ how many slices are on so that their current matches the average load. The same 
 oscillator counts to decide whether the slices still have headroom, and raises ALARM when an attacker
 lowers VDD far enough to push them out of saturation.
 
-Figures below name the run that made them. All of them come from schematic netlists (no layout is
-drawn yet) simulated in ngspice 45 with the kit's models, the controller in Icarus through d_cosim.
+Figures below name the run that made them and say whether they come from the extracted layout or
+the schematic. They are simulated in ngspice 45 with the kit's models, the controller in Icarus
+through d_cosim. The slice array is drawn, and every whole-macro bench simulates its extracted
+netlist. The sensing core is drawn and signed off on its own, but the whole-macro benches still
+simulate its schematic (see Layout).
 
 Ports
 -----
@@ -50,25 +53,43 @@ Ports
      - output
      - slices on, in half-slice steps (0 to 65)
 
-The accelerator's clock must run from PD falling. The wake-up search sizes the slice array for the
-load that it sees during windows 1 to 5, so an accelerator held idle until READY would find about
-five slices on at ss_cold and pull V_AES far out of band when it starts, for tens of windows, with
-READY high and no ALARM. The regulate testbench runs the load from the start for this reason.
+Load contract
+-------------
+
+The accelerator is the macro's rated load. Its clock must run from PD falling until PD rises, at
+rated activity, and it idles with dummy operations rather than a stopped clock. The wake-up search
+sizes the slice array for the load that it sees in windows 1 to 5, so an accelerator held idle
+until READY finds too few slices on when it starts (``make start_after_ready``, recorded in
+doc/records/start_after_ready_tt.txt).
+
+When the accelerator stops or drops its activity at a legal supply anyway, V_AES rises until the
+bleed absorbs the surplus, and the slices leave saturation. Tracking then sheds a whole slice per
+window while the count error is beyond twice the deadband, so protection is lost for about one
+window per slice of surplus current. At ss_cold a stopped clock bank (four fifths of the load) is
+about 15 slices of surplus, so about 15 us. The headroom alarm is held off while the code steps
+down and the divider count is above the reference count, because the supply is legal, and this
+hold-off lasts as long as the stepping does. The target-headroom alarm stays armed throughout.
+``make load_stop`` records such a stop and restart at ss_cold window by window
+(doc/records/load_stop_ss_cold.txt).
 
 Operation
 ---------
 
-After PD falls, the bias generators settle within about 0.6 us and the controller counts windows
-of 16 CLK cycles. Window 0 turns every unit slice on to charge V_AES. Windows 1 to 5 search the
-unit count by successive approximation, bits 16 down to 1, keeping a bit while the bleed ring's
-count n_b is at most the reference ring's n_r. From window 6 the code tracks in half-slice steps
-whenever n_b and n_r differ by more than two counts, and READY rises at the end of window 6 if no
-alarm is pending.
+After PD falls, the header powers VDDA and a kit gate on VDD senses it. hs_alarm, on the always-on
+supply, holds hs_ctrl in reset until two CLK edges after VDDA is up, and ignores hs_ctrl's alarm
+request until then, so that flops powering up at random cannot set ALARM. The bias generators
+settle within about 0.6 us and the controller counts windows of 16 CLK cycles. Window 0 turns every
+unit slice on to charge V_AES. Windows 1 to 5 search the unit count by successive approximation,
+bits 16 down to 1, keeping a bit while the bleed ring's count n_b is at most the reference ring's
+n_r. From window 6 the code tracks, one slice per window while n_b and n_r differ by more than
+four counts and half a slice while they differ by more than two. Window 6 decides the headroom
+check on its own, and READY rises at its end only if no check has failed. CLK must run at
+wake-up, or hs_ctrl stays in reset and READY stays low.
 
 The bleed ring and its bank run on V_AES. They are both the loop's sensor and a fast local load
 that damps V_AES between code steps. The reference ring runs on VREF and the divider ring on an
 rppd divider at 0.745 VDD. All three counted rings are one cell, so their comparison follows corner,
-temperature, load and slice count. ALARM is set when n_b passes n_d in two consecutive windows
+temperature, load and slice count. ALARM is set when n_b passes n_d in window 6 or in two consecutive windows after it
 (headroom), when n_d falls below n_r in two consecutive windows (target headroom), when the code
 is at its top and n_b stays below n_r (capacity), when n_r is below its floor, when any count
 saturates, or when the bleed-domain watchdog sees too many bleed edges without a window select.
@@ -76,8 +97,8 @@ ALARM lives in an always-on flop that only RST_N clears.
 
 The headroom alarm is held off while n_d exceeds n_r and the code stepped down in the previous
 window. When the accelerator stops at a legal supply the surplus slice current lifts V_AES above
-VDIV for many windows while tracking sheds half a slice a window, and without the hold-off that
-would latch a false ALARM. The target-headroom alarm stays active throughout.
+VDIV for many windows while tracking sheds the surplus, and without the hold-off that would latch a
+false ALARM. The target-headroom alarm stays active throughout.
 
 Wake-up
 -------
@@ -179,7 +200,8 @@ Controller
 A ring must give two edges within one CLK period (above about 32 MHz) for its count to be
 acknowledged in time; a slower ring reads as zero, which raises ALARM.
 
-Note that hs_ctrl sits behind the header, so when PD falls its supply is still ramping while its
-own PD input is already low. Its flops could power up without a reset and request an alarm. The
-PD edge to hs_ctrl must be released only once VDDA is up; the current testbenches run the
-controller in d_cosim, which does not show this, and the delayed release is not designed yet.
+hs_ctrl sits behind the header and powers up with VDDA. Its reset comes from hs_alarm on VDD, which
+releases it on the second CLK rising edge after the kit gate XSLEEP sees VDDA above about half of
+VDD, and hs_alarm's own flop takes no alarm request before that. bench/powerup.sp shows the alarm
+path on transistors waking from PD at every corner with its flops started towards an alarm
+(row ``powerup_alarm``). The two always-on release flops add about 84 nA at ff_hot in power-down.

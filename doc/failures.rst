@@ -139,3 +139,65 @@ Power-up bench start state
 Release flops never reset in the RTL bench
   With sleep already high at time zero, the release flops' asynchronous clear saw no edge and
   hs_ctrl stayed unknown. The bench starts VDDA unknown, so that sleep has an edge.
+
+Magic's extraction one device a finger
+  Magic writes every finger of a multi-finger transistor as its own device, so the extracted slice
+  array had 1,051 devices against the schematic's 264 and the sensing core 352 against 32, and the
+  whole-macro benches slowed down accordingly. The build now merges fingers that share gate, bulk
+  and both channel nets into one device with the schematic's total width and finger count
+  (scripts/merge_fingers.tcl), and signoff simulates that netlist. The slice bench reads 1.5 to
+  2 dB more attenuation on it than on the per-finger netlist, because the kit's model spreads a
+  device's fringe capacitance over its fingers while separate one-finger devices each carry it whole.
+
+Extraction of a netlist that the configuration already names
+  signoff extract stopped with "there is no file" on a clean build, because the block's
+  configuration names the merged netlist that the extraction is about to make. The build extracts
+  with -D extracted=, which takes that entry away.
+
+Planted layout fault caught by the build
+  With the extraction in the build, the planted well fault broke `make layouts` in signoff's copy,
+  which is no catch. The fault rebuilds only the GDS, and signoff's LVS finds it.
+
+One cap_cmim of 80 x 80 um
+  A single MIM may not exceed 5625 um2 (MIM.g), and the kit's generator clamps a side at 30 um.
+  Each 9.7 pF decoupling capacitor of the sensing core is four 40 x 40 um units, in the schematics
+  too.
+
+NMOS of 0.265 um width
+  The generator centres the channel and draws 0.27 um, which LVS refuses as more than 1 % off. The
+  layout script trims 5 nm off the channel and the diffusion edge next to it.
+
+First DRC of the sensing core
+  Taps were painted without diffusion around their contacts (Cnt.c, Cnt.g2), lone via pads were
+  below the Metal2 and Metal3 area minimum, capacitor straps sat too close to the plates (M5.f,
+  TM1.b), and one Metal4 sliver remained. All were redrawn.
+
+Wire loads that LVS cannot match
+  signoff reads the kit's cparasitic estimates as ideal capacitors and refuses a schematic that holds
+  them. The sensing core's netlist takes hs_ring without its two estimates (build/layout/hs_ring.spice),
+  and hs_divider and hs_bank no longer carry theirs, since the extracted capacitance replaces them.
+
+Rings slowed and locked by their wiring
+  The first sensing core split each counted ring into a NAND half and an inverter half placed in
+  common centroid five slots apart, joined by long Metal5 tracks. That put 13 to 16 fF on each ring
+  node, and the rings ran at 29 MHz at 0.74 V against 63 MHz on the schematic, below the 32 MHz
+  that the controller's acknowledge needs. Adjacent tracks also coupled the rings by about 0.3 fF,
+  enough for them to lock near equal frequency. Shielding cured the locking but not the speed. Each
+  ring is now drawn back to back in one well with short links, which leaves 2.0 to 2.7 fF a node
+  (mostly the long-gate devices' own poly), 55 MHz at tt and 0.005 fF between rings, and gives up
+  the common centroid (signoff/pending).
+
+Trip bench on the extracted core
+  The bank pulled the bleed ring's supply through the bench's 10 ohm and 100 pF V_AES hold, a 70 ns
+  settling time read the divider ring 1.6 % slow, and a three-step secant search gave one sample
+  with no figure and one extrapolated to 952 mV. V_AES now carries 300 pF as in the macro, the
+  settling time is 150 ns again, and the search is a four-run regula falsi inside 0.94 to 1.04 V.
+
+Divider ratio after drawing
+  Unit segments of 16 and 21 put the extracted trip at 998.5 mV, because the drawn rings load the
+  divider more than the schematic's did. Three and ten units of 2 x 29.4 um bring it to 983 to
+  988 mV; four and thirteen give 997 mV, no closer.
+
+Wake-up into 0.95 V stopped
+  The wake-up at ss_cold into 0.95 V stopped with "timestep too small" at the end of window 0 under
+  reltol 1e-3. The wake-up events deck runs at reltol 1e-4.
