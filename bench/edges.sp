@@ -10,8 +10,8 @@ Haulshield deadband edges: V_AES and attenuation with the loop resting at either
 * Lowest and highest resting codes at each corner's supply, told apart by that supply, with the
 * V_AES where each rests: the lowest and highest codes whose bleed less reference count stayed
 * within the two-count deadband in runs of this bench at neighbouring codes (doc/datasheet.rst).
-.param code_below={vdd < 1.17 ? 54 : (vdd > 1.26 ? 14 : 26)}
-.param code_above={vdd < 1.17 ? 57 : (vdd > 1.26 ? 15 : 27)}
+.param code_below={vdd < 1.17 ? 51 : (vdd > 1.26 ? 14 : 25)}
+.param code_above={vdd < 1.17 ? 54 : (vdd > 1.26 ? 15 : 26)}
 .param vaes_below=0.72 vaes_above=0.75
 .param settle_code={side > 0.5 ? code_above : code_below}
 .lib cornerMOSlv.lib mos_tt
