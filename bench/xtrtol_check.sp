@@ -18,16 +18,16 @@ set xtrtol=7
 save v(vaes) v(nlc) v(nls) v(npc) v(nps) v(xcore.out_bleed) v(xcore.out_ref) v(xcore.out_div)
 tran 2n 2.15u
 
-* ring frequencies over about 60 periods inside window 1
+* ring frequencies over 40 periods inside window 1
 meas tran tb0 when v(xcore.out_bleed)=0.37 rise=1 from=1.15u
-meas tran tb1 when v(xcore.out_bleed)=0.37 rise=61 from=1.15u
+meas tran tb1 when v(xcore.out_bleed)=0.37 rise=41 from=1.15u
 meas tran tr0 when v(xcore.out_ref)=0.37 rise=1 from=1.15u
-meas tran tr1 when v(xcore.out_ref)=0.37 rise=61 from=1.15u
+meas tran tr1 when v(xcore.out_ref)=0.37 rise=41 from=1.15u
 meas tran td0 when v(xcore.out_div)=0.3 rise=1 from=1.15u
-meas tran td1 when v(xcore.out_div)=0.3 rise=61 from=1.15u
-let f_bleed_mhz = 60/(tb1-tb0)/1e6
-let f_ref_mhz = 60/(tr1-tr0)/1e6
-let f_div_mhz = 60/(td1-td0)/1e6
+meas tran td1 when v(xcore.out_div)=0.3 rise=41 from=1.15u
+let f_bleed_mhz = 40/(tb1-tb0)/1e6
+let f_ref_mhz = 40/(tr1-tr0)/1e6
+let f_div_mhz = 40/(td1-td0)/1e6
 let bleed_minus_ref = f_bleed_mhz-f_ref_mhz
 let div_minus_ref = f_div_mhz-f_ref_mhz
 

@@ -12,7 +12,7 @@ The check
 ---------
 
 bench/xtrtol_check.sp starts the macro settled at tt (code 26, V_AES, biases and divider tap from
-.ic), runs 2.15 us and measures window 1 (1.15 to 2.10 us): the three ring frequencies from 60
+.ic), runs 2.15 us and measures window 1 (1.15 to 2.10 us): the three ring frequencies from 40
 periods each, V_AES and the 20 MHz attenuation. ``make xtrtol_check`` runs it as it stands and with
 the xtrtol line removed, through ``signoff sim sweeps/sweeps.toml``, and keeps both outputs in
 doc/records/xtrtol_on_tt.txt and doc/records/xtrtol_off_tt.txt.
