@@ -108,8 +108,9 @@ wake_0v95: all
 CROSSED := sweeps/crossed.toml
 CROSSED_CORNERS := ss_hot ff_hot_low ff_cold ss_cold_bcs ff_hot_wcs
 CROSSED_BENCHES ?= bias detector trip slices
-# detector as in the quiet row (V_AES at its band top), slices at both ends of the V_AES band
-CROSSED_AT_detector := --at vaes=0.8
+# detector as in the quiet row (V_AES at its band top, VREF present; signoff also holds these runs
+# to the VREF-lost row, which does not apply), slices at both ends of the V_AES band
+CROSSED_AT_detector := --at vaes=0.8 --at vref=0.74
 CROSSED_AT_slices := --at vaes=0.68,0.8
 crossed: all
 	@mkdir -p $(RECORDS)
