@@ -21,3 +21,46 @@ We accept xtrtol=7 where it moves the bleed and divider count differences agains
 by less than 0.25 counts per window (an eighth of the tracking deadband), V_AES by less than
 0.5 mV, and the attenuation by less than 1 dB.
 
+Result
+------
+
+The record of ``make xtrtol_check`` (extracted slice array, schematic sensing core, tt) gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - xtrtol unset
+     - xtrtol=7
+     - Difference
+     - Tolerance
+   * - bleed less reference, counts per window
+     - 2.184
+     - 2.106
+     - 0.08
+     - 0.25
+   * - divider less reference, counts per window
+     - 23.93
+     - 23.73
+     - 0.21
+     - 0.25
+   * - V_AES average
+     - 753.43 mV
+     - 753.22 mV
+     - 0.21 mV
+     - 0.5 mV
+   * - attenuation at 20 MHz
+     - 60.90 dB
+     - 61.03 dB
+     - 0.13 dB
+     - 1 dB
+   * - Newton iterations
+     - 148,748
+     - 60,743
+     -
+     -
+
+Every figure stays within its tolerance, and the run takes 2.4 times fewer iterations. The
+divider count difference comes closest to its tolerance, and it only sets how far the detector
+sits from its trip. The analysis times (1,441 s and 506 s) were taken with other runs sharing the
+machine.
