@@ -65,12 +65,19 @@ doc/records/start_after_ready_tt.txt).
 When the accelerator stops or drops its activity at a legal supply anyway, V_AES rises until the
 bleed absorbs the surplus, and the slices leave saturation. Tracking then sheds a whole slice per
 window while the count error is beyond twice the deadband, so protection is lost for about one
-window per slice of surplus current. At ss_cold a stopped clock bank (four fifths of the load) is
-about 15 slices of surplus, so about 15 us. The headroom alarm is held off while the code steps
-down and the divider count is above the reference count, because the supply is legal, and this
-hold-off lasts as long as the stepping does. The target-headroom alarm stays armed throughout.
-``make load_stop`` records such a stop and restart at ss_cold window by window
-(doc/records/load_stop_ss_cold.txt).
+window per slice of surplus current. The headroom alarm is held off while the code steps down and
+the divider count is above the reference count, because the supply is legal, and this hold-off
+lasts as long as the stepping does. The target-headroom alarm stays armed throughout.
+
+``make load_stop`` records a stop and restart at ss_cold window by window
+(doc/records/load_stop_ss_cold.txt, extracted slice array, schematic sensing core). The clock bank
+stops in window 2 and restarts in window 7, while the data inverters go on. Within a window V_AES
+rises to 1.06 V, the attenuation of the remaining data current falls to 30 to 33 dB, and the code
+steps down one slice a window (51 to 39 over six windows). When the clock bank restarts, the code
+is short by about six slices, V_AES drops to 0.657 V, below its band, and the code climbs one
+slice a window again. No alarm is raised in either direction. An accelerator that stops must
+therefore expect its rail to sag below 0.68 V for several windows when it starts again, and
+protection to be reduced while it is stopped.
 
 Operation
 ---------
@@ -106,11 +113,70 @@ Wake-up
 .. image:: wakeup_tt.png
    :alt: V_AES, CODE, READY and the load and pin currents from PD falling at tt
 
-The plot is made by ``make plots``, which runs bench/wakeup_plot.sp (the regulate stimulus, by hand
-at tt, schematic netlists) and scripts/plot_wakeup.py. PD falls at 0.2 us. In window 0 every unit
+``make plots`` runs bench/wakeup_plot.sp (the regulate stimulus at tt, through signoff, so with the
+extracted slice array) and redraws the plot with scripts/plot_wakeup.py. The plot shown was drawn
+by the first cut's run on schematic netlists, before the controller's repairs, and has not been
+redrawn since; the regulate bench of this cut gives the same wake-up time. PD falls at 0.2 us. In window 0 every unit
 slice is on and V_AES overshoots to about 1.1 V, which is why the headroom check waits for window 6.
 The search then tries 16, 8, 12, 14 and 13 units and ends on 12 (code 24), and READY rises at
 7.3 us with V_AES at about 0.74 V. The pin current stays flat while the load draws its 20 MHz pulses.
+
+Results
+-------
+
+The README's results table holds every row of the specification and of the project, with its
+limit, figure, run and whether the figure comes from the extracted layout or the schematic. The
+figures below come from the same clean-clone CI run.
+
+V_AES budget
+------------
+
+V_AES is set by the loop to where the bleed ring counts as fast as the reference ring, within the
+tracking deadband of two counts. The edges bench starts the macro settled at the lowest and the
+highest code at which the loop rests at each corner, and measures V_AES and the attenuation over
+ten load periods with the code held (rows ``vaes_min_edges``, ``vaes_max_edges``,
+``attenuation_edges``; extracted slice array, schematic sensing core, nominal devices).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - tt
+     - ss_cold
+     - ff_hot
+   * - resting codes, lowest and highest
+     - 25, 26
+     - 51, 54
+     - 14, 15
+   * - count error at those codes (bleed less reference)
+     - -2.5, +1.0
+     - -1.7, +2.1
+     - -2.3, +1.5
+   * - load ripple within a window, peak to peak
+     - 46 mV
+     - 55 to 60 mV
+     - 45 to 48 mV
+   * - resting point across the deadband (mid-ripple, lowest to highest code)
+     - 20 mV
+     - 26 mV
+     - 33 mV
+   * - V_AES extremes
+     - 0.706 to 0.772 V
+     - 0.707 to 0.790 V
+     - 0.698 to 0.778 V
+   * - attenuation at 20 MHz
+     - 60.4 to 61.9 dB
+     - 63.2 to 63.9 dB
+     - 54.5 to 57.6 dB
+
+The band holds at every corner with the loop at either edge, but the margin is below the 20 mV
+that we aim for: 18 mV at the bottom (ff_hot) and 10 mV at the top (ss_cold). At ff_hot a half
+slice moves V_AES by about 30 mV, because the bleed bank reaches only 0.35 mS there, so the loop's
+resting point is coarse. At ss_cold a half slice moves the count by less than one, so the
+deadband spans four codes, and the ripple is largest there. These runs use nominal devices. The
+ring pair's offset adds about 6 mV sigma at the ring supply (offset_sigma on the schematic core
+gives 8 mV in VDD), so at three sigma the top of the band at ss_cold would pass 0.80 V. A sweep of
+V_AES over mismatch samples is still to be built (signoff/pending).
 
 Blocks
 ------
@@ -143,11 +209,11 @@ Blocks
      - 61 MHz and 1.9 uA at 0.74 V, tt
    * - hs_sense
      - bleed ring, bank (the ring's devices 40 times), reference ring, divider ring, divider,
-       9.6 pF on VREF
+       9.7 pF on VREF (four 40 x 40 um units)
      - bank 58 uA at ss_cold and 94 uA at ff_hot (0.35 mS)
    * - hs_divider
-     - 11.9 k and 38.1 k of rppd, 9.6 pF
-     - 26 uA at tt; loaded ratio 0.745 at the trip
+     - 13 unit rppd segments of 2 x 29.4 um (3.85 kohm each), 3 above VDIV and 10 below, 9.7 pF
+     - 24 uA at 1.2 V; trip of the drawn core at 983 mV mean (tt)
    * - hs_lshift
      - cross-coupled level shifter, 0.6u input NMOS, 0.3u/1.2u loads
      - 2.9 to 5.2 uA; toggles at 0.63 V input swing
@@ -161,8 +227,40 @@ Blocks
 The block figures come from characterization decks of the schematic netlists run by hand at each
 corner while the blocks were sized; the testbench figures in the README come from `signoff` runs.
 
-Budgets missed by the first cut
--------------------------------
+Layout
+------
+
+Both drawn blocks are written by short Magic Tcl scripts on the kit's device generators
+(layout/hs_slices.tcl, layout/hs_sense.tcl). `make` writes their GDS into build/gds and their
+extracted netlists into build/pex. Each is DRC clean in the kit's KLayout deck and matches its
+schematic in LVS, both through signoff (signoff/hs_slices.toml, signoff/hs_sense.toml).
+
+.. image:: hs_slices_layout.png
+   :alt: the slice array, whole and its left end enlarged
+
+The slice array is one row of 33 slices (32 units and the half slice) with a dummy column at each
+end, 576 x 20 um. MT's fingers alternate between the VDD bus on Metal2 and a strap for SRC, MC sits
+in its own n-well tied to SRC, and VBP, PDB, VBC and VAES run as Metal3 buses along the row. The
+extraction gives 0.07 fF from VAES to VDD (the budget is 1.5 pF) and 229 fF of wiring on VAES, most
+of it to VBC. The slices bench (signoff/hs_slices.toml) drives the extracted array from its bias
+generators at V_AES of 0.68 and 0.80 V with every slice on, and reads 53.0 to 65.3 dB at 20 MHz
+(signoff run of that configuration, extracted). The picture is made by ``make plots``.
+
+.. image:: hs_sense_layout.png
+   :alt: the sensing core: ring row inside the bank, divider and decoupling capacitors
+
+The sensing core is 170 x 186 um, most of it the two 9.7 pF capacitors. The three counted rings sit
+in one row, each drawn back to back (NAND half and inverter half in one well), with the bank's 80
+half-ring cells around them as dummies. Each ring node carries 2.0 to 2.7 fF of wiring, the three
+rings match within 0.01 fF, and no two rings couple by more than 0.005 fF. The rings run at 55 MHz
+at 0.74 V (tt), 46 MHz at ss and 59 MHz at ff, from hand runs of the extracted netlist. They are
+not in common centroid (signoff/pending). The divider is one row of 15 rppd segments of one width
+with R1's three segments spread among R2's ten and a grounded dummy at each end. Over 30 mismatch
+samples at tt the drawn core trips at 983 mV mean with 3.35 mV sigma (signoff run of
+signoff/hs_sense.toml, extracted).
+
+Budgets missed
+--------------
 
 - The bleed bank gives 0.35 mS at ff_hot against the planned 1 mS, because this ring's current
   rises only about 4 % per volt near 0.74 V. Reaching 1 mS would take about 115 rings' worth,
@@ -172,6 +270,8 @@ Budgets missed by the first cut
 - The divider ring's level shifter draws 5.2 uA at ff_hot against 4 uA.
 - VBC settles in 594 ns at ss_cold against the 500 ns budget (the limit is 1 us).
 - The header leaks 0.78 uA at ff_hot against its 0.7 uA share of the power-down budget.
+- The drawn rings run at 55 MHz at 0.74 V (tt) against the 60 to 100 MHz budget, because the
+  long-gate devices' own poly and straps leave about 2 fF on each node.
 - The synthesized controller has 9,800 transistors. A short transistor-level run just after reset
   drew about 93 uA with three rings at 100 MHz, above its 40 uA budget, and its per-window charge
   (budget 0.25 pC) has not been measured.

@@ -198,6 +198,20 @@ Divider ratio after drawing
   divider more than the schematic's did. Three and ten units of 2 x 29.4 um bring it to 983 to
   988 mV; four and thirteen give 997 mV, no closer.
 
-Wake-up into 0.95 V stopped
-  The wake-up at ss_cold into 0.95 V stopped with "timestep too small" at the end of window 0 under
-  reltol 1e-3. The wake-up events deck runs at reltol 1e-4.
+Wake-up runs stopped on the time step
+  The wake-up at ss_cold into 0.95 V stopped with "timestep too small" at 1.37 us, the end of
+  window 0, and the wake-up with the load held back until READY stopped the same way at 11.5 us,
+  both under reltol 1e-3 (doc/records/*_reltol_1e-3.txt). The wake-up events deck now runs at
+  reltol 1e-4, and at that tolerance the 0.95 V wake-up did not finish within signoff's 60
+  minutes (doc/records/wake_0v95_ss_cold.txt). Neither is resolved.
+
+Knee and edges runs stopped on the time step
+  With the drawn sensing core in the whole-macro benches, settled edges runs at ss_cold stopped
+  with "timestep too small" at 0.16 and 0.33 us, and with its schematic the knee run at ss_cold,
+  sample 2, stopped at 0.81 us. Every such stop so far is at ss_cold, early in a settled start or at
+  a window edge. One edges run went through at reltol 1e-4 at twice the CPU time. The models
+  configuration keeps the sensing core's schematic, and the knee sample is in signoff/pending.
+
+xtrtol check window too short for the drawn rings
+  The xtrtol check timed 60 ring periods inside one window, which the drawn rings at 55 MHz do not
+  fit, and its measures found nothing. It now times 40.
