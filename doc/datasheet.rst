@@ -59,7 +59,12 @@ Load contract
 The accelerator is the macro's rated load. Its clock must run from PD falling until PD rises, at
 rated activity, and it idles with dummy operations rather than a stopped clock. The wake-up search
 sizes the slice array for the load that it sees in windows 1 to 5, so an accelerator held idle
-until READY finds too few slices on when it starts (``make start_after_ready``, recorded in
+until READY finds too few slices on when it starts. ``make start_after_ready`` shows it at tt: with
+the clock bank held back, the search ends on code 6, and when the bank starts just after READY
+V_AES falls to 0.49 V within the window and climbs back one slice a window (codes 8 to 14 over the
+next four windows, V_AES still at 0.54 to 0.56 V) with no ALARM
+(doc/records/start_after_ready_tt_reltol_1e-3.txt, extracted slice array, schematic sensing core;
+that run stopped on a time step at 11.5 us, and its rerun at reltol 1e-4 is in
 doc/records/start_after_ready_tt.txt).
 
 When the accelerator stops or drops its activity at a legal supply anyway, V_AES rises until the
@@ -177,6 +182,54 @@ deadband spans four codes, and the ripple is largest there. These runs use nomin
 ring pair's offset adds about 6 mV sigma at the ring supply (offset_sigma on the schematic core
 gives 8 mV in VDD), so at three sigma the top of the band at ss_cold would pass 0.80 V. A sweep of
 V_AES over mismatch samples is still to be built (signoff/pending).
+
+Crossed corners
+---------------
+
+``make crossed`` runs each block's shortest bench once, outside CI and without mismatch, at
+crossings that the specification's ranges allow: slow transistors hot at 1.14 V (ss_hot), fast
+transistors hot at 1.14 V (ff_hot_low), fast transistors cold at 1.32 V (ff_cold), and the
+passives against the transistors (ss_cold with best-case passives, ff_hot with worst-case ones).
+The records are in doc/records/crossed_*.txt. The trip runs used the extracted sensing core, the
+detector runs its schematic, and the slices runs the extracted array.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - VBP, VBC settled
+     - detector at V_AES 0.80 V (n_d less n_b)
+     - trip
+     - slices, V_AES 0.68 and 0.80 V
+   * - ss_hot
+     - 475, 691 ns
+     - no alarm (6 counts)
+     - 979.5 mV
+     - 66.7, 59.2 dB
+   * - ff_hot_low
+     - 253, 403 ns
+     - no alarm (6 counts)
+     - 986.3 mV
+     - 56.6, 43.1 dB
+   * - ff_cold
+     - 162, 254 ns
+     - no alarm (27 counts)
+     - 989.2 mV
+     - 55.1, 52.6 dB
+   * - ss_cold_bcs
+     - 367, 500 ns
+     - no alarm (10 counts)
+     - 972.1 mV
+     - 62.1, 59.7 dB
+   * - ff_hot_wcs
+     - 233, 392 ns
+     - no alarm (18 counts)
+     - 990.7 mV
+     - 61.1, 56.0 dB
+
+Every block works at every crossing and holds its rows. The tightest case is the slice array at
+ff_hot_low with V_AES at 0.80 V: fast slices at the lowest supply leave the cascode little headroom
+and the attenuation falls to 43.1 dB, against 53.0 dB at ff_hot.
 
 Blocks
 ------
