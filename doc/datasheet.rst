@@ -64,8 +64,8 @@ the clock bank held back, the search ends on code 6, and when the bank starts ju
 V_AES falls to 0.49 V within the window and climbs back one slice a window (codes 8 to 14 over the
 next four windows, V_AES still at 0.54 to 0.56 V) with no ALARM
 (doc/records/start_after_ready_tt_reltol_1e-3.txt, extracted slice array, schematic sensing core;
-that run stopped on a time step at 11.5 us, and its rerun at reltol 1e-4 is in
-doc/records/start_after_ready_tt.txt).
+that run stopped on a time step at 11.5 us, and its rerun at reltol 1e-4 did not finish within
+signoff's 60 minutes, doc/records/start_after_ready_tt.txt).
 
 When the accelerator stops or drops its activity at a legal supply anyway, V_AES rises until the
 bleed absorbs the surplus, and the slices leave saturation. Tracking then sheds a whole slice per

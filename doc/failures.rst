@@ -202,8 +202,8 @@ Wake-up runs stopped on the time step
   The wake-up at ss_cold into 0.95 V stopped with "timestep too small" at 1.37 us, the end of
   window 0, and the wake-up with the load held back until READY stopped the same way at 11.5 us,
   both under reltol 1e-3 (doc/records/*_reltol_1e-3.txt). The wake-up events deck now runs at
-  reltol 1e-4, and at that tolerance the 0.95 V wake-up did not finish within signoff's 60
-  minutes (doc/records/wake_0v95_ss_cold.txt). Neither is resolved.
+  reltol 1e-4, and at that tolerance neither run finished within signoff's 60 minutes
+  (doc/records/wake_0v95_ss_cold.txt, doc/records/start_after_ready_tt.txt). Neither is resolved.
 
 Knee and edges runs stopped on the time step
   With the drawn sensing core in the whole-macro benches, settled edges runs at ss_cold stopped
