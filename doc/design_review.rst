@@ -58,7 +58,7 @@ that stands for it is named instead.
      - ALARM in an always-on flop that only RST_N clears; target headroom checked from window 1 and
        capacity from window 5, so ALARM is decided when READY rises.
      - controller cases ``wake_low_supply`` and ``pd_pulses``; the whole-macro wake-up at
-       0.95 V, ``make wake_0v95`` (doc/records/wake_0v95_ss_cold.txt).
+       0.95 V, ``make wake_0v95``, gives no figure yet (pending ``wake_at_0v95``).
    * - R7
      - VREF lost late in a count interval froze the reference counter at 93 % of a normal count, and no
        alarm followed.
@@ -132,7 +132,8 @@ A later reading of the plan found two more cases, both of which hold for the pla
        falling, so that the wake-up sees the rated load. The regulate bench runs the load from PD
        falling.
      - regulate bench (load running from PD falling); the load held back until READY at tt,
-       ``make start_after_ready`` (doc/records/start_after_ready_tt.txt).
+       ``make start_after_ready`` (doc/records/start_after_ready_tt_reltol_1e-3.txt, to 11.5 us;
+       pending ``regulate_start_after_ready``).
 
 Review of the first cut
 -----------------------
@@ -205,8 +206,8 @@ R24 and R25 belong to the controller's overhead and the model, which come next.
      - medium
      - Window 6 decides headroom on its own, the two-window filter runs from window 7, and READY
        needs every check clear.
-     - controller case ``wake_1v05``; regulate bench (wake_us is READY, alarms at 1.14 V);
-       ``make wake_0v95``.
+     - controller case ``wake_1v05``; regulate bench (wake_us is READY, no alarm at 1.14 V);
+       ``make wake_0v95`` gives no figure yet (pending ``wake_at_0v95``).
    * - R23
      - Tracking moved half a slice a window where one slice is specified.
      - medium
