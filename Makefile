@@ -15,6 +15,10 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memor
 all: netlists ctrl words layouts
 
 include ctrl.mk
+
+# Tools of the layout fragments
+MAGIC ?= magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
 include $(wildcard layout/*.mk)
 
 # Drawn blocks: each layout/CELL.mk adds its GDS to LAYOUT_GDS. Magic's extraction of each, through

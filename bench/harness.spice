@@ -29,7 +29,7 @@ Vmslices vdd vdds 0
 Xcore vdd vdds 0 vaes vref pd vdda pdb sleep ck_bleed ck_ref ck_div
 + en_n0 en_n1 en_n2 en_n3 en_n4 en_n5 en_n6 en_n7 en_n8 en_n9 en_n10 en_n11 en_n12 en_n13 en_n14 en_n15 en_n16 en_n17 en_n18 en_n19 en_n20 en_n21 en_n22 en_n23 en_n24 en_n25 en_n26 en_n27 en_n28 en_n29 en_n30 en_n31 en_n32 hs_core
 
-* accelerator stand-in, running from the start
+* accelerator stand-in
 Vmload vaes vaes_load 0
 Xload vaes_load 0 ckl d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 hs_load
 Xwords 0 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 hs_load_words

@@ -2,9 +2,6 @@
 
 LAYOUT_GDS += build/gds/hs_sense.gds
 
-MAGIC ?= magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-PYTHON_EXE ?= python3
-
 build/gds/hs_sense.gds: layout/hs_sense.tcl layout/add_extblock.py
 	@mkdir -p $(@D)
 	rm -f $@

@@ -2,9 +2,6 @@
 
 LAYOUT_GDS += build/gds/hs_slices.gds
 
-MAGIC ?= magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-PYTHON_EXE ?= python3
-
 # Magic keeps running after a script error, so the GDS is removed first and checked after.
 build/gds/hs_slices.gds: layout/hs_slices.tcl
 	@mkdir -p $(@D)
