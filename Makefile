@@ -10,7 +10,7 @@ LEAVES := $(patsubst xschem/%.sch,%,$(wildcard xschem/*.sch))
 NETLISTS := $(patsubst %,$(BUILD)/xschem/%.spice,$(LEAVES))
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists layouts words sim check plots plot_deps records xtrtol_check load_stop start_after_ready wake_0v95 crossed clean
+.PHONY: all netlists layouts words sim check plots plot_deps records xtrtol_check numerics_check load_stop start_after_ready wake_0v95 crossed clean
 
 all: netlists ctrl words layouts
 
@@ -85,7 +85,7 @@ define record
 	@mkdir -p $(RECORDS) $(RECORD_RUNS)/$(1)
 	{ echo "# make $@: signoff sim $(SWEEPS) $(2) --corner $(3) $(4)"; \
 	  signoff sim $(SWEEPS) $(2) --corner $(3) $(4) --out $(RECORD_RUNS)/$(1) 2>&1; echo "# exit $$?"; \
-	  grep -h '^window_' $(RECORD_RUNS)/$(1)/spec/$(2)/*/run.log 2>/dev/null || true; } > $(RECORDS)/$(1).txt
+	  grep -h -e '^window_' -e '^Total iterations' -e '^Total analysis time' $(RECORD_RUNS)/$(1)/spec/$(2)/*/run.log 2>/dev/null || true; } > $(RECORDS)/$(1).txt
 	@cat $(RECORDS)/$(1).txt
 	@! grep -q '^# exit [1-9]' $(RECORDS)/$(1).txt
 endef
@@ -97,6 +97,20 @@ build/sweeps/xtrtol_off.sp: bench/xtrtol_check.sp
 xtrtol_check: all build/sweeps/xtrtol_off.sp
 	$(call record,xtrtol_on_tt,xtrtol_on,tt)
 	$(call record,xtrtol_off_tt,xtrtol_off,tt)
+
+# Integration settings: the same deck with Gear at reltol 1e-4 as the reference, and with the
+# former settings (Gear, reltol 1e-3, 2 ns steps)
+build/sweeps/numerics_ref.sp: bench/xtrtol_check.sp
+	@mkdir -p $(@D)
+	sed -e 's/^set xtrtol=7$$/set xtrtol=7\noption method=gear reltol=1e-4/' -e 's#^\.include \([a-z_]*\.spice\)#.include ../../bench/\1#' $< > $@
+build/sweeps/numerics_former.sp: bench/xtrtol_check.sp
+	@mkdir -p $(@D)
+	sed -e 's/^set xtrtol=7$$/set xtrtol=7\noption method=gear/' -e 's/^\(tran .*\) 0 0\.5n$$/\1/' \
+	    -e 's#^\.include \([a-z_]*\.spice\)#.include ../../bench/\1#' $< > $@
+numerics_check: all build/sweeps/numerics_ref.sp build/sweeps/numerics_former.sp
+	$(call record,numerics_now_tt,xtrtol_on,tt)
+	$(call record,numerics_ref_tt,numerics_ref,tt)
+	$(call record,numerics_former_tt,numerics_former,tt)
 
 # The accelerator's clock bank stopping and restarting at ss_cold, settled at rated load
 load_stop: all
@@ -126,7 +140,7 @@ crossed: all
 	    echo "# exit $$?"; } > $(RECORDS)/crossed_$${bench}_$$corner.txt; \
 	  head -3 $(RECORDS)/crossed_$${bench}_$$corner.txt; done; done
 
-records: xtrtol_check load_stop start_after_ready wake_0v95 crossed
+records: xtrtol_check numerics_check load_stop start_after_ready wake_0v95 crossed
 
 clean:
 	rm -rf $(BUILD)

@@ -59,8 +59,9 @@ Bnd n_d 0 V=1*v(nd0)+2*v(nd1)+4*v(nd2)+8*v(nd3)+16*v(nd4)+32*v(nd5)+64*v(nd6)+12
 set num_threads=1
 * XSPICE bridges would force trtol to 1 (see doc/xtrtol.rst)
 set xtrtol=7
-save v(alarm) v(n_b) v(n_r) v(n_d)
-tran 2n 2.2u
+save v(alarm) v(n_b) v(n_r) v(n_d) v(out_bleed) v(out_ref) v(out_div)
+* steps of at most 0.5 ns, see doc/numerics.rst
+tran 2n 2.2u 0 0.5n
 meas tran alarm_max max v(alarm) from=60n to=2.2u
 let alarm = alarm_max gt 0.5
 * counts of window 1, read after its end at 2.125 us; by then both two-window filters have had
@@ -68,9 +69,20 @@ let alarm = alarm_max gt 0.5
 meas tran n_b find v(n_b) at=2.15u
 meas tran n_r find v(n_r) at=2.15u
 meas tran n_d find v(n_d) at=2.15u
-* a window is 1 us, so the divider ring's count is its frequency in MHz
-let f_div_mhz = n_d
-print alarm n_b n_r n_d f_div_mhz
+* ring frequencies timed over 30 periods in window 1, which show mismatch where the counts agree;
+* a stopped ring (VREF lost) leaves its measures failed and reads as 30 Hz
+let tr0 = 0
+let tr1 = 1
+meas tran tb0 when v(out_bleed)=0.37 rise=1 from=1.2u
+meas tran tb1 when v(out_bleed)=0.37 rise=31 from=1.2u
+meas tran tr0 when v(out_ref)=0.37 rise=1 from=1.2u
+meas tran tr1 when v(out_ref)=0.37 rise=31 from=1.2u
+meas tran td0 when v(out_div)=0.37 rise=1 from=1.2u
+meas tran td1 when v(out_div)=0.37 rise=31 from=1.2u
+let f_bleed_mhz = 30/(tb1-tb0)/1e6
+let f_ref_mhz = 30/(tr1-tr0)/1e6
+let f_div_mhz = 30/(td1-td0)/1e6
+print alarm n_b n_r n_d f_bleed_mhz f_ref_mhz f_div_mhz
 rusage totiter
 rusage time
 .endc

@@ -26,7 +26,8 @@ set num_threads=1
 * XSPICE bridges would force trtol to 1 (see doc/xtrtol.rst)
 set xtrtol=7
 save v(vaes) v(ncode) v(nalarm) v(nlc) v(nls) v(npc) v(nps) v(xcore.out_bleed) v(xcore.out_ref)
-tran 2n 1.1u
+* steps of at most 0.5 ns, see doc/numerics.rst
+tran 2n 1.1u 0 0.5n
 
 * ten load periods in the second half of window 0
 meas tran vaes_min min v(vaes) from=0.575u to=1.075u

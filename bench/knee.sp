@@ -20,10 +20,12 @@ set num_threads=1
 set xtrtol=7
 save v(vaes) v(vdd) v(ncode) v(nalarm) v(nlc) v(nls) v(npc) v(nps)
 stop when v(nalarm) > 0.5
-tran 2n 7u
+* steps of at most 0.5 ns, see doc/numerics.rst
+tran 2n 7u 0 0.5n
 let t_end = time[length(time)-1]
-* the run stops where ALARM rises, so an early end is the alarm
-let alarmed = t_end lt 6.99e-6
+* the run stops where ALARM rises; a run cut short by the simulator ends with ALARM low
+let alarm_end = v(nalarm)[length(time)-1]
+let alarmed = alarm_end gt 0.5
 
 * the last whole window before the alarm, less a load period at each end
 let t_edge = 0.125e-6 + floor((t_end-0.125e-6)/1e-6)*1e-6

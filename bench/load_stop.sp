@@ -20,7 +20,8 @@ set num_threads=1
 * XSPICE bridges would force trtol to 1 (see doc/xtrtol.rst)
 set xtrtol=7
 save v(vaes) v(ncode) v(nalarm) v(nlc) v(nls) v(npc) v(nps)
-tran 2n 12.125u
+* steps of at most 0.5 ns, see doc/numerics.rst
+tran 2n 12.125u 0 0.5n
 
 * one line of figures a window, less a load period at each end for the attenuation
 let window = 1

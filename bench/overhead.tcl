@@ -62,7 +62,8 @@ spit $run/macro.sp [string map [list @VDD@ $vdd @VREF@ $vref] {overhead, macro s
 set num_threads=1
 set xtrtol=7
 save i(Vsup) i(Vmslices) v(vaes)
-tran 2n 1.125u
+* steps of at most 0.5 ns, see doc/numerics.rst
+tran 2n 1.125u 0 0.5n
 meas tran isup avg i(Vsup) from=0.15u to=1.1u
 meas tran islices avg i(Vmslices) from=0.15u to=1.1u
 let iovh_macro_ua = (-isup-islices)*1e6

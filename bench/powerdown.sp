@@ -43,7 +43,8 @@ set num_threads=1
 save i(Vsup) v(vdda) v(vaes)
 * The supply current is leakage plus what CLK and the load's clock cost at the always-on inputs,
 * so two CLK cycles after the start do. Each timepoint of the 9,800 transistors costs about 0.3 s.
-tran 2n 0.4u
+* steps of at most 0.5 ns, see doc/numerics.rst
+tran 2n 0.4u 0 0.5n
 meas tran isup avg i(Vsup) from=0.275u to=0.4u
 let ipd_ua = -isup*1e6
 meas tran vdda_pd avg v(vdda) from=0.275u to=0.4u

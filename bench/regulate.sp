@@ -14,7 +14,8 @@ set num_threads=1
 * XSPICE bridges would force trtol to 1 (see doc/xtrtol.rst)
 set xtrtol=7
 save v(vaes) v(nlc) v(nls) v(npc) v(nps) v(ncode) v(nalarm) v(nready) i(Vmload) i(Vsup) i(Vmslices)
-tran 2n 8.35u
+* steps of at most 0.5 ns, see doc/numerics.rst
+tran 2n 8.35u 0 0.5n
 
 * PD falls at 0.2 us and the reset synchronizer takes two CLK cycles, so window k
 * ends at 1.3125 us + k us. Attenuation is taken over 19 whole load periods inside

@@ -20,16 +20,19 @@ set num_threads=1
 set xtrtol=7
 save v(vaes) v(vdd) v(ncode) v(nalarm)
 stop when v(nalarm) > 0.5
-tran 2n 6.5u
+* steps of at most 0.5 ns, see doc/numerics.rst
+tran 2n 6.5u 0 0.5n
 let t_end = time[length(time)-1]
+let alarm_end = v(nalarm)[length(time)-1]
 
 * no alarm before the step
 meas tran alarm_pre max v(nalarm) from=60n to=0.5u
 
-* alarm delay as the alarm's low time after the step, so that no alarm reads as the whole run
+* alarm delay as the alarm's low time after the step; an alarm before the step, or a run that
+* ends with ALARM low, adds 100 us
 let alarm_low_v = 1-v(nalarm)
 meas tran alarm_low integ alarm_low_v from=0.5u to=$&t_end
-let alarm_delay_us = alarm_low*1e6 + 100*(alarm_pre gt 0.5)
+let alarm_delay_us = alarm_low*1e6 + 100*(alarm_pre gt 0.5) + 100*(alarm_end lt 0.5)
 meas tran vaes_pre avg v(vaes) from=0.2u to=0.5u
 meas tran code_pre avg v(ncode) from=0.2u to=0.5u
 print alarm_delay_us alarm_pre vaes_pre code_pre

@@ -80,6 +80,7 @@ repeat 4
   alterparam vsup = $now
   reset
   tran 1n 440n
+  rusage time
 
   * A failed measure would leave the last step's time in place, so the frequencies are
   * cleared to a sentinel first and checked after.

@@ -10,16 +10,14 @@ Haulshield wake-up events: the macro woken from PD with the load held back or th
 .lib cornerCAP.lib cap_typ
 .include harness.spice
 .param t_load_on={load_on}
-* At ss_cold and 0.95 V the run stopped with "timestep too small" at the end of window 0 under
-* reltol 1e-3.
-.option reltol=1e-4
 
 .control
 set num_threads=1
 * XSPICE bridges would force trtol to 1 (see doc/xtrtol.rst)
 set xtrtol=7
 save v(vaes) v(ncode) v(nalarm) v(nready) v(nlc) v(nls) v(npc) v(nps)
-tran 2n 13.3125u
+* steps of at most 0.5 ns, see doc/numerics.rst
+tran 2n 13.3125u 0 0.5n
 
 * one line of figures a window from window 5, less a load period at each end for the attenuation
 let window = 5

@@ -14,7 +14,8 @@ set num_threads=1
 * XSPICE bridges would force trtol to 1 (see doc/xtrtol.rst)
 set xtrtol=7
 save v(vaes) v(ncode) v(nready) v(nalarm) i(Vsup) i(Vmload)
-tran 2n 8.35u
+* steps of at most 0.5 ns, see doc/numerics.rst
+tran 2n 8.35u 0 0.5n
 linearize
 set wr_singlescale
 set wr_vecnames

@@ -16,7 +16,8 @@ Haulshield xtrtol check: the macro settled at rated load, with XSPICE's time-ste
 set num_threads=1
 set xtrtol=7
 save v(vaes) v(nlc) v(nls) v(npc) v(nps) v(xcore.out_bleed) v(xcore.out_ref) v(xcore.out_div)
-tran 2n 2.15u
+* steps of at most 0.5 ns, see doc/numerics.rst
+tran 2n 2.15u 0 0.5n
 
 * ring frequencies over 40 periods inside window 1
 meas tran tb0 when v(xcore.out_bleed)=0.37 rise=1 from=1.15u

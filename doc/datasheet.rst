@@ -59,13 +59,11 @@ Load contract
 The accelerator is the macro's rated load. Its clock must run from PD falling until PD rises, at
 rated activity, and it idles with dummy operations rather than a stopped clock. The wake-up search
 sizes the slice array for the load that it sees in windows 1 to 5, so an accelerator held idle
-until READY finds too few slices on when it starts. ``make start_after_ready`` shows it at tt: with
-the clock bank held back, the search ends on code 6, and when the bank starts just after READY
-V_AES falls to 0.49 V within the window and climbs back one slice a window (codes 8 to 14 over the
-next four windows, V_AES still at 0.54 to 0.56 V) with no ALARM
-(doc/records/start_after_ready_tt_reltol_1e-3.txt, extracted slice array, schematic sensing core;
-that run stopped on a time step at 11.5 us, and its rerun at reltol 1e-4 did not finish within
-signoff's 60 minutes, doc/records/start_after_ready_tt.txt).
+until READY finds too few slices on when it starts. ``make start_after_ready`` shows it at tt
+(doc/records/start_after_ready_tt.txt, extracted slice array and sensing core): with the clock bank
+held back, the search ends on code 6, and when the bank starts just after READY V_AES falls to
+0.49 V within the window and climbs back one slice a window (codes 8 to 16 over the next four
+windows, V_AES still at 0.54 to 0.57 V in window 11) with no ALARM.
 
 When the accelerator stops or drops its activity at a legal supply anyway, V_AES rises until the
 bleed absorbs the surplus, and the slices leave saturation. Tracking then sheds a whole slice per
@@ -75,14 +73,18 @@ the divider count is above the reference count, because the supply is legal, and
 lasts as long as the stepping does. The target-headroom alarm stays armed throughout.
 
 ``make load_stop`` records a stop and restart at ss_cold window by window
-(doc/records/load_stop_ss_cold.txt, extracted slice array, schematic sensing core). The clock bank
-stops in window 2 and restarts in window 7, while the data inverters go on. Within a window V_AES
-rises to 1.06 V, the attenuation of the remaining data current falls to 30 to 33 dB, and the code
-steps down one slice a window (51 to 39 over six windows). When the clock bank restarts, the code
-is short by about six slices, V_AES drops to 0.657 V, below its band, and the code climbs one
-slice a window again. No alarm is raised in either direction. An accelerator that stops must
-therefore expect its rail to sag below 0.68 V for several windows when it starts again, and
-protection to be reduced while it is stopped.
+(doc/records/load_stop_ss_cold.txt, extracted slice array and sensing core). The clock bank stops
+in window 2 and restarts in window 7, while the data inverters go on. Within a window V_AES rises
+to 1.06 V, the attenuation of the remaining data current falls to 30 to 34 dB, and the code steps
+down one slice a window (51 to 39 over six windows). When the clock bank restarts, the code is
+short by about six slices, V_AES drops to 0.656 V, below its band, and the code climbs one slice a
+window again. No alarm is raised in either direction. An accelerator that stops must therefore
+expect its rail to sag below 0.68 V for several windows when it starts again, and protection to be
+reduced while it is stopped.
+
+Waking into a supply below the range raises ALARM rather than READY. ``make wake_0v95`` wakes the
+macro at ss_cold with VDD at 0.95 V (doc/records/wake_0v95_ss_cold.txt): ALARM is set by window 5,
+READY stays low, and the search ends on codes 62 to 65 with V_AES at 0.59 to 0.61 V.
 
 Operation
 ---------

@@ -157,8 +157,9 @@ R24 and R25 belong to the controller's overhead and the model, which come next.
      - high
      - xtrtol=7 in every deck with d_cosim, checked in doc/xtrtol.rst; step and knee start settled
        near their events with the biases from .ic; the extracted blocks are simulated with one device
-       a transistor.
-     - ``make xtrtol_check``; the README's cost table from the clean-clone run.
+       a transistor; the trapezoidal rule with steps of at most 0.5 ns (doc/numerics.rst).
+     - ``make xtrtol_check``, ``make numerics_check``; the README's cost table from the clean-clone
+       run.
    * - R16
      - At ss_cold the accelerator's clock bank stopped while its data went on. V_AES rose to 1.06 V,
        both slice devices went into triode, and tracking needed about 45 windows with the headroom
@@ -207,7 +208,8 @@ R24 and R25 belong to the controller's overhead and the model, which come next.
      - Window 6 decides headroom on its own, the two-window filter runs from window 7, and READY
        needs every check clear.
      - controller case ``wake_1v05``; regulate bench (wake_us is READY, no alarm at 1.14 V);
-       ``make wake_0v95`` gives no figure yet (pending ``wake_at_0v95``).
+       ``make wake_0v95`` at ss_cold: ALARM by window 5 and READY low throughout
+       (doc/records/wake_0v95_ss_cold.txt).
    * - R23
      - Tracking moved half a slice a window where one slice is specified.
      - medium

@@ -182,10 +182,27 @@ Rings slowed and locked by their wiring
   common centroid five slots apart, joined by long Metal5 tracks. That put 13 to 16 fF on each ring
   node, and the rings ran at 29 MHz at 0.74 V against 63 MHz on the schematic, below the 32 MHz
   that the controller's acknowledge needs. Adjacent tracks also coupled the rings by about 0.3 fF,
-  enough for them to lock near equal frequency. Shielding cured the locking but not the speed. Each
-  ring is now drawn back to back in one well with short links, which leaves 2.0 to 2.7 fF a node
-  (mostly the long-gate devices' own poly), 55 MHz at tt and 0.005 fF between rings, and gives up
-  the common centroid (signoff/pending).
+  enough for them to lock near equal frequency. Shielding cured the locking but not the speed. The
+  next cut drew each ring back to back in one row (2.0 to 2.7 fF a node, 57.5 MHz at tt) and gave up
+  the common centroid. The present one puts the halves in two rows facing a 15.6 um channel, so each
+  ring crosses it once on short drops (about 5 to 7 fF on nand and OUT, 49.6 MHz at tt, 40.8 MHz at
+  ss), with a grounded line between different rings' lines.
+
+Neighbouring counted halves coupled
+  Halves of different rings one slot apart coupled through their internal Metal2 straps, for example
+  the reference ring's OUTB strap 2.9 um from the bleed ring's OUT strap (0.042 to 0.045 fF).
+  Grounded Metal2 and Metal3 walls on the boundaries between counted halves removed it.
+
+Divider ring slowed by its own wiring
+  In the first common-centroid routing the divider ring's two drops ran 1.1 um apart for 14 um,
+  which coupled its nand and OUT nodes by 1.77 fF against 1.29 fF in the bleed ring and made the
+  divider ring 2.5 % slow at tt. Every ring's two drops now sit 4.265 um apart, as the inverter
+  half's own pins do, and all three couple by 1.15 to 1.22 fF.
+
+Metal notch errors at the crossing lines
+  On the outer crossing lines the drop's Metal3-to-Metal2 via sat 0.5 um from the line's via stack
+  and broke M2.b and M3.b. The change of layer now happens inside the rows, which also lowered the
+  coupling to the outer lines.
 
 Trip bench on the extracted core
   The bank pulled the bleed ring's supply through the bench's 10 ohm and 100 pF V_AES hold, a 70 ns
@@ -198,20 +215,36 @@ Divider ratio after drawing
   divider more than the schematic's did. Three and ten units of 2 x 29.4 um bring it to 983 to
   988 mV; four and thirteen give 997 mV, no closer.
 
-Wake-up runs stopped on the time step
-  The wake-up at ss_cold into 0.95 V stopped with "timestep too small" at 1.37 us, the end of
-  window 0, and the wake-up with the load held back until READY stopped the same way at 11.5 us,
-  both under reltol 1e-3 (doc/records/*_reltol_1e-3.txt). The wake-up events deck now runs at
-  reltol 1e-4, and at that tolerance neither run finished within signoff's 60 minutes
-  (doc/records/wake_0v95_ss_cold.txt, doc/records/start_after_ready_tt.txt). Neither is resolved.
-
-Knee and edges runs stopped on the time step
-  With the drawn sensing core in the whole-macro benches, settled edges runs at ss_cold stopped
-  with "timestep too small" at 0.16 and 0.33 us, and with its schematic the knee run at ss_cold,
-  sample 2, stopped at 0.81 us. Every such stop so far is at ss_cold, early in a settled start or at
-  a window edge. One edges run went through at reltol 1e-4 at twice the CPU time. The models
-  configuration keeps the sensing core's schematic, and the knee sample is in signoff/pending.
+Runs stopped on the time step
+  Settled edges runs at ss_cold with the drawn sensing core stopped with "timestep too small" at
+  0.16 and 0.33 us, the knee run at ss_cold, sample 2, at 0.81 us, the wake-up into 0.95 V at
+  1.37 us and the wake-up with the load held back until READY at 11.5 us, all at reltol 1e-3. At
+  reltol 1e-4 one edges run went through at twice the CPU time and the two wake-up runs did not
+  finish within an hour. Saving every node of the knee run showed the cause: the last steps before
+  the stop were 1.2 to 2 ns long and each crossed a full edge of a level-shifted ring clock, because
+  a logic node's charge is below chgtol and so never limits the step, and the step after such a jump
+  failed to converge at every size. Capping the step at 0.5 ns let every one of these runs finish,
+  and the sensing core's layout now goes into the whole-macro benches (doc/numerics.rst).
 
 xtrtol check window too short for the drawn rings
   The xtrtol check timed 60 ring periods inside one window, which the drawn rings at 55 MHz do not
   fit, and its measures found nothing. It now times 40.
+
+Mismatch hidden behind equal counts
+  With the drawn sensing core, the five mismatch samples of the detector run at tt and 1.14 V gave
+  the same three counts, so the run showed nothing of mismatch and signoff refused the row. The
+  detector bench now also times each ring over 30 periods and prints the three frequencies.
+
+Aborted runs read as alarms
+  The knee and step decks stop where ALARM rises and took an early end of the run as the alarm. A
+  run that ngspice abandons on the time step ends early too, and the knee deck printed a figure
+  from the window before the stop. Both decks now read ALARM at the last point, and a run that ends
+  with ALARM low gives no passing figure.
+
+Attenuation check under the trapezoidal rule
+  With the trapezoidal rule the xtrtol and numerics checks read 60.1 dB where the reference reads
+  56.1 dB, against the 1 dB that the xtrtol check used to allow on the figure. The difference is a
+  pin-current error 64.5 dB below the load's, which the rule's ringing leaves at 20 MHz and which
+  matters only on figures far above the limit. Both checks now hold that error to 52 dB below the
+  load, 1 dB at the 34 dB limit (doc/numerics.rst), and every attenuation that CI reports stays
+  15 dB or more above the limit.

@@ -1,4 +1,4 @@
-# hs_sense layout: three counted rings side by side inside the bleed bank, rppd divider, replica decoupling
+# hs_sense layout: three counted rings in common centroid inside the bleed bank, rppd divider, replica decoupling
 # Run from the project root; writes build/gds/hs_sense.gds.
 
 drc off
@@ -149,7 +149,7 @@ via 2 [expr {$c1 - 1.065}] $ymid
 stack 1 3 $c1 $ymid
 via 2 [expr {$c2 + 1.065}] $ymid
 
-# End dummies of the counted row: every terminal on its own rail
+# End dummies of the counted rows: every terminal on its own rail
 load half_dummy -force
 half_common
 foreach {x orientation sign} [list $c1 "" -1 $c2 h 1] {
@@ -167,13 +167,14 @@ foreach {x orientation sign} [list $c1 "" -1 $c2 h 1] {
 }
 
 # Ring array
-# Rows 0 to 10, the counted row in the middle. Bank rows alternate X and Y halves (4 rings' worth each).
-# The counted row is dummy, A, B, C, dummy: A bleed, B reference, C divider.
+# Rows 0 to 11. Bank rows alternate X and Y halves (4 rings' worth each); the counted rings take the
+# middle of rows 5 and 6.
 load hs_sense -force
 
 set columns 8
-set rows 11
-set counted 5
+set rows 12
+set lower 5
+set upper 6
 set pitch 0.56
 set array_right [expr {$columns * $slot_width}]
 set port_x [expr {$array_right + 3.0}]
@@ -183,9 +184,10 @@ set bus_x {run -0.8 nand -1.5 out -2.2 outb -2.9 stack -3.6}
 set vaes_x -4.6
 set vss_x -5.8
 
+set channels [dict create $lower 4.0 $upper 15.6 [expr {$upper + 1}] 7.1]
 set y 0
 for {set row 0} {$row < $rows} {incr row} {
-    set channel [expr {$row == $counted + 1 ? 7.1 : 3.5}]
+    set channel [expr {[dict exists $channels $row] ? [dict get $channels $row] : 3.5}]
     if {$row > 0} { set y [expr {$y + 5.4 + 0.4 + $channel}] }
     set row_y($row) $y
     set channel_bottom($row) [expr {$y - $channel + 0.3}]
@@ -213,100 +215,224 @@ set y_pins {outb -1.065 nand 0 out 4.265}
 
 for {set row 0} {$row < $rows} {incr row} {
     set y $row_y($row)
-    rect metal1 [expr {$vss_x - 0.4}] $y $array_right [expr {$y + 0.6}]
-    stack 1 4 $vss_x [expr {$y + 0.3}]
-
-    if {$row != $counted} {
-        # bank row
-        rect metal1 [expr {$vaes_x - 0.4}] [expr {$y + 4.5}] $array_right [expr {$y + 5.1}]
-        stack 1 4 $vaes_x [expr {$y + 4.8}]
-        foreach k {0 1 2 3 4} { track $row $k [expr {[dict get $bus_x stack] - 0.15}] $array_right }
-        foreach {name k} {run 0 nand 1 out 2 outb 3 stack 4} {
-            via 2 [dict get $bus_x $name] [track_y $row $k]
-        }
-        for {set column 0} {$column < $columns} {incr column} {
-            set x [expr {$column * $slot_width}]
-            if {$column % 2 == 0} {
-                place half_x $x $y
-                foreach {name k} {nand 1 out 2 en 0 stack 4} {
-                    set ystart [expr {$name eq "stack" ? $y + $yn - 0.095 : $y + $ymid}]
-                    pin $row [expr {$x + $c1 + [dict get $x_pins $name]}] $ystart $k
-                }
-            } else {
-                place half_y $x $y
-                foreach {name k} {outb 3 nand 1 out 2} {
-                    pin $row [expr {$x + $c1 + [dict get $y_pins $name]}] [expr {$y + $ymid}] $k
-                }
-            }
-        }
+    if {$row == $lower} {
+        rect metal1 [expr {$vss_x - 0.4}] [expr {$y + 4.8}] $array_right [expr {$y + 5.4}]
+        stack 1 4 $vss_x [expr {$y + 5.1}]
         continue
     }
+    rect metal1 [expr {$vss_x - 0.4}] $y $array_right [expr {$y + 0.6}]
+    stack 1 4 $vss_x [expr {$y + 0.3}]
+    if {$row == $upper} { continue }
 
-    # counted row
-    # Each ring is its inverter half, mirrored, back to back with its NAND half on one well, so that
-    # nand and OUT link over a few um and the three rings are one drawing repeated. Their nodes stay
-    # some 5 um from the next ring's, which keeps ring-to-ring coupling near 0.005 fF without shields.
-    place half_dummy 0 $y
-    place half_dummy [expr {7 * $slot_width}] $y
-    set run_y [expr {$y - 1.5}]
-    set nand_y [expr {$y + 1.9}]
-    set pin_y [expr {$y + $ymid}]
-    foreach ring {0 1 2} {
-        set x0 [expr {(2 + 2 * $ring) * $slot_width}]
-        set ring_x($ring) $x0
-        place half_y $x0 $y h
-        place half_x $x0 $y
-
-        # seam
-        rect nwell [expr {$x0 - $nwell_x1}] [expr {$y + 2.3}] [expr {$x0 + $nwell_x1}] [expr {$y + 5.4}]
-        rect psd [expr {$x0 - 0.3}] [expr {$y + 0.05}] [expr {$x0 + 0.3}] [expr {$y + 0.55}]
-        rect psc [expr {$x0 - 0.45}] [expr {$y + 0.15}] [expr {$x0 + 0.45}] [expr {$y + 0.45}]
-
-        # nand on Metal3, under the OUTB pin
-        rect metal3 [expr {$x0 - 2.13}] [expr {$nand_y - 0.13}] [expr {$x0 + 1.065}] [expr {$nand_y + 0.13}]
-        rect metal3 [expr {$x0 - 2.13}] [expr {$nand_y - 0.13}] [expr {$x0 - 1.87}] $pin_y
-        rect metal3 [expr {$x0 + 0.805}] [expr {$nand_y - 0.13}] [expr {$x0 + 1.065}] $pin_y
-
-        # OUT straight across on Metal4
-        via 3 [expr {$x0 - $c2 - 1.065}] $pin_y
-        via 3 [expr {$x0 + $c1}] $pin_y
-        rect metal4 [expr {$x0 - $c2 - 1.265}] [expr {$pin_y - 0.13}] [expr {$x0 + $c1 + 0.2}] [expr {$pin_y + 0.13}]
-
-        # OUTB pad, repeated here for its label
-        rect metal3 [expr {$x0 - $c1 + 0.865}] [expr {$pin_y - 0.2}] [expr {$x0 - $c1 + 1.265}] [expr {$pin_y + 0.2}]
-
-        # enable, down to RUN
-        set en_x [expr {$x0 + $c2}]
-        rect metal3 [expr {$en_x - 0.13}] [expr {$run_y - 0.2}] [expr {$en_x + 0.13}] [expr {$pin_y + 0.18}]
-        via 2 $en_x $run_y
+    # bank row
+    rect metal1 [expr {$vaes_x - 0.4}] [expr {$y + 4.5}] $array_right [expr {$y + 5.1}]
+    stack 1 4 $vaes_x [expr {$y + 4.8}]
+    foreach k {0 1 2 3 4} { track $row $k [expr {[dict get $bus_x stack] - 0.15}] $array_right }
+    foreach {name k} {run 0 nand 1 out 2 outb 3 stack 4} {
+        via 2 [dict get $bus_x $name] [track_y $row $k]
     }
-    rect metal2 [expr {[dict get $bus_x run] - 0.15}] [expr {$run_y - 0.14}] [expr {$ring_x(2) + $c2 + 0.2}] [expr {$run_y + 0.14}]
-    via 2 [dict get $bus_x run] $run_y
-
-    # Replica rails: a Metal1 strip over each ring's taps, up to its own Metal4 track above the row
-    set rail_y(vaes) [expr {$y + 6.4}]
-    set rail_y(vref) [expr {$y + 7.4}]
-    set rail_y(vdiv) [expr {$y + 8.4}]
-    set riser(0) [expr {$ring_x(0) + 4.5}]
-    set riser(3) [expr {$ring_x(1) + 4.5}]
-    set riser(5) [expr {$ring_x(2) + 4.5}]
-    set riser(7) [expr {7 * $slot_width + 3.1}]
-    foreach {net first last} {vaes 0 2 vref 3 4 vdiv 5 6 vaes 7 7} {
-        set x1 [expr {$first * $slot_width + 0.2}]
-        set x2 [expr {$last * $slot_width + 7.0}]
-        rect metal1 $x1 [expr {$y + 4.5}] $x2 [expr {$y + 5.1}]
-        set xs $riser($first)
-        stack 1 3 $xs [expr {$y + 4.8}]
-        rect metal3 [expr {$xs - 0.15}] [expr {$y + 4.65}] [expr {$xs + 0.15}] [expr {$rail_y($net) + 0.15}]
-        via 3 $xs $rail_y($net)
+    for {set column 0} {$column < $columns} {incr column} {
+        set x [expr {$column * $slot_width}]
+        if {$column % 2 == 0} {
+            place half_x $x $y
+            foreach {name k} {nand 1 out 2 en 0 stack 4} {
+                set ystart [expr {$name eq "stack" ? $y + $yn - 0.095 : $y + $ymid}]
+                pin $row [expr {$x + $c1 + [dict get $x_pins $name]}] $ystart $k
+            }
+        } else {
+            place half_y $x $y
+            foreach {name k} {outb 3 nand 1 out 2} {
+                pin $row [expr {$x + $c1 + [dict get $y_pins $name]}] [expr {$y + $ymid}] $k
+            }
+        }
     }
-    rect metal4 [expr {$vaes_x - 0.4}] [expr {$rail_y(vaes) - 0.3}] $array_right [expr {$rail_y(vaes) + 0.3}]
+}
 
-    # Ring outputs, labelled on their pads
-    foreach {ring name} {0 BLEED 1 REF 2 DIV} {
-        port_label OUT_$name metal4 [expr {$ring_x($ring) - 4.0}] $pin_y
-        port_label OUTB_$name metal3 [expr {$ring_x($ring) - $c1 + 1.065}] $pin_y
+# Counted rows
+# Three slots centred on the array: row 6 holds the NAND halves of A, B and C, row 5 (flipped) the
+# inverter halves of C, B and A, so that each ring's two halves are point-symmetric about the array
+# centre and a linear gradient moves all three rings alike. C is drawn as A's mirror image; B's
+# halves face each other. Two dummies close each end of both rows.
+set y5 $row_y($lower)
+set y6 $row_y($upper)
+set top_pin [expr {$y6 + $ymid}]
+set bottom_pin [expr {$y5 + 5.4 - $ymid}]
+
+proc half_pin {slot mirrored offset} {
+    set x [expr {$slot * $::slot_width}]
+    return [expr {$mirrored ? $x + $::slot_width - $offset : $x + $offset}]
+}
+
+proc counted_half {cell slot mirrored y flipped} {
+    set x [expr {$slot * $::slot_width + ($mirrored ? $::slot_width : 0)}]
+    if {$flipped} {
+        place $cell $x [expr {$y + 5.4}] [expr {$mirrored ? "180" : "v"}]
+    } else {
+        place $cell $x $y [expr {$mirrored ? "h" : ""}]
     }
+}
+
+foreach {y flipped} [list $y6 0 $y5 1] {
+    foreach {slot mirrored} {0.5 0 1.5 0 5.5 1 6.5 1} { counted_half half_dummy $slot $mirrored $y $flipped }
+}
+foreach {ring cell slot mirrored} {A half_x 2.5 0 B half_x 3.5 0 C half_x 4.5 1} {
+    counted_half $cell $slot $mirrored $y6 0
+    set x_half($ring) [list $slot $mirrored]
+}
+foreach {ring cell slot mirrored} {C half_y 2.5 0 B half_y 3.5 1 A half_y 4.5 1} {
+    counted_half $cell $slot $mirrored $y5 1
+    set y_half($ring) [list $slot $mirrored]
+}
+
+# Replica rails: a Metal1 strip over each group of taps, up (row 6) or down (row 5) to one Metal4
+# rail per net. The left dummies, and in row 6 A's NAND half, join the VAES trunk directly.
+set rail_y(vaes) [expr {$y6 + 6.4}]
+set rail_y(vref) [expr {$y6 + 7.4}]
+set rail_y(vdiv) [expr {$y6 + 8.4}]
+set low_rail_y(vaes) [expr {$y5 - 1.0}]
+set low_rail_y(vref) [expr {$y5 - 2.0}]
+set low_rail_y(vdiv) [expr {$y5 - 3.0}]
+set riser(vref) [expr {3.5 * $slot_width + 4.5}]
+set riser(vdiv) [expr {5.5 * $slot_width - 4.5}]
+set low_riser(vdiv) [expr {2.5 * $slot_width + 4.5}]
+set low_riser(vref) [expr {4.5 * $slot_width - 4.5}]
+set low_riser(vaes) [expr {5.5 * $slot_width - 4.5}]
+
+proc tap_strip {y first last mirrored riser rail} {
+    global slot_width
+    set x1 [expr {$first * $slot_width + ($mirrored ? 1.5 : 0.2)}]
+    set x2 [expr {$last * $slot_width + ($mirrored ? 8.3 : 7.0)}]
+    rect metal1 $x1 $y $x2 [expr {$y + 0.6}]
+    stack 1 3 $riser [expr {$y + 0.3}]
+    rect metal3 [expr {$riser - 0.15}] [expr {min($y + 0.3, $rail) - 0.15}] [expr {$riser + 0.15}] [expr {max($y + 0.3, $rail) + 0.15}]
+    via 3 $riser $rail
+}
+
+foreach {y last} [list [expr {$y6 + 4.5}] 2.5 [expr {$y5 + 0.3}] 1.5] {
+    rect metal1 [expr {$vaes_x - 0.4}] $y [expr {$last * $slot_width + 7.0}] [expr {$y + 0.6}]
+    stack 1 4 $vaes_x [expr {$y + 0.3}]
+}
+set y [expr {$y6 + 4.5}]
+tap_strip $y 3.5 3.5 0 $riser(vref) $rail_y(vref)
+tap_strip $y 4.5 4.5 1 $riser(vdiv) $rail_y(vdiv)
+tap_strip $y 5.5 6.5 1 [expr {6.5 * $slot_width + 4.5}] $rail_y(vaes)
+set y [expr {$y5 + 0.3}]
+tap_strip $y 2.5 2.5 0 $low_riser(vdiv) $low_rail_y(vdiv)
+tap_strip $y 3.5 3.5 1 $low_riser(vref) $low_rail_y(vref)
+tap_strip $y 4.5 6.5 1 $low_riser(vaes) $low_rail_y(vaes)
+rect metal4 [expr {$vaes_x - 0.4}] [expr {$rail_y(vaes) - 0.3}] $array_right [expr {$rail_y(vaes) + 0.3}]
+rect metal4 [expr {$vaes_x - 0.4}] [expr {$low_rail_y(vaes) - 0.3}] [expr {$low_riser(vaes) + 0.4}] [expr {$low_rail_y(vaes) + 0.3}]
+
+# Enables up to a RUN track above row 6
+set run_y [expr {$y6 + 5.9}]
+foreach ring {A B C} {
+    set en_x [half_pin {*}$x_half($ring) 5.2]
+    rect metal3 [expr {$en_x - 0.13}] [expr {$top_pin - 0.18}] [expr {$en_x + 0.13}] [expr {$run_y + 0.2}]
+    via 2 $en_x $run_y
+}
+rect metal2 [expr {[dict get $bus_x run] - 0.15}] [expr {$run_y - 0.14}] [expr {$en_x + 0.2}] [expr {$run_y + 0.14}]
+via 2 [dict get $bus_x run] $run_y
+
+# Crossing channel
+# nand and OUT of every ring cross between the rows on Metal2 and run along Metal5 lines at a 2 um
+# pitch: A's pair, a shield, B's pair, a shield, C's pair. A's NAND-half pins are moved out past the
+# half's left edge, and C's past its right edge, so that A's and C's Metal2 drops stay on opposite
+# sides of grounded Metal2 walls. B's lines are stubs as long as A's, with extra to make up for the
+# jogs that A and C need and B does not.
+set b_extra {nand 1.5 out 5.0}
+proc line_y {k} { return [expr {$::row_y($::upper) - 1.0 - 2.0 * $k}] }
+
+# The drops change to Metal2 inside the rows, under the halves' own Metal2, to keep their pads away
+# from the outer lines.
+set top_via [expr {$y6 + 0.8}]
+set bottom_via [expr {$y5 + 4.6}]
+
+proc drop {x1 x2 k} {
+    global top_via bottom_via
+    set y [line_y $k]
+    foreach {x y_via} [list $x1 $top_via $x2 $bottom_via] {
+        via 2 $x $y_via
+        stack 2 5 $x $y
+        rect metal2 [expr {$x - 0.1}] [expr {min($y, $y_via)}] [expr {$x + 0.1}] [expr {max($y, $y_via)}]
+    }
+    rect metal3 [expr {$x2 - 0.13}] $::bottom_pin [expr {$x2 + 0.13}] $bottom_via
+}
+
+# pins of the NAND halves moved outward: nand at ymid, OUT one um lower
+foreach {ring side} {A -1 C 1} {
+    lassign $x_half($ring) slot mirrored
+    set edge [expr {($slot + ($side > 0)) * $slot_width}]
+    set nand_x [half_pin $slot $mirrored 0.935]
+    set out_x [half_pin $slot $mirrored 2.0]
+    set top_x($ring,nand) [expr {$edge + $side * 4.915}]
+    set top_x($ring,out) [expr {$edge + $side * 0.65}]
+    set jog_y [expr {$top_pin - 1.0}]
+    rect metal3 $nand_x [expr {$top_pin - 0.13}] $top_x($ring,nand) [expr {$top_pin + 0.13}]
+    rect metal3 [expr {$out_x - 0.13}] [expr {$jog_y - 0.13}] [expr {$out_x + 0.13}] $top_pin
+    rect metal3 $out_x [expr {$jog_y - 0.13}] $top_x($ring,out) [expr {$jog_y + 0.13}]
+    foreach node {nand out} {
+        rect metal3 [expr {$top_x($ring,$node) - 0.13}] $top_via [expr {$top_x($ring,$node) + 0.13}] \
+            [expr {$node eq "nand" ? $top_pin + 0.13 : $jog_y + 0.13}]
+    }
+}
+
+# B's nand pin moved right on Metal4 over its own OUT pin, so that B's two drops are as far apart as A's
+set nand_x [half_pin {*}$x_half(B) 0.935]
+set top_x(B,nand) [expr {[half_pin {*}$x_half(B) 2.0] + 4.265}]
+set top_x(B,out) [half_pin {*}$x_half(B) 2.0]
+via 3 $nand_x $top_pin
+via 3 $top_x(B,nand) $top_pin
+rect metal4 $nand_x [expr {$top_pin - 0.13}] $top_x(B,nand) [expr {$top_pin + 0.13}]
+foreach node {nand out} {
+    rect metal3 [expr {$top_x(B,$node) - 0.13}] $top_via [expr {$top_x(B,$node) + 0.13}] $top_pin
+}
+foreach ring {A B C} {
+    set bottom_x($ring,nand) [half_pin {*}$y_half($ring) 2.0]
+    set bottom_x($ring,out) [half_pin {*}$y_half($ring) 6.265]
+}
+# B's pins in the two rows sit 0.235 um apart: one drop serves both
+set bottom_x(B,nand) $top_x(B,nand)
+set bottom_x(B,out) $top_x(B,out)
+
+foreach {ring node k} {A out 0 A nand 1 B nand 3 B out 4 C nand 6 C out 7} {
+    drop $top_x($ring,$node) $bottom_x($ring,$node) $k
+    set x1 [expr {min($top_x($ring,$node), $bottom_x($ring,$node))}]
+    set x2 [expr {max($top_x($ring,$node), $bottom_x($ring,$node))}]
+    set length($ring,$node) [expr {$x2 - $x1}]
+    if {$ring eq "B"} { set x1 [expr {$x2 - $length(A,$node) - [dict get $b_extra $node]}] }
+    set y [line_y $k]
+    rect metal5 $x1 [expr {$y - 0.1}] $x2 [expr {$y + 0.1}]
+    set line_x($ring,$node) [expr {($x1 + $x2) / 2}]
+}
+
+# Shields: two Metal5 lines and four Metal2 walls between the rings' drops, on the rows' VSS rails,
+# and Metal2 and Metal3 walls between neighbouring counted halves
+set wall_x {}
+foreach offset {-12.1 -4.9 4.9 12.1} { lappend wall_x [expr {4 * $slot_width + $offset}] }
+foreach x $wall_x {
+    rect metal2 [expr {$x - 0.13}] [expr {$y5 + 5.1}] [expr {$x + 0.13}] [expr {$y6 + 0.3}]
+    via 1 $x [expr {$y5 + 5.1}]
+    via 1 $x [expr {$y6 + 0.3}]
+    foreach k {2 5} { stack 2 5 $x [line_y $k] }
+}
+foreach x [list [expr {3.5 * $slot_width}] [expr {4.5 * $slot_width}]] {
+    foreach {rail y1 y2} [list [expr {$y6 + 0.3}] [expr {$y6 + 0.1}] [expr {$y6 + 5.2}] [expr {$y5 + 5.1}] [expr {$y5 + 0.2}] [expr {$y5 + 5.3}]] {
+        stack 1 3 $x $rail
+        rect metal2 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
+        rect metal3 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
+    }
+}
+foreach k {2 5} {
+    set y [line_y $k]
+    rect metal5 [expr {4 * $slot_width - 31.0}] [expr {$y - 0.1}] [expr {4 * $slot_width + 19.0}] [expr {$y + 0.1}]
+}
+
+# Ring outputs, labelled on their lines and on the inverter halves' OUTB pads
+foreach {ring name} {A BLEED B REF C DIV} {
+    port_label OUT_$name metal5 $line_x($ring,out) [line_y [expr {$ring eq "A" ? 0 : $ring eq "B" ? 4 : 7}]]
+    set outb_x [half_pin {*}$y_half($ring) 0.935]
+    rect metal3 [expr {$outb_x - 0.2}] [expr {$bottom_pin - 0.2}] [expr {$outb_x + 0.2}] [expr {$bottom_pin + 0.2}]
+    port_label OUTB_$name metal3 $outb_x $bottom_pin
 }
 
 # Bank buses and supply trunks
@@ -403,9 +529,12 @@ via 3 $riser_x $vdiv_y
 
 # Replica rails to their capacitors
 set vref_x [expr {$port_x + 2.0}]
-rect metal4 [expr {$riser(3) - 0.4}] [expr {$rail_y(vref) - 0.3}] [expr {$vref_x + 0.4}] [expr {$rail_y(vref) + 0.3}]
-rect metal4 [expr {$riser(5) - 0.4}] [expr {$rail_y(vdiv) - 0.3}] [expr {$riser_x + 0.3}] [expr {$rail_y(vdiv) + 0.3}]
-rect metal4 [expr {$riser_x - 0.3}] [expr {$rail_y(vdiv) - 0.3}] [expr {$riser_x + 0.3}] [expr {$vdiv_y + 0.3}]
+rect metal4 [expr {$riser(vref) - 0.4}] [expr {$rail_y(vref) - 0.3}] [expr {$vref_x + 0.4}] [expr {$rail_y(vref) + 0.3}]
+rect metal4 [expr {$riser(vdiv) - 0.4}] [expr {$rail_y(vdiv) - 0.3}] [expr {$riser_x + 0.3}] [expr {$rail_y(vdiv) + 0.3}]
+rect metal4 [expr {$riser_x - 0.3}] [expr {$low_rail_y(vdiv) - 0.3}] [expr {$riser_x + 0.3}] [expr {$vdiv_y + 0.3}]
+rect metal4 [expr {$low_riser(vref) - 0.4}] [expr {$low_rail_y(vref) - 0.3}] [expr {$vref_x + 0.4}] [expr {$low_rail_y(vref) + 0.3}]
+rect metal4 [expr {$low_riser(vdiv) - 0.4}] [expr {$low_rail_y(vdiv) - 0.3}] [expr {$riser_x + 0.3}] [expr {$low_rail_y(vdiv) + 0.3}]
+rect metal4 [expr {$vref_x - 0.3}] [expr {$low_rail_y(vref) - 0.3}] [expr {$vref_x + 0.3}] [expr {$rail_y(vref) + 0.3}]
 
 # Decoupling: 2 x 2 units of 40 um x 40 um each, plates joined by straps
 load decap -force

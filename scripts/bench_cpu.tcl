@@ -2,8 +2,9 @@
 # CPU time of each bench in signoff's output folders, from ngspice's own count.
 # Usage: tclsh scripts/bench_cpu.tcl build/signoff/NAME ...
 #
-# Every deck ends with `rusage time`, whose "Total analysis time" is the CPU
-# time of its analyses on one thread. A run folder holds one run; a command
+# Every deck prints `rusage time`, whose "Total analysis time" is the CPU time
+# of its analyses on one thread; the trip search prints it after each of its
+# steps, since reset clears the count. A run folder holds one run; a command
 # bench may leave several logs there, which are added up.
 
 proc slurp {path} {

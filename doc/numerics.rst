@@ -1,0 +1,96 @@
+Integration settings
+====================
+
+Every deck of the macro runs ngspice's trapezoidal rule at reltol 1e-3 (the ``[spice]`` options of
+each configuration in signoff/), with ``set xtrtol=7`` where the deck holds XSPICE instances
+(doc/xtrtol.rst), and every transient deck of the whole macro or the sensing core caps its time
+step at 0.5 ns (``tran 2n T 0 0.5n``).
+
+Step cap
+--------
+
+The MOS devices are PSP through OSDI, and their truncation error is judged on the charge at each
+node against reltol times the charge plus chgtol, 1e-14 C by default. A logic node of the kit's
+cells or of the ring buffers holds a few femtocoulombs, well under chgtol, so nothing in the
+truncation test keeps a step short while such a node switches. With the default cap of 2 ns we saw
+steps of 1.2 to 2 ns accepted right across the edge of a level-shifted ring clock. In some runs the
+next step then failed to converge at every size down to 2.5e-21 s, and ngspice stopped with
+"timestep too small" and no node named as the cause. It happened only at ss_cold, where the rings
+are slowest: the knee run of mismatch sample 2 (at 0.81 us under Gear, at 1.93 us under the
+trapezoidal rule) and the settled edges run at the lowest code with the drawn sensing core (at 0.16,
+0.33 and 1.05 us with different settings). Other small changes (itl4 of 40, gmin, rshunt, a damped
+trapezoidal rule) moved the failure but did not remove it. With the step capped at 0.5 ns both runs
+went through to their end, at both integration rules. The cap cost about 14 % more Newton
+iterations than the 2 ns cap in a hand run of the settled macro at tt.
+
+Trapezoidal rule
+----------------
+
+Gear's second order carries about 2.7 times the truncation error constant of the trapezoidal rule,
+so at the same tolerance it takes shorter steps. On the settled macro at tt the trapezoidal rule
+with the 0.5 ns cap needs 31 % fewer Newton iterations than Gear with the former 2 ns cap, and a
+fifth of those of the reference, for the same counts and V_AES (table below). This is most of what
+brought the CI run within its simulation budget, together with the drawn sensing core, whose rings
+run slower than the schematic's.
+
+The trapezoidal rule can ring on stiff nodes, and here that shows in the pin current at 20 MHz. Its
+error against the reference is 64.5 dB below the load's 20 MHz current. On an attenuation near
+60 dB that is several dB (the check below reads 60.1 dB where the reference reads 56.1 dB), but at
+the 34 dB limit it moves the figure by at most 0.25 dB, and on the lowest figure that CI reports
+(about 50 dB) by at most 1.4 dB. We therefore hold attenuation to the error of the pin component
+against the load's, below 52 dB, which is 1 dB at the limit, and not to 1 dB on a figure that sits
+20 dB or more above it.
+
+The check
+---------
+
+``make numerics_check`` runs bench/xtrtol_check.sp (the macro settled at tt, window 1 measured)
+three times through ``signoff sim sweeps/sweeps.toml`` and keeps each output, with its Newton
+iterations and analysis time, in doc/records/: numerics_now_tt.txt as the project runs
+(trapezoidal, reltol 1e-3, 0.5 ns cap), numerics_ref_tt.txt as the reference (Gear, reltol 1e-4,
+0.5 ns cap) and numerics_former_tt.txt with the former settings (Gear, reltol 1e-3, 2 ns cap). The
+tolerances are those of the xtrtol check: 0.25 counts per window on the bleed and divider count
+differences, 0.5 mV on V_AES, and for the attenuation 52 dB between the pin component's error and
+the load component.
+
+The records (extracted slice array and sensing core, tt) give:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Reference
+     - In use
+     - Former
+   * - bleed less reference, counts per window
+     - 1.561
+     - 1.564 (+0.003)
+     - 1.568 (+0.007)
+   * - divider less reference, counts per window
+     - 19.63
+     - 19.56 (-0.07)
+     - 19.36 (-0.27)
+   * - V_AES average
+     - 750.34 mV
+     - 750.36 mV (+0.02)
+     - 750.24 mV (-0.10)
+   * - attenuation at 20 MHz
+     - 56.09 dB
+     - 60.06 dB
+     - 56.38 dB
+   * - pin component's error, below the load component
+     -
+     - 64.5 dB
+     - 72.1 dB
+   * - Newton iterations
+     - 140,519
+     - 30,520
+     - 44,099
+   * - analysis time
+     - 419 s
+     - 91 s
+     - 172 s
+
+The settings in use meet every tolerance and sit closer to the reference on the counts than the
+former ones, whose divider count difference just missed its 0.25 counts. The three runs shared the
+machine with other record runs, so their times compare only roughly.
