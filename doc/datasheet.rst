@@ -11,9 +11,9 @@ lowers VDD far enough to push them out of saturation.
 
 Figures below name the run that made them and say whether they come from the extracted layout or
 the schematic. They are simulated in ngspice 45 with the kit's models, the controller in Icarus
-through d_cosim. The slice array is drawn, and every whole-macro bench simulates its extracted
-netlist. The sensing core is drawn and signed off on its own, but the whole-macro benches still
-simulate its schematic (see Layout).
+through d_cosim. The slice array and the sensing core are drawn, and every whole-macro bench
+simulates their extracted netlists (see Layout). ngspice integrates with the trapezoidal rule at
+reltol 1e-3 with steps of at most 0.5 ns (doc/numerics.rst).
 
 Ports
 -----
@@ -121,12 +121,11 @@ Wake-up
    :alt: V_AES, CODE, READY and the load and pin currents from PD falling at tt
 
 ``make plots`` runs bench/wakeup_plot.sp (the regulate stimulus at tt, through signoff, so with the
-extracted slice array) and redraws the plot with scripts/plot_wakeup.py. The plot shown was drawn
-by the first cut's run on schematic netlists, before the controller's repairs, and has not been
-redrawn since; the regulate bench of this cut gives the same wake-up time. PD falls at 0.2 us. In window 0 every unit
-slice is on and V_AES overshoots to about 1.1 V, which is why the headroom check waits for window 6.
-The search then tries 16, 8, 12, 14 and 13 units and ends on 12 (code 24), and READY rises at
-7.3 us with V_AES at about 0.74 V. The pin current stays flat while the load draws its 20 MHz pulses.
+extracted slice array and sensing core) and redraws the plot with scripts/plot_wakeup.py; the plot
+shown comes from that run on this cut. PD falls at 0.2 us. In window 0 every unit slice is on and
+V_AES overshoots to about 1.1 V, which is why the headroom check waits for window 6. The search then
+tries 16, 8, 12, 14 and 13 units and ends on 12 (code 24), and READY rises at 7.3 us with V_AES at
+about 0.73 V. The pin current stays flat while the load draws its 20 MHz pulses.
 
 Results
 -------
@@ -142,7 +141,7 @@ V_AES is set by the loop to where the bleed ring counts as fast as the reference
 tracking deadband of two counts. The edges bench starts the macro settled at the lowest and the
 highest code at which the loop rests at each corner, and measures V_AES and the attenuation over
 ten load periods with the code held (rows ``vaes_min_edges``, ``vaes_max_edges``,
-``attenuation_edges``; extracted slice array, schematic sensing core, nominal devices).
+``attenuation_edges``; CI run, extracted core, nominal devices).
 
 .. list-table::
    :header-rows: 1
@@ -156,34 +155,37 @@ ten load periods with the code held (rows ``vaes_min_edges``, ``vaes_max_edges``
      - 51, 54
      - 14, 15
    * - count error at those codes (bleed less reference)
-     - -2.5, +1.0
-     - -1.7, +2.1
-     - -2.3, +1.5
+     - -1.8, +0.7
+     - -1.2, +2.2
+     - -2.2, +1.0
    * - load ripple within a window, peak to peak
-     - 46 mV
+     - 45 to 46 mV
      - 55 to 60 mV
-     - 45 to 48 mV
+     - 45 to 47 mV
    * - resting point across the deadband (mid-ripple, lowest to highest code)
      - 20 mV
-     - 26 mV
+     - 25 mV
      - 33 mV
    * - V_AES extremes
-     - 0.706 to 0.772 V
-     - 0.707 to 0.790 V
-     - 0.698 to 0.778 V
+     - 0.704 to 0.770 V
+     - 0.705 to 0.788 V
+     - 0.695 to 0.774 V
    * - attenuation at 20 MHz
-     - 60.4 to 61.9 dB
-     - 63.2 to 63.9 dB
-     - 54.5 to 57.6 dB
+     - 60.8 to 66.9 dB
+     - 61.9 to 67.4 dB
+     - 50.3 to 60.5 dB
 
-The band holds at every corner with the loop at either edge, but the margin is below the 20 mV
-that we aim for: 18 mV at the bottom (ff_hot) and 10 mV at the top (ss_cold). At ff_hot a half
-slice moves V_AES by about 30 mV, because the bleed bank reaches only 0.35 mS there, so the loop's
-resting point is coarse. At ss_cold a half slice moves the count by less than one, so the
-deadband spans four codes, and the ripple is largest there. These runs use nominal devices. The
-ring pair's offset adds about 6 mV sigma at the ring supply (offset_sigma on the schematic core
-gives 8 mV in VDD), so at three sigma the top of the band at ss_cold would pass 0.80 V. A sweep of
-V_AES over mismatch samples is still to be built (signoff/pending).
+The codes were chosen on the schematic sensing core. With the drawn core the count error at code 54
+(ss_cold) and code 14 (ff_hot) lies just beyond the two-count deadband, so the loop would step away
+from them and these two runs bound the resting range from outside. The band holds at every corner
+with the loop at either edge, but the margin is below the 20 mV that we aim for: 15 mV at the
+bottom (ff_hot) and 12 mV at the top (ss_cold). At ff_hot a half slice moves V_AES by about 30 mV,
+because the bleed bank reaches only 0.35 mS there, so the loop's resting point is coarse. At
+ss_cold a half slice moves the count by less than one, so the deadband spans four codes, and the
+ripple is largest there. These runs use nominal devices. The detector's offset over mismatch is
+5 mV sigma in VDD on the drawn core, about 3.7 mV at the ring supply, so at three sigma the top of
+the band at ss_cold would reach 0.80 V. A sweep of V_AES over mismatch samples is still to be built
+(signoff/pending).
 
 Crossed corners
 ---------------
@@ -192,8 +194,9 @@ Crossed corners
 crossings that the specification's ranges allow: slow transistors hot at 1.14 V (ss_hot), fast
 transistors hot at 1.14 V (ff_hot_low), fast transistors cold at 1.32 V (ff_cold), and the
 passives against the transistors (ss_cold with best-case passives, ff_hot with worst-case ones).
-The records are in doc/records/crossed_*.txt. The trip runs used the extracted sensing core, the
-detector runs its schematic, and the slices runs the extracted array.
+The records are in doc/records/crossed_*.txt, all on the extracted slice array and sensing core.
+signoff also holds each detector run to the VREF-lost row, which does not apply with VREF present,
+so those five records end with exit status 1; their own figures show no alarm.
 
 .. list-table::
    :header-rows: 1
@@ -206,32 +209,33 @@ detector runs its schematic, and the slices runs the extracted array.
    * - ss_hot
      - 475, 691 ns
      - no alarm (6 counts)
-     - 979.5 mV
+     - 979.1 mV
      - 66.7, 59.2 dB
    * - ff_hot_low
      - 253, 403 ns
-     - no alarm (6 counts)
-     - 986.3 mV
+     - no alarm (5 counts)
+     - 986.2 mV
      - 56.6, 43.1 dB
    * - ff_cold
      - 162, 254 ns
-     - no alarm (27 counts)
-     - 989.2 mV
+     - no alarm (23 counts)
+     - 987.0 mV
      - 55.1, 52.6 dB
    * - ss_cold_bcs
      - 367, 500 ns
-     - no alarm (10 counts)
-     - 972.1 mV
+     - no alarm (8 counts)
+     - 976.3 mV
      - 62.1, 59.7 dB
    * - ff_hot_wcs
      - 233, 392 ns
-     - no alarm (18 counts)
-     - 990.7 mV
+     - no alarm (16 counts)
+     - 990.6 mV
      - 61.1, 56.0 dB
 
-Every block works at every crossing and holds its rows. The tightest case is the slice array at
-ff_hot_low with V_AES at 0.80 V: fast slices at the lowest supply leave the cascode little headroom
-and the attenuation falls to 43.1 dB, against 53.0 dB at ff_hot.
+Every block works at every crossing and holds its rows. The tightest cases are the slice array at
+ff_hot_low with V_AES at 0.80 V, where fast slices at the lowest supply leave the cascode little
+headroom and the attenuation falls to 43.1 dB against 53.0 dB at ff_hot, and the reference ring at
+ss_hot, which runs at 35 MHz on 0.74 V, 3 MHz above what the controller's acknowledge needs.
 
 Blocks
 ------
@@ -302,17 +306,26 @@ generators at V_AES of 0.68 and 0.80 V with every slice on, and reads 53.0 to 65
 (signoff run of that configuration, extracted). The picture is made by ``make plots``.
 
 .. image:: hs_sense_layout.png
-   :alt: the sensing core: ring row inside the bank, divider and decoupling capacitors
+   :alt: the sensing core: counted rings in common centroid inside the bank, divider and decoupling capacitors
 
 The sensing core is 170 x 186 um, most of it the two 9.7 pF capacitors. The three counted rings sit
-in one row, each drawn back to back (NAND half and inverter half in one well), with the bank's 80
-half-ring cells around them as dummies. Each ring node carries 2.0 to 2.7 fF of wiring, the three
-rings match within 0.01 fF, and no two rings couple by more than 0.005 fF. The rings run at 55 MHz
-at 0.74 V (tt), 46 MHz at ss and 59 MHz at ff, from hand runs of the extracted netlist. They are
-not in common centroid (signoff/pending). The divider is one row of 15 rppd segments of one width
-with R1's three segments spread among R2's ten and a grounded dummy at each end. Over 30 mismatch
-samples at tt the drawn core trips at 983 mV mean with 3.35 mV sigma (signoff run of
+in common centroid in two rows inside the bank's rows, which act as their dummies. Row 6 holds the
+NAND halves of the bleed, reference and divider rings in that order, and row 5 the inverter halves
+in the opposite order, so each ring's two halves are point-symmetric about the array centre and a
+linear gradient in x or y moves all three rings alike. Each ring's nand and OUT nodes cross a
+15.6 um channel between the rows on Metal2 drops and Metal5 lines of equal length, with grounded
+lines and walls between different rings. The wiring is 5.2 to 5.3 fF on OUT and 6.8 to 6.9 fF on
+nand, and the rings match within 0.15 fF node for node. Where the diagonal rings must cross each
+other the coupling between two rings reaches 0.031 fF, a tenth of what locked the rings in the
+first drawing. The rings run at 49.6 MHz at 0.74 V at tt, 40.8 MHz at ss and 0 C, and 54.3 MHz at
+ff and 100 C (hand runs of the extracted netlist). The divider is one row of 15 rppd segments of
+one width with R1's three segments spread among R2's ten and a grounded dummy at each end. Over 30
+mismatch samples at tt the drawn core trips at 983 mV mean with 4.72 mV sigma (CI run of
 signoff/hs_sense.toml, extracted).
+
+Note that a ring's NAND half holds one stage and its inverter half two, so the two halves do not
+weigh equally in its period, and an x gradient between the bleed and divider rings leaves a small
+residue.
 
 Budgets missed
 --------------
@@ -325,8 +338,9 @@ Budgets missed
 - The divider ring's level shifter draws 5.2 uA at ff_hot against 4 uA.
 - VBC settles in 594 ns at ss_cold against the 500 ns budget (the limit is 1 us).
 - The header leaks 0.78 uA at ff_hot against its 0.7 uA share of the power-down budget.
-- The drawn rings run at 55 MHz at 0.74 V (tt) against the 60 to 100 MHz budget, because the
-  long-gate devices' own poly and straps leave about 2 fF on each node.
+- The drawn rings run at 49.6 MHz at 0.74 V (tt) against the 60 to 100 MHz budget, because the
+  common-centroid crossing adds 3 to 4 fF to nand and OUT besides the long-gate devices' own poly.
+  At ss_hot the reference ring runs at 35 MHz, 3 MHz above the acknowledge's need.
 - The synthesized controller has 9,800 transistors. A short transistor-level run just after reset
   drew about 93 uA with three rings at 100 MHz, above its 40 uA budget, and its per-window charge
   (budget 0.25 pC) has not been measured.

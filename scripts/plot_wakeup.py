@@ -31,7 +31,7 @@ def main(table, out):
     bottom.set_ylabel("current (uA)")
     bottom.set_xlabel("time (us)")
     bottom.legend(loc="upper right")
-    figure.suptitle("Wake-up at tt, 1.20 V, 27 C, rated load (schematic, ngspice)", fontsize=10)
+    figure.suptitle("Wake-up at tt, 1.20 V, 27 C, rated load (extracted core, ngspice)", fontsize=10)
     figure.tight_layout()
     figure.savefig(out)
 
