@@ -15,6 +15,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memor
 all: netlists ctrl words layouts
 
 include ctrl.mk
+include meas/meas.mk
 
 # Tools of the layout fragments
 MAGIC ?= magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -55,7 +56,7 @@ sim: all
 
 # Everything, then every sign-off configuration whole
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-check: all verif
+check: all verif meas_test
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 	@echo "== simulation CPU"; tclsh scripts/bench_cpu.tcl $(patsubst signoff/%.toml,build/signoff/%,$(CONFIGS))
 	@echo "== signoff/pending"; grep -v '^#' signoff/pending

@@ -1,0 +1,1 @@
+"""Haulshield measurements on simulated traces."""

@@ -93,12 +93,13 @@ every finger as a device of its own and the whole-macro benches ran several time
 |---|---|
 | `make` | netlists the xschem leaves, builds the controller for d_cosim and as kit cells, draws both layouts into build/gds and extracts them into build/pex, and checks the bench load's words against their generator |
 | `make sim` | runs the regulate bench at tt and prints its figures |
-| `make check` | the test command: everything above, the controller's Icarus cases, `signoff run` on each configuration, then the CPU time of every bench |
+| `make check` | the test command: everything above, the controller's Icarus cases, the correlation measurement's tests, `signoff run` on each configuration, then the CPU time of every bench |
+| `make meas_test` | the correlation measurement's pytest cases (meas/tests; a case listed in meas/tests/misses.txt is a known miss and does not fail) |
 | `make verif_gates` | the controller's Icarus cases on the synthesized netlist |
 | `make plots` | checks or installs matplotlib and numpy, reruns the wake-up at tt and redraws doc/wakeup_tt.png, and redraws the two layout pictures |
 | `make records` | the recorded runs outside CI, each also a target of its own, kept in doc/records/: `xtrtol_check`, `numerics_check` (the integration settings against a reference), `load_stop`, `start_after_ready`, `wake_0v95` and `crossed` (the short benches at crossed corners) |
 
-`.ci/run` installs what the build uses and calls `make check`.
+`.ci/run` installs what the build uses (pytest into build/pydeps where the Python has none) and calls `make check`.
 
 ## Simulation cost
 
@@ -143,8 +144,9 @@ simulated microsecond at tt.
 | rtl/ | hs_ctrl.sv and the always-on hs_alarm.sv |
 | bench/ | ngspice decks, the harness and settled start that they share, hs_load and the d_cosim wrapper |
 | verif/ | the controller's Icarus bench, reset test and list of known misses |
+| meas/ | the correlation measurement of pin current against the load's Hamming weight, its pytest cases and make fragment |
 | scripts/ | controller synthesis and SPICE writer, the alarm-path cone, finger merging, CPU summary, test runner |
 | signoff/ | configurations, copies of the locked limits, pending |
 | sweeps/ | configurations of the recorded runs outside CI |
 | doc/ | datasheet, design review, failure notes, xtrtol check and integration settings, records/ of the runs outside CI, plots |
-| tests/ | cases/ (bench load words and their generator), fixtures/, faults/ (planted bugs) |
+| tests/ | cases/ (bench load words and their generator, correlation inputs), fixtures/, faults/ (planted bugs) |
