@@ -16,10 +16,11 @@ CTRL_PORTS := clk rst_n ck_bleed ck_ref ck_div \
 ALARM_PORTS := set sleep rst_n clk alarm ctrl_rst_n
 CONE_PORTS := rst_n alarm_set
 
-.PHONY: ctrl verif verif_gates
+.PHONY: ctrl verif verif_gates ctrl_flow
 
+# The reset test on RTL and gates is the ctrl_reset bench, so both are built here.
 ctrl: $(CTRL_DIR)/hs_ctrl_cosim.vvp $(CTRL_DIR)/hs_ctrl.spice $(CTRL_DIR)/hs_alarm.spice \
-  $(CTRL_DIR)/hs_ctrl_alarm.spice
+  $(CTRL_DIR)/hs_ctrl_alarm.spice $(CTRL_DIR)/hs_ctrl_reset_tb.vvp $(CTRL_DIR)/gates/hs_ctrl_reset_tb.vvp
 
 $(CTRL_DIR)/hs_ctrl_cosim.vvp: bench/hs_ctrl_cosim.sv $(CTRL_RTL)
 	@mkdir -p $(@D)
@@ -79,3 +80,7 @@ $(CTRL_DIR)/gates/hs_ctrl_reset_tb.vvp: verif/hs_ctrl_reset_tb.sv $(CTRL_DIR)/hs
 
 verif_gates: $(CTRL_DIR)/gates/hs_ctrl_tb.vvp $(CTRL_DIR)/gates/hs_ctrl_reset_tb.vvp verif/misses.txt scripts/ctrl_verif.tcl
 	tclsh scripts/ctrl_verif.tcl verif/misses.txt $(CTRL_DIR)/gates $(CTRL_DIR)/gates/hs_ctrl_tb.vvp $(CTRL_DIR)/gates/hs_ctrl_reset_tb.vvp
+
+# ORFS on hs_ctrl in build/flow, as the ctrl_flow bench runs it
+ctrl_flow:
+	tclsh flow/ctrl_flow.tcl

@@ -7,7 +7,7 @@ XMcn ckout CK VSS VSS sg13_lv_nmos w=24u l=0.13u ng=12
 XCck ckout VSS cap_cmim w=67u l=67u m=2                     $ 13.5 pF, with the bank's drain charge 10 pC a cycle
 
 * data inverters, one per bit of the word
-XMdp0 d0out D0 VAES VAES sg13_lv_pmos w=2u l=0.13u ng=1    $ each bit carries 1/16 of the data fifth
+XMdp0 d0out D0 VAES VAES sg13_lv_pmos w=2u l=0.13u ng=1    $ a set bit draws 1/16 of an all-ones word's data charge
 XMdn0 d0out D0 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XCd0 d0out VSS cap_cmim w=16u l=16u                         $ 0.38 pF
 XMdp1 d1out D1 VAES VAES sg13_lv_pmos w=2u l=0.13u ng=1

@@ -280,7 +280,7 @@ Blocks
      - PMOS 130u/0.13u in 52 fingers
      - 1.8 mV at 120 uA (tt); 0.78 uA off at ff_hot
    * - hs_ctrl
-     - SystemVerilog, 943 kit cells after synthesis (179 flops)
+     - SystemVerilog, 1,051 kit cells after synthesis (183 flops and latches)
      - see the controller section
 
 The block figures come from characterization decks of the schematic netlists run by hand at each
@@ -341,7 +341,7 @@ Budgets missed
 - The drawn rings run at 49.6 MHz at 0.74 V (tt) against the 60 to 100 MHz budget, because the
   common-centroid crossing adds 3 to 4 fF to nand and OUT besides the long-gate devices' own poly.
   At ss_hot the reference ring runs at 35 MHz, 3 MHz above the acknowledge's need.
-- The synthesized controller has 9,800 transistors. A short transistor-level run just after reset
+- The synthesized controller has 10,238 transistors. A short transistor-level run just after reset
   drew about 93 uA with three rings at 100 MHz, above its 40 uA budget, and its per-window charge
   (budget 0.25 pC) has not been measured.
 
@@ -374,3 +374,32 @@ releases it on the second CLK rising edge after the kit gate XSLEEP sees VDDA ab
 VDD, and hs_alarm's own flop takes no alarm request before that. bench/powerup.sp shows the alarm
 path on transistors waking from PD at every corner with its flops started towards an alarm
 (row ``powerup_alarm``). The two always-on release flops add about 84 nA at ff_hot in power-down.
+
+hs_ctrl is placed and routed by the kit's stock ORFS flow (flow/, bench ``ctrl_flow``), with CLK at
+16 MHz and each ring clock as a clock of its own at 100 MHz, the top of the ring budget, well above
+the drawn rings' rate. The clocks are asynchronous to each other, and both the slow and the fast
+corner carry a 5 % derate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Result
+     - Value
+   * - die, core
+     - 228 x 228 um, core 190 x 190 um (36,288 um2)
+   * - cells
+     - 1,310 (183 flops and latches), 19,271 um2, 53 % of the core
+   * - routing
+     - 0 DRC and 0 antenna violations
+   * - setup slack
+     - 3.82 ns slow, 4.52 ns fast (ring clocks)
+   * - hold slack
+     - 0.273 ns slow, 0.116 ns fast
+   * - power, flow estimate
+     - 511 uW slow, 796 uW fast
+
+The power figure is the flow's vectorless report with every ring clock at 100 MHz, and about three
+quarters of it is the four clock trees. It is not the controller's supply current, which is judged
+on transistors (``ctrl_current``). Every ripple stage after the first, in the counters and the
+watchdog, is clocked by the stage before it, so the timer leaves these 65 flops unclocked. Each
+counter's first flop sits behind a latch clock gate, which is timed with no time borrowing.

@@ -42,7 +42,7 @@ module hs_ctrl_reset_tb;
 
   // Unknown or floating bits over all outputs
   function automatic int unknown_bits();
-    logic [81:0] all;
+    logic [73:0] all;
     int n;
     all = {en_n, ready, code, alarm_set, n_b, n_r, n_d, alarm, ctrl_rst_n};
     n = 0;
