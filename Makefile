@@ -10,7 +10,7 @@ LEAVES := $(patsubst xschem/%.sch,%,$(wildcard xschem/*.sch))
 NETLISTS := $(patsubst %,$(BUILD)/xschem/%.spice,$(LEAVES))
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists layouts words sim check plots plot_deps records xtrtol_check numerics_check load_stop start_after_ready wake_0v95 crossed clean
+.PHONY: all netlists layouts words sim check plots plot_deps records xtrtol_check numerics_check vaes_mismatch_sweep load_stop start_after_ready wake_0v95 crossed clean
 
 all: netlists ctrl words layouts
 
@@ -78,6 +78,7 @@ doc/wakeup_tt.png: bench/wakeup_plot.sp bench/harness.spice scripts/plot_wakeup.
 	$(PLOT_PYTHON) scripts/plot_wakeup.py $(PLOTS)/spec/wakeup_plot/tt/wakeup_tt.txt $@
 
 # Recorded runs outside CI. Each keeps what signoff printed, a failed run too, in doc/records/NAME.txt.
+comma := ,
 RECORDS := doc/records
 SWEEPS := sweeps/sweeps.toml
 RECORD_RUNS := build/records
@@ -123,6 +124,10 @@ start_after_ready: all
 wake_0v95: all
 	$(call record,wake_0v95_ss_cold,wake_events,ss_cold,--at vsup=0.95)
 
+# V_AES at the deadband edges over ten mismatch samples, top at ss_cold and bottom at ff_hot
+vaes_mismatch_sweep: all
+	$(call record,vaes_mismatch_sweep,edges_mismatch,ss_cold$(comma)ff_hot)
+
 # Each block's shortest bench at the crossed corners, nominal devices. The records keep each run's
 # exit status, and the target goes on past a miss so that every crossing is recorded.
 CROSSED := sweeps/crossed.toml
@@ -141,7 +146,7 @@ crossed: all
 	    echo "# exit $$?"; } > $(RECORDS)/crossed_$${bench}_$$corner.txt; \
 	  head -3 $(RECORDS)/crossed_$${bench}_$$corner.txt; done; done
 
-records: xtrtol_check numerics_check load_stop start_after_ready wake_0v95 crossed
+records: xtrtol_check numerics_check vaes_mismatch_sweep load_stop start_after_ready wake_0v95 crossed
 
 clean:
 	rm -rf $(BUILD)

@@ -248,3 +248,10 @@ Attenuation check under the trapezoidal rule
   matters only on figures far above the limit. Both checks now hold that error to 52 dB below the
   load, 1 dB at the 34 dB limit (doc/numerics.rst), and every attenuation that CI reports stays
   15 dB or more above the limit.
+
+Latch clock gates borrowing time in the flow
+  The first routed controller showed -0.39 ns of setup slack at the slow corner on the counters'
+  latch clock gates. Their enable also sees rst_n, whose path into the latch the clock groups cut,
+  and the timer then let the latch borrow its whole transparent phase. The gate latches now allow
+  no time borrowing, so the enable must settle before the latch opens, and the real path has about
+  4 ns to spare.
