@@ -184,8 +184,12 @@ because the bleed bank reaches only 0.35 mS there, so the loop's resting point i
 ss_cold a half slice moves the count by less than one, so the deadband spans four codes, and the
 ripple is largest there. These runs use nominal devices. The detector's offset over mismatch is
 5 mV sigma in VDD on the drawn core, about 3.7 mV at the ring supply, so at three sigma the top of
-the band at ss_cold would reach 0.80 V. A sweep of V_AES over mismatch samples is still to be built
-(signoff/pending).
+the band at ss_cold would reach 0.80 V. ``make vaes_mismatch_sweep`` holds the same codes over ten
+mismatch samples (doc/records/vaes_mismatch_sweep.txt). The bottom stays at 0.691 V or more at
+ff_hot. At the top, two samples at ss_cold reach 0.801 and 0.804 V at code 54, but in both the count
+error there is +3.2 to +3.4 counts, beyond the deadband, so the loop would step down from that code;
+the samples whose count error lies inside the deadband reach at most 0.784 V. A sweep that finds
+each sample's own highest resting code is still to be built (signoff/pending).
 
 Crossed corners
 ---------------

@@ -255,3 +255,10 @@ Latch clock gates borrowing time in the flow
   and the timer then let the latch borrow its whole transparent phase. The gate latches now allow
   no time borrowing, so the enable must settle before the latch opens, and the real path has about
   4 ns to spare.
+
+V_AES above its band over mismatch at a fixed code
+  ``make vaes_mismatch_sweep`` held code 54 at ss_cold over ten mismatch samples, and two samples
+  read 0.801 and 0.804 V. In both, the bleed ring counts 3.2 to 3.4 more than the reference at that
+  code, so the loop would step down instead of resting there, and the samples inside the deadband
+  stay at 0.784 V or below. The sweep holds one code for every sample, so it cannot say where each
+  sample rests; that sweep is still open (signoff/pending).
