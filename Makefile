@@ -10,12 +10,13 @@ LEAVES := $(patsubst xschem/%.sch,%,$(wildcard xschem/*.sch))
 NETLISTS := $(patsubst %,$(BUILD)/xschem/%.spice,$(LEAVES))
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists layouts words sim check plots plot_deps records xtrtol_check numerics_check vaes_mismatch_sweep load_stop start_after_ready wake_0v95 crossed clean
+.PHONY: all netlists layouts words sim check plots plot_deps records xtrtol_check numerics_check vaes_mismatch_sweep load_stop start_after_ready wake_0v95 wake_1v32 crossed clean
 
 all: netlists ctrl words layouts
 
 include ctrl.mk
 include meas/meas.mk
+include model/model.mk
 
 # Tools of the layout fragments
 MAGIC ?= magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -124,6 +125,10 @@ start_after_ready: all
 wake_0v95: all
 	$(call record,wake_0v95_ss_cold,wake_events,ss_cold,--at vsup=0.95)
 
+# Wake-up at the top of the supply range with typical devices, which no locked corner has
+wake_1v32: all
+	$(call record,wake_1v32_tt,regulate,tt,--at vdd=1.32)
+
 # V_AES at the deadband edges over ten mismatch samples, top at ss_cold and bottom at ff_hot
 vaes_mismatch_sweep: all
 	$(call record,vaes_mismatch_sweep,edges_mismatch,ss_cold$(comma)ff_hot)
@@ -146,7 +151,7 @@ crossed: all
 	    echo "# exit $$?"; } > $(RECORDS)/crossed_$${bench}_$$corner.txt; \
 	  head -3 $(RECORDS)/crossed_$${bench}_$$corner.txt; done; done
 
-records: xtrtol_check numerics_check vaes_mismatch_sweep load_stop start_after_ready wake_0v95 crossed
+records: xtrtol_check numerics_check vaes_mismatch_sweep load_stop start_after_ready wake_0v95 wake_1v32 crossed
 
 clean:
 	rm -rf $(BUILD)

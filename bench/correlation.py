@@ -15,6 +15,9 @@ sys.path.insert(0, str(ROOT))
 
 from meas import correlation  # noqa: E402
 
+sys.path.insert(0, str(ROOT / "bench"))
+import model  # noqa: E402
+
 # Load cycles. The first LEAD_CYCLES let the rail settle and are not measured.
 PERIOD = 50e-9
 CYCLES = 10000
@@ -42,7 +45,6 @@ NOISE_RMS = 1e-6
 
 # Macro
 CODE = 25
-MODEL = "haulshield"
 OSDI = ROOT / "build" / "model" / "haulshield.osdi"
 
 
@@ -95,7 +97,7 @@ def load_sources(weights):
     return "\n".join(lines)
 
 
-def deck_text(weights, code, osdi_line):
+def deck_text(weights, code, osdi_line, card):
     stop = len(weights) * PERIOD
     return f"""Haulshield correlation: the model at code {code} under {len(weights)} random load patterns
 .include header.spice
@@ -115,7 +117,7 @@ Vcode ncode 0 {{code}}
 
 * macro; the ring clocks are loaded like a counter input, with a DC path
 Ndut vdd 0 vaes vref ncode ck_bleed ck_ref ck_div hs_model
-.model hs_model {MODEL}
+{card}
 Cck_bleed ck_bleed 0 5f
 Rck_bleed ck_bleed 0 1meg
 Cck_ref ck_ref 0 5f
@@ -235,16 +237,20 @@ def main(argv=None):
         if header.resolve() != (folder / "header.spice").resolve():
             (folder / "header.spice").write_text(header.read_text())
 
+        # the model is fitted at this corner from the extracted blocks, in this run
+        run, vdd, vref = model.environment()
+        parameters = model.fit_parameters(run, vdd, vref)
+
         words = patterns(LEAD_CYCLES + arguments.cycles)
         weights = correlation.hamming_weights(words)
-        deck = deck_text(weights, arguments.code, osdi_line(arguments.osdi.resolve()))
+        deck = deck_text(weights, arguments.code, osdi_line(arguments.osdi.resolve()), model.model_card(parameters))
         pin, load = read_currents(simulate(folder, deck), arguments.cycles)
         measured = weights[LEAD_CYCLES:]
         numpy.save(folder / "pin_trace.npy", pin)
         numpy.save(folder / "load_trace.npy", load)
         numpy.save(folder / "weights.npy", measured)
         (position, protected), (unprotected_position, unprotected) = measure(pin, load, measured)
-    except (BenchError, correlation.InputError) as failure:
+    except (BenchError, correlation.InputError, model.BenchError) as failure:
         print(f"correlation bench: {failure}", file=sys.stderr)
         return 1
 

@@ -105,7 +105,8 @@ that damps V_AES between code steps. The reference ring runs on VREF and the div
 rppd divider at 0.745 VDD. All three counted rings are one cell, so their comparison follows corner,
 temperature, load and slice count. ALARM is set when n_b passes n_d in window 6 or in two consecutive windows after it
 (headroom), when n_d falls below n_r in two consecutive windows (target headroom), when the code
-is at its top and n_b stays below n_r (capacity), when n_r is below its floor, when any count
+is at its top and n_b stays below n_r (capacity), when n_r is below its floor or above its ceiling
+(VREF lost, or CLK slowed about three and a half times or more), when any count
 saturates, or when the bleed-domain watchdog sees too many bleed edges without a window select.
 ALARM lives in an always-on flop that only RST_N clears.
 
@@ -365,6 +366,8 @@ Controller
      - 2 counts
    * - n_r floor
      - 16 counts (8 in the search windows)
+   * - n_r ceiling
+     - 127 counts (63 in the search windows)
    * - watchdog
      - 2047 bleed edges without a counter clear
    * - counters
@@ -407,3 +410,81 @@ quarters of it is the four clock trees. It is not the controller's supply curren
 on transistors (``ctrl_current``). Every ripple stage after the first, in the counters and the
 watchdog, is clocked by the stage before it, so the timer leaves these 65 flops unclocked. Each
 counter's first flop sits behind a latch clock gate, which is timed with no time borrowing.
+
+The controller bench (bench/ctrl_bench.py, row ``ctrl_bench``) runs the RTL in Icarus through
+d_cosim with the fitted model of the macro as its plant, at tt, so that the same wrapper and the
+same bridges as in the transistor benches see ring clocks that follow V_AES, VREF and VDD. Its
+scenarios and what the CI run gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Scenario
+     - Result
+   * - wake-up at 1.20 V
+     - READY 7.11 us after PD, no ALARM, V_AES 0.696 to 0.753 V after READY
+   * - tracking after READY
+     - code 24 to 25 over three windows
+   * - wake-ups at 1.14 and 1.32 V
+     - READY at 7.11 us and no ALARM at both; at 1.32 V V_AES falls to 0.625 V after READY (known miss)
+   * - VDD step to 0.85 V
+     - ALARM 2.11 us after the step
+   * - VDD falling 20 mV a window
+     - ALARM at 0.938 V
+   * - VREF lost
+     - ALARM 1.11 us after
+   * - CLK slowed to a quarter, CLK stopped
+     - ALARM 4.26 us and 45.7 us after
+   * - PD pulses while alarmed
+     - ALARM held, READY low
+   * - load clock stopped for six windows
+     - no ALARM, code 24 down to 15, V_AES up to 1.04 V while stopped
+
+Model
+-----
+
+model/haulshield.va describes the macro as a handful of equations. The slice array is a current
+source from VDD into V_AES, sized by the code, whose unit current follows a power law of VDD and
+whose saturation knee follows VDD minus V_AES. A coupling admittance, which rises as V_AES nears
+the cascode's saturation limit above VBC, sets what reaches the pin at 20 MHz. The 300 pF holds
+V_AES, the bleed ring and bank draw a power law of V_AES, and the three rings are phase
+oscillators, integrated with ddt, whose frequency follows their own supply and whose clocks are a
+tanh of the phase's sine. The model bench (bench/model.py, row ``model_agreement``) fits every
+parameter in the same run from DC and AC runs of the extracted slice array with its bias
+generators and from ring runs of the extracted sensing core, then drives the model and the
+extracted core with the same load at code 25 (CI run, tt):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - attenuation at 20 MHz, extracted core
+     - 65.2 dB
+   * - attenuation at 20 MHz, model
+     - 66.2 dB
+   * - difference
+     - 0.94 dB (limit 2 dB)
+   * - V_AES, extracted core and model
+     - 0.732 and 0.731 V
+   * - model's attenuation with VDD falling and V_AES held at 0.74 V
+     - 65.1 dB at 1.20 V, 32.9 dB at 0.80 V
+
+The model's attenuation stays above 20 dB down to 0.80 V at tt, the bottom of the sweep, so the
+knee against VDD lies below it; the alarm at 0.91 to 0.95 V comes well before it. The model's own
+attenuation is a project row (``model_attenuation``, at least 34 dB at tt), because the agreement
+row refits the model from the same netlists and cannot see a circuit fault. The planted V_AES
+capacitor fault (its multiplier left at 1) fails it; a cascode bias generator whose output sits
+at 0.19 V does not, since the capacitor against the top devices alone keeps 47 dB
+(signoff/pending).
+
+Correlation
+-----------
+
+meas/correlation.py takes the pin current of N load cycles at M positions each and the Hamming
+weight of each cycle's word, and returns the Pearson correlation over the cycles at each position
+and its peak magnitude. The correlation bench drives the fitted model at tt with 10,000 fixed-seed
+random 16-bit words, one per 50 ns cycle of a load sized like the bench load (250 uA at 0.74 V,
+four fifths clock), adds 1 uA rms of fixed-seed noise to the pin current and to the load current,
+and compares the two peaks. The CI run gave 0.094 with the macro against 1.000 for the unprotected
+load, a ratio of 0.094 (stretch row ``correlation_stretch``, at most 0.1).

@@ -140,7 +140,7 @@ Review of the first cut
 
 The first cut was read as a design review, from its netlists, its clean-clone CI run and waveforms
 of the whole macro settled at tt and ss_cold, and a second reading of the revised plan followed.
-R24 and R25 belong to the controller's overhead and the model, which come next.
+R24 belongs to the controller's overhead, which is still open.
 
 .. list-table::
    :header-rows: 1
@@ -225,6 +225,8 @@ R24 and R25 belong to the controller's overhead and the model, which come next.
      - The model's agreement row cannot see a circuit fault, because the model is refitted from the
        same netlist.
      - medium
-     - Open for the model: a row on the model's own attenuation, and circuit faults in blocks that
-       stay schematic (the bias generator fault here already is).
-     - pending ``model``, ``fault_circuit_model``.
+     - Project row ``model_attenuation`` on the model's own attenuation at tt (at least 34 dB),
+       fitted from the extracted core in the same run; circuit faults sit in blocks that stay
+       schematic.
+     - model bench; planted fault ``vaes_cap_multiplier`` caught by ``model_attenuation``; the
+       cascode bias fault ``bias_casc_low`` is not caught (pending ``haulshield:faults:bias_casc_low``).

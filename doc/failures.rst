@@ -262,3 +262,46 @@ V_AES above its band over mismatch at a fixed code
   code, so the loop would step down instead of resting there, and the samples inside the deadband
   stay at 0.784 V or below. The sweep holds one code for every sample, so it cannot say where each
   sample rests; that sweep is still open (signoff/pending).
+
+A quarter-speed CLK raised no ALARM
+  Around the model, CLK slowed to 4 MHz after READY gave windows of 4 us with about 190 bleed
+  edges each, far below the counters' saturation and the watchdog's 2047 edges, so nothing raised
+  ALARM and every check took four times as long. The reference ring runs at 35 to 62 MHz over the
+  corners, so hs_ctrl now also raises ALARM when n_r passes a ceiling of 127 counts (63 in the search
+  windows), which catches a CLK slowed about three and a half times or more at every corner. The
+  Icarus case clk_quarter runs it with the reference ring at its slowest.
+
+Wake-up at 1.32 V with typical devices ends below the band
+  The controller bench around the model showed it first, and ``make wake_1v32`` confirms it on the
+  extracted core (doc/records/wake_1v32_tt.txt): at tt and 1.32 V the search ends on code 14,
+  READY rises at 7.11 us, and V_AES is 0.62 to 0.71 V in windows 6 and 7 while tracking climbs to
+  the code 18 or 19 at which the loop rests. Each slice carries more current at 1.32 V, so the net
+  current that pulls V_AES down from window 0's overshoot is small, and V_AES is still high while
+  the 8-unit trial is counted, which drops that bit. The locked corners run 1.32 V only with fast
+  devices, where the search ends correctly. A longer settle before the search windows' counts, or
+  less overshoot in window 0, would cure it, and either moves the wake-up at every corner; it is
+  open (signoff/pending, wake_1v32).
+
+Model fitted at one V_AES only
+  The first fit of the array's 20 MHz coupling used V_AES of 0.74 V alone and missed the extracted
+  core by 11.6 dB at ff_hot, because the admittance rises from about 13 to 70 uS between 0.62 and
+  0.82 V as V_AES nears the cascode's saturation limit above VBC. The coupling is now a logistic
+  step in V_AES minus VBC, fitted around the operating point at the resting code.
+
+Model reading low without the bleed ring's level shifter
+  The bleed ring's level shifter draws from VDD a current that rises with V_AES and partly cancels
+  the array's pin current at 20 MHz (about 11 against 23 uS). Without it the model read 1.9 to
+  2.6 dB low. It is now a term of the model, a capacitance times VDD times the ring frequencies.
+
+Solver noise and ring tones in the model bench's comparison
+  At reltol 1e-3 the extracted core's 20 MHz pin current, 60 dB below its DC, moved by 4 to 6 dB
+  between near-identical runs, and the divider ring less the bleed ring lands near 20 MHz and moved
+  single runs by about 0.7 dB. The model bench runs both transients at reltol 1e-4 and takes the
+  difference of two runs with the load half a period apart.
+
+Cascode bias fault not seen by the model's attenuation row
+  A cascode bias generator whose diode gate is tied to VDD puts VBC at 0.19 V, and the attenuation
+  of both the model and the extracted core falls from 66 to 47 dB at tt, still above the 34 dB
+  limit, because the 300 pF against the top devices alone holds about 47 dB. That planted fault
+  stays listed as not caught (signoff/pending), and a fault in the V_AES capacitor is the one that
+  the row catches.

@@ -11,6 +11,7 @@
 module hs_ctrl #(
   parameter int DEADBAND = 2,
   parameter int REF_FLOOR = 16,
+  parameter int REF_CEILING = 127,
   parameter int WATCHDOG_LIMIT = 2047
 ) (
   input  logic        clk,
@@ -122,11 +123,14 @@ module hs_ctrl #(
     else        watchdog_sync <= {watchdog_sync[0], watchdog_trip};
 
   // Comparisons
-  logic floor_low, saturated, target_low, capacity_low, headroom_low;
+  logic floor_low, ceiling_high, saturated, target_low, capacity_low, headroom_low;
   logic at_top;
 
-  // Wake-up windows count eight cycles, so the floor is halved there.
-  assign floor_low = sar_phase ? (reference < 11'(REF_FLOOR / 2)) : (reference < 11'(REF_FLOOR));
+  // Wake-up windows count eight cycles, so the floor and the ceiling are halved there. The
+  // reference ring runs at 35 to 62 MHz over the corners, so a count above the ceiling means a CLK
+  // slowed by about three and a half times or more, which the watchdog would not see.
+  assign floor_low    = sar_phase ? (reference < 11'(REF_FLOOR / 2)) : (reference < 11'(REF_FLOOR));
+  assign ceiling_high = sar_phase ? (reference > 11'(REF_CEILING / 2)) : (reference > 11'(REF_CEILING));
   assign saturated = (bleed == COUNT_FULL) || (reference == COUNT_FULL) || (divider == COUNT_FULL);
 
   // The highest code that the wake-up search can reach is 62, so that is the
@@ -147,7 +151,7 @@ module hs_ctrl #(
   // READY cannot rise ahead of it. Tracking then asks for two windows in a row.
   logic fault;
 
-  assign fault = (window >= 3'd1) && (floor_low || saturated || (target_low && target_prev))
+  assign fault = (window >= 3'd1) && (floor_low || ceiling_high || saturated || (target_low && target_prev))
               || (window >= 3'd5) && capacity_low && capacity_prev
               || (window == 3'd6) && headroom_low
               || (window == 3'd7) && headroom_low && headroom_prev;

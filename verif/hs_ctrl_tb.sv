@@ -274,6 +274,22 @@ module hs_ctrl_tb;
              alarm, dut.alarm_q, n_b, n_r, n_d);
     verdict("clk_slow", ok, text);
 
+    // clk_quarter: 4 MHz with the reference ring at its slowest corner. The counts stay far from
+    // saturation and the watchdog is cleared every window, so only the reference ceiling sees it.
+    defaults();
+    f_ref = 35.0;
+    alarm_window = -1;
+    wake();
+    wait_windows_done(10);
+    ok = !alarm;
+    clk_half = 125.0;
+    start = windows_done;
+    wait_windows_done(start + 2);
+    ok &= alarm && dut.alarm_q && (n_r > 10'd127) && (n_r < 10'd1023) && !dut.u_watchdog.trip;
+    $sformat(text, "alarm %0b, clock-domain alarm %0b, n_r %0d, watchdog %0b",
+             alarm, dut.alarm_q, n_r, dut.u_watchdog.trip);
+    verdict("clk_quarter", ok, text);
+
     // clk_stop: only the bleed-domain watchdog can see this
     defaults();
     alarm_window = -1;

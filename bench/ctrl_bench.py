@@ -1,0 +1,566 @@
+#!/usr/bin/env python3
+"""Controller bench: hs_ctrl in Icarus with the fitted Verilog-A model of the macro as its plant."""
+
+import os
+import resource
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import model  # noqa: E402
+
+ROOT = model.ROOT
+COSIM = f"{ROOT}/build/ctrl/hs_ctrl_cosim.vvp"
+WORKERS = 1
+
+# Bench levels and times
+VDD_NOMINAL = 1.20
+VDD_RANGE = (1.14, 1.32)
+VDD_STEP_LOW = 0.85
+LEVEL = 1.2
+WINDOW = 1e-6
+T_PD = 0.2e-6
+# READY must be up 8 us after PD falls, so every event after READY starts there.
+T_EVENT = T_PD + 8e-6
+# the fast CLK is low here, so a slowed or stopped CLK starts without a short pulse
+T_CLOCK = T_EVENT + 40e-9
+# the load's clock part stops and restarts between two of its pulses
+T_LOAD_STOP = T_EVENT + 20e-9
+LOAD_STOP_WINDOWS = 6
+LOAD_DATA_SHARE = 0.2
+
+# Limits
+WAKE_LIMIT = 8e-6
+VAES_BAND = (0.68, 0.80)
+CODE_PP_LIMIT = 4
+TRACK_WINDOWS = 3
+STEP_LIMIT = 5e-6
+RAMP_RATE = 0.02 / WINDOW
+REF_LOST_LIMIT = 2 * WINDOW
+WATCHDOG_EDGES = 2047
+
+
+class BenchError(Exception):
+    pass
+
+
+# Deck
+
+def pwl(points):
+    return "PWL(" + " ".join(f"{t:.6e} {value:.6g}" for t, value in points) + ")"
+
+
+def clock_lines(mode):
+    fast = "Vclk_fast clk_fast 0 PULSE(0 {level} 0 1n 1n 30.25n 62.5n)".format(level=LEVEL)
+    if mode == "run":
+        return fast + "\nRclk clk_fast clk 100"
+    if mode == "slow":
+        slow = f"Vclk_slow clk_slow 0 PULSE(0 {LEVEL} {T_CLOCK + 10e-9:.6e} 1n 1n 124.25n 250n)"
+        after = "v(clk_slow)"
+    else:
+        slow = ""
+        after = "0"
+    return f"""{fast}
+{slow}
+Bclk clk_s 0 V=(time < {T_CLOCK:.6e}) ? v(clk_fast) : {after}
+Rclk clk_s clk 100"""
+
+
+# hs_ctrl runs as RTL in Icarus through d_cosim, as in the whole-macro decks, so the bench checks
+# the source that is synthesized and a run takes seconds. The synthesized controller on transistors
+# costs about 0.3 s an iteration.
+def cosim_deck(parameters, title, stop_time, vdd_points, vref, vref_points=None, pd_points=None,
+               clock="run", load_stop=None, stop_on_alarm=False):
+    vref_points = vref_points or [(0, vref)]
+    pd_points = pd_points or [(0, LEVEL), (T_PD, LEVEL), (T_PD + 2e-9, 0)]
+    stop_start, stop_end = load_stop if load_stop else (1.0, 1.0)
+    peak = 2 * model.LOAD_PERIOD / 3e-9
+    dout = " ".join(f"dout{k}" for k in range(71, -1, -1))
+    din = " ".join(f"din{k}" for k in range(14))
+    din_reversed = " ".join(f"din{k}" for k in range(13, -1, -1))
+    stop_line = "stop when v(alarm) > 0.6" if stop_on_alarm else ""
+    return f"""Haulshield controller bench: {title}
+* supply through the package, reference through 1 kohm
+Vsup sup 0 {pwl(vdd_points)}
+Rsup sup vdd_l 0.5
+Lsup vdd_l vdd 0.5n
+Vrefs ref_source 0 {pwl(vref_points)}
+Rref ref_source vref 1k
+
+* plant
+Nmacro vdd 0 vaes vref ncode ck_bleed ck_ref ck_div hs_model
+{model.model_card(parameters)}
+
+* Every slice has its own PD switch, which the model leaves out, so PD gates the code here.
+Bcode ncode 0 V=(v(code0)+2*v(code1)+4*v(code2)+8*v(code3)+16*v(code4)+32*v(code5)+64*v(code6))/{LEVEL}*(v(pd) < {LEVEL / 2} ? 1 : 0)
+
+* accelerator: 12.5 pC at 0.74 V once per 50 ns while PD is low, four fifths of it the clock part
+Vshape shape 0 PULSE(0 {peak:.6g} 5n 1.5n 1.5n 1p 50n)
+Bload vaes 0 I={model.LOAD_AVERAGE:g}*v(shape)*v(vaes)/{model.LOAD_RAIL}*(v(pd) < {LEVEL / 2} ? 1 : 0)*((time >= {stop_start:.6e} && time < {stop_end:.6e}) ? {LOAD_DATA_SHARE} : 1)
+
+* power-down, reset and clock
+Vpd pd 0 {pwl(pd_points)}
+Vrst rst_s 0 PWL(0 0 50n 0 52n {LEVEL})
+Rrst rst_s rst_n 100
+{clock_lines(clock)}
+Vlow low 0 0
+
+* controller, with its settled start unused
+.model hs_to_digital adc_bridge(in_low=0.5 in_high=0.5 rise_delay=10p fall_delay=10p)
+.model hs_to_analog dac_bridge(out_low=0 out_high={LEVEL} out_undef={LEVEL / 2} t_rise=100p t_fall=100p)
+.model hs_controller d_cosim simulation="ivlng" sim_args=["hs_ctrl_cosim.vvp"]
+Ain [clk rst_n pd ck_bleed ck_ref ck_div low low low low low low low low] [{din}] hs_to_digital
+Actrl [{din_reversed}] [{dout}] hs_controller
+Aflags [dout33 dout41 dout34 dout35 dout36 dout37 dout38 dout39 dout40] [ready alarm code0 code1 code2 code3 code4 code5 code6] hs_to_analog
+
+.ic v(vaes)=0
+
+.control
+pre_osdi {model.OSDI}
+set num_threads=1
+set xtrtol=7
+set wr_vecnames
+set wr_singlescale
+save v(vdd) v(vaes) v(ncode) v(ready) v(alarm) v(pd)
+{stop_line}
+tran 0.5n {stop_time * 1e9:.1f}n 0 0.5n
+let supply = v(vdd)
+let rail = v(vaes)
+let code = v(ncode)
+let ready_level = v(ready)/{LEVEL}
+let alarm_level = v(alarm)/{LEVEL}
+let pd_level = v(pd)/{LEVEL}
+wrdata waves.txt supply rail code ready_level alarm_level pd_level
+.endc
+.end
+"""
+
+
+# Runs
+
+def simulate(run, name, text, stop_time):
+    """One ngspice run on one thread in its own folder; returns its waveforms and CPU seconds."""
+    folder = os.path.join(run, name)
+    os.makedirs(folder, exist_ok=True)
+    shutil.copyfile(COSIM, os.path.join(folder, "hs_ctrl_cosim.vvp"))
+    waves = os.path.join(folder, "waves.txt")
+    if os.path.exists(waves):
+        os.remove(waves)
+    with open(os.path.join(folder, "run.sp"), "w") as handle:
+        handle.write(text)
+    log = os.path.join(folder, "run.log")
+    with open(log, "w") as handle:
+        process = subprocess.Popen(["ngspice", "-b", "run.sp"], stdout=handle, stderr=subprocess.STDOUT,
+                                   stdin=subprocess.DEVNULL, cwd=folder)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    seconds = usage.ru_utime + usage.ru_stime
+    with open(log) as handle:
+        lines = handle.read().splitlines()
+    # A run that stops on ALARM reports itself as interrupted. ngspice goes on past a line that it
+    # cannot read and past a failed operating point with only a warning, and a clean run has none.
+    stopped = any("condition met: stop" in line for line in lines)
+    errors = [line for line in lines if line.lower().startswith(("error", "warning"))
+              or ("simulation interrupted" in line.lower() and not stopped)
+              or "timestep too small" in line.lower() or "no convergence" in line.lower()]
+    if process.returncode != 0 or errors:
+        raise BenchError(f"ngspice failed on {name} (exit {process.returncode}): {errors[:3]}; see {log}")
+    if not os.path.isfile(waves):
+        raise BenchError(f"{name} wrote no waveforms; see {log}")
+    try:
+        table = model.read_table(waves)
+    except model.BenchError as error:
+        raise BenchError(str(error)) from error
+    if "time" not in table or table["time"].size < 100:
+        raise BenchError(f"{name}: the waveforms hold too few points")
+    if stopped and table["alarm_level"][-1] < 0.5:
+        raise BenchError(f"{name} stopped with ALARM low; see {log}")
+    if not stopped and table["time"][-1] < stop_time * (1 - 1e-6):
+        raise BenchError(f"{name} ended at {table['time'][-1] * 1e6:.3f} us of {stop_time * 1e6:.3f} us; see {log}")
+    return table, seconds
+
+
+def check_cosim():
+    """A file that Icarus did not write leaves d_cosim waiting for ever, so we look at its header first."""
+    if not os.path.isfile(COSIM):
+        raise BenchError(f"{COSIM} is missing; run make first")
+    with open(COSIM, errors="replace") as handle:
+        head = handle.read(200)
+    if not head.startswith("#!") or ":ivl_version" not in head:
+        raise BenchError(f"{COSIM} is not an Icarus vvp file")
+
+
+# Waveform figures
+
+def first_rise(table, name, after=0.0):
+    keep = (table["time"] >= after) & (table[name] > 0.5)
+    index = np.nonzero(keep)[0]
+    return float(table["time"][index[0]]) if index.size else None
+
+
+def span(table, start, stop):
+    return (table["time"] >= start) & (table["time"] <= stop)
+
+
+def high_at(table, name, when):
+    return float(np.interp(when, table["time"], table[name])) > 0.5
+
+
+def value_at(table, name, when):
+    return float(np.interp(when, table["time"], table[name]))
+
+
+def ends_at(table):
+    return float(table["time"][-1])
+
+
+class Scenario:
+    def __init__(self, name):
+        self.name = name
+        self.figures = []
+        self.checks = []
+
+    def figure(self, text):
+        self.figures.append(text)
+
+    def check(self, label, passed):
+        self.checks.append((label, bool(passed)))
+
+    def failures(self):
+        return sum(1 for _, passed in self.checks if not passed)
+
+    def line(self):
+        failed = [label for label, passed in self.checks if not passed]
+        verdict = "PASS" if not failed else "FAIL (" + ", ".join(failed) + ")"
+        return f"scenario {self.name}: " + ", ".join(self.figures) + f"; {len(self.checks)} checks, {verdict}"
+
+
+def wake_checks(scenario, table):
+    """READY within the wake-up limit with no ALARM, V_AES in band from READY on."""
+    ready = first_rise(table, "ready_level", T_PD)
+    alarm = first_rise(table, "alarm_level", T_PD)
+    scenario.figure("READY " + (f"{(ready - T_PD) * 1e6:.2f} us after PD" if ready else "never"))
+    scenario.check("READY in time", ready is not None and ready - T_PD <= WAKE_LIMIT)
+    scenario.check("no ALARM", alarm is None)
+    scenario.figure("ALARM " + (f"at {alarm * 1e6:.2f} us" if alarm else "never"))
+    if ready is None:
+        scenario.check("V_AES in band", False)
+        return None
+    keep = span(table, ready, ends_at(table))
+    low, high = float(table["rail"][keep].min()), float(table["rail"][keep].max())
+    scenario.figure(f"V_AES {low:.3f} to {high:.3f} V after READY")
+    scenario.check("V_AES in band", VAES_BAND[0] <= low and high <= VAES_BAND[1])
+    return ready
+
+
+def settled_before(scenario, table, when):
+    alarm = first_rise(table, "alarm_level", T_PD)
+    scenario.check("READY before the event", high_at(table, "ready_level", when) and (alarm is None or alarm > when))
+
+
+# Scenarios
+
+def evaluate_tracking(table):
+    scenario = Scenario("tracking")
+    ready = first_rise(table, "ready_level", T_PD)
+    if ready is None or ends_at(table) < ready + TRACK_WINDOWS * WINDOW:
+        scenario.figure("no READY or too short a run")
+        scenario.check("code steady", False)
+        scenario.check("V_AES in band", False)
+        return scenario
+    keep = span(table, ready, ready + TRACK_WINDOWS * WINDOW)
+    codes = np.round(table["code"][keep])
+    low, high = float(table["rail"][keep].min()), float(table["rail"][keep].max())
+    scenario.figure(f"code {int(codes.min())} to {int(codes.max())} over {TRACK_WINDOWS} windows after READY")
+    scenario.figure(f"V_AES {low:.3f} to {high:.3f} V")
+    scenario.check("code steady", codes.max() - codes.min() <= CODE_PP_LIMIT)
+    scenario.check("V_AES in band", VAES_BAND[0] <= low and high <= VAES_BAND[1])
+    return scenario
+
+
+def evaluate_wake(name):
+    def evaluate(table):
+        scenario = Scenario(name)
+        wake_checks(scenario, table)
+        return scenario
+    return evaluate
+
+
+def evaluate_step(table):
+    scenario = Scenario("vdd_step")
+    settled_before(scenario, table, T_EVENT)
+    alarm = first_rise(table, "alarm_level", T_EVENT)
+    scenario.figure("ALARM " + (f"{(alarm - T_EVENT) * 1e6:.2f} us after the step" if alarm else "never"))
+    scenario.check("ALARM in time", alarm is not None and alarm - T_EVENT <= STEP_LIMIT)
+    return scenario
+
+
+def evaluate_ramp(knee):
+    def evaluate(table):
+        scenario = Scenario("vdd_ramp")
+        settled_before(scenario, table, T_EVENT)
+        alarm = first_rise(table, "alarm_level", T_EVENT)
+        supply = value_at(table, "supply", alarm) if alarm else None
+        scenario.figure("ALARM " + (f"at VDD {supply:.3f} V" if alarm else "never"))
+        scenario.figure(f"knee {'at' if knee[1] else 'below'} {knee[0]:.3f} V" if knee else "no knee sweep")
+        scenario.check("ALARM above the knee", alarm is not None and knee is not None and supply > knee[0])
+        scenario.check("no ALARM in the supply range", alarm is not None and supply < VDD_RANGE[0])
+        return scenario
+    return evaluate
+
+
+def evaluate_alarm(name, limit, start):
+    def evaluate(table):
+        scenario = Scenario(name)
+        settled_before(scenario, table, start)
+        alarm = first_rise(table, "alarm_level", start)
+        if callable(limit):
+            limit_now = limit(float(table["rail"][span(table, start, alarm or ends_at(table))].min()))
+        else:
+            limit_now = limit
+        scenario.figure("ALARM " + (f"{(alarm - start) * 1e6:.2f} us after the event" if alarm else "never")
+                        + f" (limit {limit_now * 1e6:.1f} us)")
+        scenario.check("ALARM in time", alarm is not None and alarm - start <= limit_now)
+        return scenario
+    return evaluate
+
+
+def evaluate_pd_pulses(pulses):
+    def evaluate(table):
+        scenario = Scenario("pd_while_alarmed")
+        first_pulse = pulses[0][0]
+        alarm = first_rise(table, "alarm_level", T_PD)
+        scenario.figure("ALARM " + (f"at {alarm * 1e6:.2f} us" if alarm else "never"))
+        scenario.check("ALARM before the pulses", alarm is not None and alarm < first_pulse)
+        after = span(table, first_pulse + 10e-9, ends_at(table))
+        held = alarm is not None and float(table["alarm_level"][span(table, alarm, ends_at(table))].min()) > 0.5
+        ready_high = float(table["ready_level"][after].max()) > 0.5
+        pd_high = float(table["pd_level"][after].max()) > 0.5
+        scenario.figure(f"{len(pulses)} PD pulses, ALARM " + ("held" if held else "dropped")
+                        + ", READY " + ("rose" if ready_high else "low") + " after them")
+        scenario.check("PD pulses applied", pd_high)
+        scenario.check("ALARM held", held)
+        scenario.check("READY low", not ready_high)
+        return scenario
+    return evaluate
+
+
+def evaluate_load_stop(stop_start, stop_end):
+    def evaluate(table):
+        scenario = Scenario("load_stop")
+        settled_before(scenario, table, stop_start)
+        alarm = first_rise(table, "alarm_level", T_PD)
+        before = round(value_at(table, "code", stop_start))
+        during = span(table, stop_start, stop_end)
+        lowest = int(np.round(table["code"][during]).min())
+        restart = round(value_at(table, "code", stop_end))
+        later = span(table, stop_end, ends_at(table))
+        scenario.figure(f"code {before} before the stop, {restart} at the restart")
+        scenario.figure(f"V_AES up to {table['rail'][during].max():.3f} V stopped, "
+                        f"down to {table['rail'][later].min():.3f} V after")
+        scenario.figure("ALARM " + (f"at {alarm * 1e6:.2f} us" if alarm else "never"))
+        scenario.check("no ALARM", alarm is None)
+        scenario.check("code steps down", lowest < before and restart < before)
+        return scenario
+    return evaluate
+
+
+# Knee
+
+def knee_supply(run, parameters, vdd, vref):
+    """The supply where the model's attenuation falls below the limit, found as model.py does, with
+    V_AES held at the loop's target and the code at the lowest one that carries the load. Where the
+    sweep stays above the limit, its lowest supply is returned as a bound, marked as not found."""
+    folder = os.path.join(run, "knee")
+    os.makedirs(folder, exist_ok=True)
+    target = vaes_target(parameters, vref)
+    supplies = [round(vdd - 0.02 * k, 4) for k in range(int((vdd - target) / 0.02) + 1)]
+    held = model.simulate(folder, "model_codes", model.model_codes_deck(parameters, vref, supplies, target),
+                          [f"codes_{index}.txt" for index in range(len(supplies))])
+    cases = []
+    for index, supply in enumerate(supplies):
+        table = held[f"codes_{index}.txt"]
+        carried = np.nonzero(table["ihold"] <= 0)[0]
+        cases.append((supply, int(round(table["v-sweep"][carried[0]])) if carried.size else 65))
+    runs = {}
+    for phase in model.LOAD_PHASES:
+        tag = int(round(phase * 1e9))
+        runs.update(model.simulate(folder, f"model_knee_{tag}",
+                                   model.model_tran_deck(parameters, vref, cases, phase, target),
+                                   [f"tran_{index}_{tag}.txt" for index in range(len(cases))]))
+    sweep = []
+    for index, (supply, code) in enumerate(cases):
+        tags = [int(round(phase * 1e9)) for phase in model.LOAD_PHASES]
+        atten_db, _ = model.attenuation(*(runs[f"tran_{index}_{tag}.txt"] for tag in tags))
+        sweep.append((supply, code, atten_db))
+        if atten_db < model.KNEE_LIMIT_DB:
+            if len(sweep) < 2:
+                raise BenchError(f"the model's attenuation is already below {model.KNEE_LIMIT_DB} dB at {supply} V")
+            upper_supply, _, upper_db = sweep[-2]
+            knee = supply + (model.KNEE_LIMIT_DB - atten_db) * (upper_supply - supply) / (upper_db - atten_db)
+            return (knee, True), sweep
+    return (sweep[-1][0], False), sweep
+
+
+def vaes_target(parameters, vref):
+    grid = np.arange(0.5, 1.0, 1e-4)
+    f_bleed = parameters["bleed_freq"] * model.above(grid, model.RING_SUPPLY, parameters["bleed_ring_threshold"],
+                                                     parameters["bleed_ring_exponent"])
+    return float(grid[np.argmin(np.abs(f_bleed - reference_frequency(parameters, vref)))])
+
+
+def bleed_frequency(parameters, rail):
+    return parameters["bleed_freq"] * float(model.above(rail, model.RING_SUPPLY, parameters["bleed_ring_threshold"],
+                                                        parameters["bleed_ring_exponent"]))
+
+
+def reference_frequency(parameters, vref):
+    return parameters["ref_freq"] * float(model.above(vref, model.RING_SUPPLY, parameters["ref_ring_threshold"],
+                                                      parameters["ref_ring_exponent"]))
+
+
+# Main flow
+
+def scenarios(parameters, vref):
+    """(run name, deck, end time, evaluations) of every run; the ramp's evaluation waits for the knee."""
+    settled = T_EVENT + (TRACK_WINDOWS + 0.2) * WINDOW
+    nominal = [(0, VDD_NOMINAL)]
+    low_step = [(0, VDD_NOMINAL), (T_EVENT, VDD_NOMINAL), (T_EVENT + 100e-9, VDD_STEP_LOW)]
+    ramp_end = T_EVENT + 20e-6
+    ramp = [(0, VDD_NOMINAL), (T_EVENT, VDD_NOMINAL), (ramp_end, VDD_NOMINAL - RAMP_RATE * (ramp_end - T_EVENT))]
+    ref_lost = [(0, vref), (T_EVENT, vref), (T_EVENT + 10e-9, 0)]
+
+    # The watchdog trips after its edge limit at the bleed rate of the lowest V_AES seen, counted
+    # from the last clear, which came up to a window before CLK changed.
+    def clock_limit(rail):
+        return WATCHDOG_EDGES / bleed_frequency(parameters, rail) + WINDOW
+
+    clock_end = T_CLOCK + clock_limit(VAES_BAND[0]) + 0.5e-6
+
+    # PD pulses once ALARM is due after the step, then one whole wake-up into the low supply
+    pulse_start = T_EVENT + STEP_LIMIT + 0.5e-6
+    pulses = [(pulse_start, 0.5e-6), (pulse_start + 1.5e-6, 0.5e-6)]
+    pd_points = [(0, LEVEL), (T_PD, LEVEL), (T_PD + 2e-9, 0)]
+    for begin, width in pulses:
+        pd_points += [(begin, 0), (begin + 2e-9, LEVEL), (begin + width, LEVEL), (begin + width + 2e-9, 0)]
+    pulses_end = pulses[-1][0] + pulses[-1][1] + WAKE_LIMIT + 0.5e-6
+
+    load_stop = (T_LOAD_STOP, T_LOAD_STOP + LOAD_STOP_WINDOWS * WINDOW)
+    load_end = load_stop[1] + LOAD_STOP_WINDOWS * WINDOW
+
+    # The tracking checks read the wake-up run at 1.20 V, whose stimulus is theirs.
+    plan = [
+        ("wake_1v20", "wake-up at 1.20 V", settled, dict(vdd_points=nominal),
+         [evaluate_wake("wake_1v20"), evaluate_tracking]),
+        ("quiet_1v14", "wake-up at 1.14 V", settled, dict(vdd_points=[(0, VDD_RANGE[0])]),
+         [evaluate_wake("quiet_1v14")]),
+        ("quiet_1v32", "wake-up at 1.32 V", settled, dict(vdd_points=[(0, VDD_RANGE[1])]),
+         [evaluate_wake("quiet_1v32")]),
+        ("vdd_step", "VDD step to 0.85 V", T_EVENT + STEP_LIMIT + 0.5e-6,
+         dict(vdd_points=low_step, stop_on_alarm=True), [evaluate_step]),
+        ("vdd_ramp", "VDD falling 20 mV per window", ramp_end,
+         dict(vdd_points=ramp, stop_on_alarm=True), ["ramp"]),
+        ("vref_lost", "VREF lost", T_EVENT + REF_LOST_LIMIT + 1e-6,
+         dict(vdd_points=nominal, vref_points=ref_lost, stop_on_alarm=True),
+         [evaluate_alarm("vref_lost", REF_LOST_LIMIT, T_EVENT)]),
+        ("clock_slow", "CLK slowed to a quarter", clock_end,
+         dict(vdd_points=nominal, clock="slow", stop_on_alarm=True),
+         [evaluate_alarm("clock_slow", clock_limit, T_CLOCK)]),
+        ("clock_stop", "CLK stopped", clock_end,
+         dict(vdd_points=nominal, clock="stop", stop_on_alarm=True),
+         [evaluate_alarm("clock_stop", clock_limit, T_CLOCK)]),
+        ("pd_while_alarmed", "PD pulses while alarmed", pulses_end,
+         dict(vdd_points=low_step, pd_points=pd_points), [evaluate_pd_pulses(pulses)]),
+        ("load_stop", "load clock stopped", load_end,
+         dict(vdd_points=nominal, load_stop=load_stop), [evaluate_load_stop(*load_stop)]),
+    ]
+    return [(name, cosim_deck(parameters, title, end, vref=vref, **stimulus), end, evaluations)
+            for name, title, end, stimulus, evaluations in plan]
+
+
+def known_misses():
+    """bench/ctrl_bench_misses.txt: "scenario: check" then the reason, one a line."""
+    path = os.path.join(ROOT, "bench", "ctrl_bench_misses.txt")
+    misses = {}
+    with open(path) as handle:
+        for number, line in enumerate(handle, start=1):
+            if not line.strip() or line.startswith("#"):
+                continue
+            key, separator, reason = line.partition(" -- ")
+            if not separator or not reason.strip():
+                raise BenchError(f"{path}, line {number}: write 'scenario: check -- reason'")
+            misses[key.strip()] = reason.strip()
+    return misses
+
+
+def main():
+    run, vdd, vref = model.environment()
+    misses = known_misses()
+    check_cosim()
+    parameters = model.fit_parameters(run, vdd, vref)
+    runs = scenarios(parameters, vref)
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        knee_job = pool.submit(knee_supply, run, parameters, vdd, vref)
+        jobs = [(name, pool.submit(simulate, run, name, deck, stop_time), evaluations)
+                for name, deck, stop_time, evaluations in runs]
+        errors = []
+        results = []
+        for name, job, evaluations in jobs:
+            try:
+                results.append((name, *job.result(), evaluations))
+            except (BenchError, model.BenchError) as error:
+                errors.append(str(error))
+        try:
+            knee, sweep = knee_job.result()
+        except (BenchError, model.BenchError) as error:
+            errors.append(str(error))
+            knee, sweep = None, []
+
+    for supply, code, atten_db in sweep:
+        print(f"# knee sweep: VDD {supply:.3f} V, code {code}, attenuation {atten_db:.2f} dB")
+    print(f"# loop target V_AES {vaes_target(parameters, vref):.4f} V, "
+          f"reference ring {reference_frequency(parameters, vref) / 1e6:.2f} MHz")
+
+    lines = []
+    failures = 0
+    missed = 0
+    checks = 0
+    for name, table, seconds, evaluations in results:
+        print(f"# CPU {name}: {seconds:.1f} s over {ends_at(table) * 1e6:.2f} us")
+        for evaluation in evaluations:
+            scenario = (evaluate_ramp(knee) if evaluation == "ramp" else evaluation)(table)
+            lines.append(scenario.line())
+            checks += len(scenario.checks)
+            for label, passed in scenario.checks:
+                key = f"{scenario.name}: {label}"
+                if passed and key in misses:
+                    lines.append(f"# listed miss passed, take it off the list: {key}")
+                elif not passed and key in misses:
+                    lines.append(f"known miss {key}: {misses[key]}")
+                    missed += 1
+                elif not passed:
+                    failures += 1
+    for line in lines:
+        print(line)
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    if errors:
+        for error in errors:
+            print(f"ctrl_bench: {error}", file=sys.stderr)
+        return 1
+    print(f"checks = {checks}")
+    print(f"known_misses = {missed}")
+    print(f"failures = {failures}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, model.BenchError) as error:
+        print(f"ctrl_bench: {error}", file=sys.stderr)
+        sys.exit(1)

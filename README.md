@@ -62,10 +62,14 @@ met stand in [signoff/pending](signoff/pending) with the reason.
 | `attenuation_edges` (project) | attenuation at either resting edge | ≥ 34 dB | 50.3 dB (ff_hot, code 14) | CI run, edges, 3 corners x 2 codes | extracted core |
 | `powerup_alarm` (project) | alarm_set or ALARM while the alarm path wakes | 0 | 0 (alarm_set at most 0.21 VDD) | CI run, powerup, 3 corners | schematic header, kit cells |
 | `vref_lost` (project) | ALARM with VREF at 0 V | 1 | 1 | CI run, detector, tt | extracted core |
-| `model_agreement` | model against extracted core | ≤ 2 dB | not built yet |  |  |
-| `correlation_stretch` | peak correlation ratio, model | ≤ 0.1 | not built yet |  |  |
-| `ctrl_bench`, `ctrl_reset` | controller bench failures, unknown outputs after reset | 0 | not signoff benches yet (make check runs 12 Icarus cases and the reset test, all passing) |  |  |
-| `flow_violations`, `flow_setup_slow`, `flow_hold_slow`, `flow_setup_fast`, `flow_hold_fast` | controller flow | 0 violations, slack ≥ 0 | not built yet |  |  |
+| `model_agreement` | model's attenuation against the extracted core's, tt | ≤ 2 dB | 0.94 dB (model 66.2 dB, extracted core 65.2 dB) | CI run, model, tt | model fitted to the extracted core |
+| `model_attenuation` (project) | the model's own attenuation at 20 MHz, tt | ≥ 34 dB | 66.2 dB | CI run, model, tt | model |
+| `correlation_stretch` | peak correlation with 1 uA rms noise, over the unprotected load's | ≤ 0.1 | 0.094 (0.094 against 1.000) | CI run, correlation, tt | model, 10,000 patterns |
+| `ctrl_bench` | failures of the controller bench around the model | 0 | 0 of 29 checks, one more a known miss (V_AES below the band after a wake-up at 1.32 V, signoff/pending `wake_1v32`) | CI run, ctrl_bench | RTL in Icarus, model plant |
+| `ctrl_reset` | unknown output bits of hs_ctrl and hs_alarm after reset | 0 | 0 (RTL 0, gates 0) | CI run, ctrl_reset | RTL, and the synthesized netlist on the kit's Verilog cells |
+| `flow_violations` | routing and antenna violations of the controller's flow | 0 | 0 | CI run, ctrl_flow | ORFS on hs_ctrl |
+| `flow_setup_slow`, `flow_hold_slow` | controller slack, slow corner, 5 % derate | ≥ 0 ns | setup 3.82 ns, hold 0.273 ns | CI run, ctrl_flow | ORFS on hs_ctrl |
+| `flow_setup_fast`, `flow_hold_fast` | controller slack, fast corner, 5 % derate | ≥ 0 ns | setup 4.52 ns, hold 0.116 ns | CI run, ctrl_flow | ORFS on hs_ctrl |
 
 "Extracted core" means the extracted slice array and sensing core with the schematic bias
 generators, header, level shifters, V_AES capacitor and kit cells. The attenuation figures carry the
@@ -94,6 +98,8 @@ every finger as a device of its own and the whole-macro benches ran several time
 | `make` | netlists the xschem leaves, builds the controller for d_cosim and as kit cells, draws both layouts into build/gds and extracts them into build/pex, and checks the bench load's words against their generator |
 | `make sim` | runs the regulate bench at tt and prints its figures |
 | `make check` | the test command: everything above, the controller's Icarus cases, the correlation measurement's tests, `signoff run` on each configuration, then the CPU time of every bench |
+| `make model` | compiles the Verilog-A model (model/haulshield.va) with OpenVAF into build/model; `make` does it too |
+| `make ctrl_flow` | runs the kit's ORFS flow on hs_ctrl in build/flow, as the ctrl_flow bench does, and prints its figures |
 | `make meas_test` | the correlation measurement's pytest cases (meas/tests; a case listed in meas/tests/misses.txt is a known miss and does not fail) |
 | `make verif_gates` | the controller's Icarus cases on the synthesized netlist |
 | `make plots` | checks or installs matplotlib and numpy, reruns the wake-up at tt and redraws doc/wakeup_tt.png, and redraws the two layout pictures |
@@ -144,6 +150,8 @@ simulated microsecond at tt.
 | rtl/ | hs_ctrl.sv and the always-on hs_alarm.sv |
 | bench/ | ngspice decks, the harness and settled start that they share, hs_load and the d_cosim wrapper |
 | verif/ | the controller's Icarus bench, reset test and list of known misses |
+| model/ | the Verilog-A model of the macro and its make fragment |
+| flow/ | ORFS configuration, SDC and hooks of hs_ctrl, and the script that runs the flow and reads its reports |
 | meas/ | the correlation measurement of pin current against the load's Hamming weight, its pytest cases and make fragment |
 | scripts/ | controller synthesis and SPICE writer, the alarm-path cone, finger merging, CPU summary, test runner |
 | signoff/ | configurations, copies of the locked limits, pending |
