@@ -66,7 +66,7 @@ check: all verif meas_test
 # CPU-minutes, through signoff so that the drawn blocks are extracted), and the two layouts.
 PLOTS := $(BUILD)/plots
 PLOT_PYTHON ?= python3
-plots: plot_deps doc/wakeup_tt.png layout_plots
+plots: plot_deps doc/wakeup_tt.png doc/trip_tt.png doc/knee_model_tt.png layout_plots
 plot_deps:
 	@$(PLOT_PYTHON) -c 'import matplotlib, numpy' 2>/dev/null || { \
 	  echo "make plots: matplotlib or numpy is missing for $(PLOT_PYTHON); installing both from PyPI"; \
@@ -74,9 +74,20 @@ plot_deps:
 	@$(PLOT_PYTHON) -c 'import matplotlib, numpy' || { \
 	  echo "make plots: matplotlib and numpy are needed for the plots and could not be installed" >&2; exit 1; }
 doc/wakeup_tt.png: bench/wakeup_plot.sp bench/harness.spice scripts/plot_wakeup.py | all plot_deps
-	rm -rf $(PLOTS)
-	signoff sim $(SWEEPS) wakeup_plot --corner tt --out $(PLOTS)
-	$(PLOT_PYTHON) scripts/plot_wakeup.py $(PLOTS)/spec/wakeup_plot/tt/wakeup_tt.txt $@
+	rm -rf $(PLOTS)/wakeup
+	signoff sim $(SWEEPS) wakeup_plot --corner tt --out $(PLOTS)/wakeup
+	$(PLOT_PYTHON) scripts/plot_wakeup.py $(PLOTS)/wakeup/spec/wakeup_plot/tt/wakeup_tt.txt $@
+
+# The detector's trip over the 30 mismatch samples of the drawn core's own configuration, and the
+# model's attenuation against VDD from the model bench (about 5 CPU-minutes each)
+doc/trip_tt.png: bench/trip.sp scripts/plot_trip.py | all plot_deps
+	rm -rf $(PLOTS)/trip
+	signoff sim signoff/hs_sense.toml trip --corner tt --out $(PLOTS)/trip
+	$(PLOT_PYTHON) scripts/plot_trip.py $(PLOTS)/trip/spec/trip $@
+doc/knee_model_tt.png: bench/model.py model/haulshield.va scripts/plot_knee.py | all plot_deps
+	rm -rf $(PLOTS)/model
+	signoff sim signoff/haulshield.toml model --corner tt --out $(PLOTS)/model
+	$(PLOT_PYTHON) scripts/plot_knee.py $(PLOTS)/model/spec/model/tt/command.log $@
 
 # Recorded runs outside CI. Each keeps what signoff printed, a failed run too, in doc/records/NAME.txt.
 comma := ,

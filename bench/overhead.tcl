@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # Overhead current at rated load, from the macro settled with its controller in d_cosim.
 # The synthesized controller on transistors, which would add its own current, is not run yet:
-# at about 2 s a timepoint for its 10,238 transistors one window takes hours. So this bench
+# at about 2 s a timepoint for its 10,060 transistors one window takes hours. So this bench
 # prints the macro's part alone, and no iovh_ua, which the row then finds missing.
 
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {

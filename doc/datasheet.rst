@@ -285,7 +285,7 @@ Blocks
      - PMOS 130u/0.13u in 52 fingers
      - 1.8 mV at 120 uA (tt); 0.78 uA off at ff_hot
    * - hs_ctrl
-     - SystemVerilog, 1,051 kit cells after synthesis (183 flops and latches)
+     - SystemVerilog, 1,017 kit cells after synthesis, 10,060 transistors
      - see the controller section
 
 The block figures come from characterization decks of the schematic netlists run by hand at each
@@ -328,6 +328,12 @@ one width with R1's three segments spread among R2's ten and a grounded dummy at
 mismatch samples at tt the drawn core trips at 983 mV mean with 4.72 mV sigma (CI run of
 signoff/hs_sense.toml, extracted).
 
+.. image:: trip_tt.png
+   :alt: histogram of the detector's trip over 30 mismatch samples at tt
+
+The histogram is drawn by ``make plots`` from a run of the trip bench in signoff/hs_sense.toml at
+tt, the same 30 samples as that configuration's CI run.
+
 Note that a ring's NAND half holds one stage and its inverter half two, so the two halves do not
 weigh equally in its period, and an x gradient between the bleed and divider rings leaves a small
 residue.
@@ -346,7 +352,7 @@ Budgets missed
 - The drawn rings run at 49.6 MHz at 0.74 V (tt) against the 60 to 100 MHz budget, because the
   common-centroid crossing adds 3 to 4 fF to nand and OUT besides the long-gate devices' own poly.
   At ss_hot the reference ring runs at 35 MHz, 3 MHz above the acknowledge's need.
-- The synthesized controller has 10,238 transistors. A short transistor-level run just after reset
+- The synthesized controller has 10,060 transistors. A short transistor-level run just after reset
   drew about 93 uA with three rings at 100 MHz, above its 40 uA budget, and its per-window charge
   (budget 0.25 pC) has not been measured.
 
@@ -385,25 +391,25 @@ path on transistors waking from PD at every corner with its flops started toward
 hs_ctrl is placed and routed by the kit's stock ORFS flow (flow/, bench ``ctrl_flow``), with CLK at
 16 MHz and each ring clock as a clock of its own at 100 MHz, the top of the ring budget, well above
 the drawn rings' rate. The clocks are asynchronous to each other, and both the slow and the fast
-corner carry a 5 % derate.
+corner carry a 5 % derate. The figures come from the ctrl_flow bench of the CI run.
 
 .. list-table::
    :header-rows: 1
 
    * - Result
      - Value
-   * - die, core
-     - 228 x 228 um, core 190 x 190 um (36,288 um2)
+   * - core
+     - 36,560 um2, about 191 x 191 um
    * - cells
-     - 1,310 (183 flops and latches), 19,271 um2, 53 % of the core
+     - 19,342 um2, 53 % of the core
    * - routing
      - 0 DRC and 0 antenna violations
    * - setup slack
-     - 3.82 ns slow, 4.52 ns fast (ring clocks)
+     - 3.95 ns slow, 4.58 ns fast (ring clocks)
    * - hold slack
-     - 0.273 ns slow, 0.116 ns fast
+     - 0.275 ns slow, 0.116 ns fast
    * - power, flow estimate
-     - 511 uW slow, 796 uW fast
+     - 483 uW slow, 752 uW fast
 
 The power figure is the flow's vectorless report with every ring clock at 100 MHz, and about three
 quarters of it is the four clock trees. It is not the controller's supply current, which is judged
@@ -470,7 +476,11 @@ extracted core with the same load at code 25 (CI run, tt):
    * - model's attenuation with VDD falling and V_AES held at 0.74 V
      - 65.1 dB at 1.20 V, 32.9 dB at 0.80 V
 
-The model's attenuation stays above 20 dB down to 0.80 V at tt, the bottom of the sweep, so the
+.. image:: knee_model_tt.png
+   :alt: the model's attenuation and code against VDD at tt, V_AES held at the loop's target
+
+The plot is drawn by ``make plots`` from a run of the model bench at tt. The model's attenuation
+stays above 20 dB down to 0.80 V at tt, the bottom of the sweep, so the
 knee against VDD lies below it; the alarm at 0.91 to 0.95 V comes well before it. The model's own
 attenuation is a project row (``model_attenuation``, at least 34 dB at tt), because the agreement
 row refits the model from the same netlists and cannot see a circuit fault. The planted V_AES

@@ -305,3 +305,9 @@ Cascode bias fault not seen by the model's attenuation row
   limit, because the 300 pF against the top devices alone holds about 47 dB. That planted fault
   stays listed as not caught (signoff/pending), and a fault in the V_AES capacitor is the one that
   the row catches.
+
+Model bench without figures on a faulted netlist
+  With the V_AES capacitor fault the model's attenuation was below 20 dB already at the top of the
+  knee sweep, and the bench stopped there with an error, so the fault left no figure for its row to
+  judge. The sweep now reports the knee at its top supply in that case and the bench prints every
+  figure (15.7 dB for model_attenuation under that fault).

@@ -65,11 +65,11 @@ met stand in [signoff/pending](signoff/pending) with the reason.
 | `model_agreement` | model's attenuation against the extracted core's, tt | ≤ 2 dB | 0.94 dB (model 66.2 dB, extracted core 65.2 dB) | CI run, model, tt | model fitted to the extracted core |
 | `model_attenuation` (project) | the model's own attenuation at 20 MHz, tt | ≥ 34 dB | 66.2 dB | CI run, model, tt | model |
 | `correlation_stretch` | peak correlation with 1 uA rms noise, over the unprotected load's | ≤ 0.1 | 0.094 (0.094 against 1.000) | CI run, correlation, tt | model, 10,000 patterns |
-| `ctrl_bench` | failures of the controller bench around the model | 0 | 0 of 29 checks, one more a known miss (V_AES below the band after a wake-up at 1.32 V, signoff/pending `wake_1v32`) | CI run, ctrl_bench | RTL in Icarus, model plant |
+| `ctrl_bench` | failures of the controller bench around the model | 0 | 0 failed of 29 checks, besides 1 known miss (V_AES below the band after a wake-up at 1.32 V, bench/ctrl_bench_misses.txt, signoff/pending `wake_1v32`) | CI run, ctrl_bench | RTL in Icarus, model plant |
 | `ctrl_reset` | unknown output bits of hs_ctrl and hs_alarm after reset | 0 | 0 (RTL 0, gates 0) | CI run, ctrl_reset | RTL, and the synthesized netlist on the kit's Verilog cells |
 | `flow_violations` | routing and antenna violations of the controller's flow | 0 | 0 | CI run, ctrl_flow | ORFS on hs_ctrl |
-| `flow_setup_slow`, `flow_hold_slow` | controller slack, slow corner, 5 % derate | ≥ 0 ns | setup 3.82 ns, hold 0.273 ns | CI run, ctrl_flow | ORFS on hs_ctrl |
-| `flow_setup_fast`, `flow_hold_fast` | controller slack, fast corner, 5 % derate | ≥ 0 ns | setup 4.52 ns, hold 0.116 ns | CI run, ctrl_flow | ORFS on hs_ctrl |
+| `flow_setup_slow`, `flow_hold_slow` | controller slack, slow corner, 5 % derate | ≥ 0 ns | setup 3.95 ns, hold 0.275 ns | CI run, ctrl_flow | ORFS on hs_ctrl |
+| `flow_setup_fast`, `flow_hold_fast` | controller slack, fast corner, 5 % derate | ≥ 0 ns | setup 4.58 ns, hold 0.116 ns | CI run, ctrl_flow | ORFS on hs_ctrl |
 
 "Extracted core" means the extracted slice array and sensing core with the schematic bias
 generators, header, level shifters, V_AES capacitor and kit cells. The attenuation figures carry the
@@ -102,7 +102,7 @@ every finger as a device of its own and the whole-macro benches ran several time
 | `make ctrl_flow` | runs the kit's ORFS flow on hs_ctrl in build/flow, as the ctrl_flow bench does, and prints its figures |
 | `make meas_test` | the correlation measurement's pytest cases (meas/tests; a case listed in meas/tests/misses.txt is a known miss and does not fail) |
 | `make verif_gates` | the controller's Icarus cases on the synthesized netlist |
-| `make plots` | checks or installs matplotlib and numpy, reruns the wake-up at tt and redraws doc/wakeup_tt.png, and redraws the two layout pictures |
+| `make plots` | checks or installs matplotlib and numpy, reruns the wake-up at tt, the trip bench of signoff/hs_sense.toml and the model bench at tt, and redraws doc/wakeup_tt.png, doc/trip_tt.png, doc/knee_model_tt.png and the two layout pictures |
 | `make records` | the recorded runs outside CI, each also a target of its own, kept in doc/records/: `xtrtol_check`, `numerics_check` (the integration settings against a reference), `load_stop`, `start_after_ready`, `wake_0v95` and `crossed` (the short benches at crossed corners) |
 
 `.ci/run` installs what the build uses (pytest into build/pydeps where the Python has none) and calls `make check`.
@@ -110,32 +110,39 @@ every finger as a device of its own and the whole-macro benches ran several time
 ## Simulation cost
 
 The clean-clone CI run of this cut (`.ci/run` with ../shared beside it and an empty HOME, on this
-machine's 8 cores) took 15.9 minutes and 5,126 CPU-seconds in all, that is 85 CPU-minutes for the
-build, the Icarus cases, DRC, LVS and every simulation together, of which the simulations took
-82.0. It ended SIGNOFF OPEN for haulshield.toml and SIGNOFF PASS for hs_slices.toml and
-hs_sense.toml, and exited 0. Three other jobs of one or two threads each shared the machine during
-that run, so the wall time is a little long.
+machine's 8 cores) took 19.9 minutes and 5,927 CPU-seconds in all, that is 99 CPU-minutes for the
+build, the Icarus and pytest cases, DRC, LVS, the controller's flow and every simulation together.
+It ended SIGNOFF OPEN for haulshield.toml (the overhead row and the cascode bias fault stand in
+signoff/pending) and SIGNOFF PASS for hs_slices.toml and hs_sense.toml, and exited 0.
 
-The CPU time of each bench is ngspice's own analysis time (CPU time of one thread), summed by
-scripts/bench_cpu.tcl at the end of `make check`.
+The CPU time of each ngspice deck is ngspice's own analysis time (CPU time of one thread), summed
+by scripts/bench_cpu.tcl at the end of `make check`. The command benches print their own CPU time
+(cpu_s, flow_cpu_s), which bench_cpu.tcl does not read; their rows below come from those lines,
+and the correlation bench's from its fit decks' and its own deck's times.
 
 | Bench | Runs per CI | Simulated | CPU-minutes per CI | Allowance |
 |---|---|---|---|---|
-| regulate | 3 | 8.35 us from PD falling | 20.8 | 45 |
-| knee | 9 | settled from 0.99 V to ALARM, about 3 to 4 us | 20.1 | 40 |
-| step | 3 | settled, to ALARM, about 3.1 us | 8.2 | 10 |
-| detector | 31 | 2.2 us, reduced circuit (30 quiet runs and the VREF-lost run) | 5.6 | 20 |
-| trip, in haulshield.toml and hs_sense.toml | 30 + 30 | search of 4 runs of 0.44 us each | 5.5 + 6.2 | 20 |
-| edges | 6 | settled, 1.1 us | 6.3 | 20 with the next three |
-| powerdown | 1 | 0.4 us, controller as 10,238 kit-cell transistors | 7.0 | (edges) |
-| bias | 3 | 3 us, biases and slices | 0.7 | (edges) |
-| powerup | 3 | 0.5 us, alarm path on transistors | 0.5 | (edges) |
+| regulate | 3 | 8.35 us from PD falling | 18.9 | 45 |
+| knee | 9 | settled from 0.99 V to ALARM, about 3 to 4 us | 18.3 | 40 |
+| step | 3 | settled, to ALARM, about 3.1 us | 7.6 | 10 |
+| detector | 31 | 2.2 us, reduced circuit (30 quiet runs and the VREF-lost run) | 5.1 | 20 |
+| trip, in haulshield.toml and hs_sense.toml | 30 + 30 | search of 4 runs of 0.44 us each | 5.9 + 5.5 | 20 |
+| edges | 6 | settled, 1.1 us | 5.6 | 20 with the next three |
+| powerdown | 1 | 0.4 us, controller as 10,060 kit-cell transistors | 7.1 | (edges) |
+| bias | 3 | 3 us, biases and slices | 0.6 | (edges) |
+| powerup | 3 | 0.5 us, alarm path on transistors | 0.4 | (edges) |
 | overhead | 1 | settled, 1.1 us, macro part only | 1.2 | 15 |
 | slices (hs_slices.toml) | 6 | .ac | under 0.1 | 5 |
-| total | | | 82.0 | 200 (160 before the model, flow and controller benches) |
+| model | 1 | fit decks, two 1.15 us core transients at reltol 1e-4, model runs | 3.8 | 15 with the next four |
+| correlation | 1 | fit decks, model over 10,040 load cycles | about 0.7 | (model) |
+| ctrl_bench | 1 | fit decks, 10 model runs with the controller in d_cosim | 0.7 | (model) |
+| ctrl_reset | 1 | Icarus, RTL and gates | under 0.1 | (model) |
+| ctrl_flow | 1 | ORFS on hs_ctrl, two threads | 4.4 | (model) |
+| planted faults' reruns | 4 | bias, ctrl_bench, model twice | about 9 | 10 |
+| total | | | about 95 | 200 |
 
 Every bench is within its allowance. Two things brought the cost down from the 218 CPU-minutes of
-the previous cut: the trapezoidal rule at the same tolerance needs about a third fewer Newton
+the cut before: the trapezoidal rule at the same tolerance needs about a third fewer Newton
 iterations than Gear, and the drawn sensing core's rings run slower than the schematic's, which
 the time step follows (doc/numerics.rst). The whole macro now costs about 0.8 CPU-minutes per
 simulated microsecond at tt.
@@ -153,7 +160,7 @@ simulated microsecond at tt.
 | model/ | the Verilog-A model of the macro and its make fragment |
 | flow/ | ORFS configuration, SDC and hooks of hs_ctrl, and the script that runs the flow and reads its reports |
 | meas/ | the correlation measurement of pin current against the load's Hamming weight, its pytest cases and make fragment |
-| scripts/ | controller synthesis and SPICE writer, the alarm-path cone, finger merging, CPU summary, test runner |
+| scripts/ | controller synthesis and SPICE writer, the alarm-path cone, finger merging, CPU summary, test runner, datasheet plots |
 | signoff/ | configurations, copies of the locked limits, pending |
 | sweeps/ | configurations of the recorded runs outside CI |
 | doc/ | datasheet, design review, failure notes, xtrtol check and integration settings, records/ of the runs outside CI, plots |
