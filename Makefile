@@ -66,7 +66,7 @@ check: all verif meas_test
 # CPU-minutes, through signoff so that the drawn blocks are extracted), and the two layouts.
 PLOTS := $(BUILD)/plots
 PLOT_PYTHON ?= python3
-plots: plot_deps doc/wakeup_tt.png doc/trip_tt.png doc/knee_model_tt.png layout_plots
+plots: plot_deps doc/wakeup_tt.png doc/trip_tt.png doc/knee_model_tt.png doc/attenuation_ac_tt.png layout_plots
 plot_deps:
 	@$(PLOT_PYTHON) -c 'import matplotlib, numpy' 2>/dev/null || { \
 	  echo "make plots: matplotlib or numpy is missing for $(PLOT_PYTHON); installing both from PyPI"; \
@@ -88,6 +88,11 @@ doc/knee_model_tt.png: bench/model.py model/haulshield.va scripts/plot_knee.py |
 	rm -rf $(PLOTS)/model
 	signoff sim signoff/haulshield.toml model --corner tt --out $(PLOTS)/model
 	$(PLOT_PYTHON) scripts/plot_knee.py $(PLOTS)/model/spec/model/tt/command.log $@
+
+doc/attenuation_ac_tt.png: bench/attenuation_ac.py bench/model.py model/haulshield.va scripts/plot_attenuation.py | all plot_deps
+	rm -rf $(PLOTS)/ac
+	signoff sim $(SWEEPS) attenuation_ac --corner tt --out $(PLOTS)/ac
+	$(PLOT_PYTHON) scripts/plot_attenuation.py $(PLOTS)/ac/spec/attenuation_ac/tt/attenuation_ac.txt $@
 
 # Recorded runs outside CI. Each keeps what signoff printed, a failed run too, in doc/records/NAME.txt.
 comma := ,

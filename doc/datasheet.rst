@@ -476,6 +476,16 @@ extracted core with the same load at code 25 (CI run, tt):
    * - model's attenuation with VDD falling and V_AES held at 0.74 V
      - 65.1 dB at 1.20 V, 32.9 dB at 0.80 V
 
+.. image:: attenuation_ac_tt.png
+   :alt: attenuation against frequency of the extracted slice array and of the model at tt
+
+``make plots`` also runs bench/attenuation_ac.py (sweeps/sweeps.toml), which fits the model at tt
+and then sweeps, with ngspice's .ac, the extracted slice array with its bias generators and the
+V_AES capacitor and the model with its bleed and level-shifter terms set to zero, every slice on
+and V_AES held at 0.74 V. At 20 MHz they read 60.1 and 60.3 dB, and they agree within 0.7 dB from
+2 to 40 MHz. Above about 60 MHz the model reads low, by 2.3 dB at 100 MHz and 4.6 dB at 500 MHz,
+because its coupling is one admittance fitted around 20 MHz.
+
 .. image:: knee_model_tt.png
    :alt: the model's attenuation and code against VDD at tt, V_AES held at the loop's target
 

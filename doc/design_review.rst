@@ -42,8 +42,8 @@ that stands for it is named instead.
      - high
      - Rings with 4 um2 of gate or more, reference ring under 2 uA, bleed conductance of 1 mS, and the
        half-weight slice. The budget now totals 109 mV of the 120 mV band.
-     - regulate bench at every corner; the V_AES sweep over mismatch is a make target not built yet
-       (pending ``vaes_mismatch_sweep``).
+     - regulate bench at every corner; ``make vaes_mismatch_sweep`` holds the edge codes over ten
+       mismatch samples and is built short (pending ``vaes_mismatch_sweep``).
    * - R5
      - At VDD 0.85 V, VBC sits near 0.43 V, V_AES drops below VDIV and the headroom alarm never fires;
        the capacity alarm needs 9 to 18 us.
@@ -72,8 +72,10 @@ that stands for it is named instead.
        ALARM.
      - medium
      - Any saturated count raises ALARM, and a watchdog in the bleed ring's domain raises it when too
-       many bleed edges pass without a window select.
-     - controller cases ``clk_slow`` and ``clk_stop``.
+       many bleed edges pass without a window select. A reference count above 127 raises it too,
+       which catches a CLK slowed about three and a half times or more.
+     - controller cases ``clk_slow``, ``clk_quarter`` and ``clk_stop``; the controller bench's
+       ``clock_slow`` and ``clock_stop`` around the model.
    * - R9
      - Counting 12 of 16 cycles left 250 ns of each window unseen, where a supply dip went unnoticed.
      - medium

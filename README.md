@@ -102,7 +102,7 @@ every finger as a device of its own and the whole-macro benches ran several time
 | `make ctrl_flow` | runs the kit's ORFS flow on hs_ctrl in build/flow, as the ctrl_flow bench does, and prints its figures |
 | `make meas_test` | the correlation measurement's pytest cases (meas/tests; a case listed in meas/tests/misses.txt is a known miss and does not fail) |
 | `make verif_gates` | the controller's Icarus cases on the synthesized netlist |
-| `make plots` | checks or installs matplotlib and numpy, reruns the wake-up at tt, the trip bench of signoff/hs_sense.toml and the model bench at tt, and redraws doc/wakeup_tt.png, doc/trip_tt.png, doc/knee_model_tt.png and the two layout pictures |
+| `make plots` | checks or installs matplotlib and numpy, reruns the wake-up at tt, the trip bench of signoff/hs_sense.toml, the model bench and the attenuation sweep at tt, and redraws doc/wakeup_tt.png, doc/trip_tt.png, doc/knee_model_tt.png, doc/attenuation_ac_tt.png and the two layout pictures |
 | `make records` | the recorded runs outside CI, each also a target of its own, kept in doc/records/: `xtrtol_check`, `numerics_check` (the integration settings against a reference), `load_stop`, `start_after_ready`, `wake_0v95` and `crossed` (the short benches at crossed corners) |
 
 `.ci/run` installs what the build uses (pytest into build/pydeps where the Python has none) and calls `make check`.
