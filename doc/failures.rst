@@ -274,8 +274,8 @@ A quarter-speed CLK raised no ALARM
 Wake-up at 1.32 V with typical devices ends below the band
   The controller bench around the model showed it first, and ``make wake_1v32`` confirms it on the
   extracted core (doc/records/wake_1v32_tt.txt): at tt and 1.32 V the search ends on code 14,
-  READY rises at 7.11 us, and V_AES is 0.62 to 0.71 V in windows 6 and 7 while tracking climbs to
-  the code 18 or 19 at which the loop rests. Each slice carries more current at 1.32 V, so the net
+  READY rises at 7.11 us, and V_AES is 0.62 to 0.71 V in windows 6 and 7 while tracking climbs
+  (code 16 by window 7; on the model the loop rests at 18 or 19). Each slice carries more current at 1.32 V, so the net
   current that pulls V_AES down from window 0's overshoot is small, and V_AES is still high while
   the 8-unit trial is counted, which drops that bit. The locked corners run 1.32 V only with fast
   devices, where the search ends correctly. A longer settle before the search windows' counts, or
