@@ -134,8 +134,8 @@ A later reading of the plan found two more cases, both of which hold for the pla
        falling, so that the wake-up sees the rated load. The regulate bench runs the load from PD
        falling.
      - regulate bench (load running from PD falling); the load held back until READY at tt,
-       ``make start_after_ready`` (doc/records/start_after_ready_tt_reltol_1e-3.txt, to 11.5 us;
-       pending ``regulate_start_after_ready``).
+       ``make start_after_ready`` (doc/records/start_after_ready_tt.txt: V_AES 0.49 V after READY,
+       climbing one slice a window, no ALARM; the datasheet's load contract states it).
 
 Review of the first cut
 -----------------------
