@@ -58,7 +58,8 @@ that stands for it is named instead.
      - ALARM in an always-on flop that only RST_N clears; target headroom checked from window 1 and
        capacity from window 5, so ALARM is decided when READY rises.
      - controller cases ``wake_low_supply`` and ``pd_pulses``; the whole-macro wake-up at
-       0.95 V, ``make wake_0v95``, gives no figure yet (pending ``wake_at_0v95``).
+       0.95 V, ``make wake_0v95`` (ALARM by window 5, READY low throughout); the controller bench's
+       ``pd_while_alarmed``.
    * - R7
      - VREF lost late in a count interval froze the reference counter at 93 % of a normal count, and no
        alarm followed.
