@@ -4,6 +4,7 @@
 import argparse
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -259,6 +260,8 @@ def main(argv=None):
     print(f"peak_corr_unprotected = {abs(unprotected):.6g}")
     print(f"peak_position_protected = {position}")
     print(f"peak_position_unprotected = {unprotected_position}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
     return 0
 
 

@@ -6,7 +6,6 @@ import resource
 import shutil
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -15,7 +14,6 @@ import model  # noqa: E402
 
 ROOT = model.ROOT
 COSIM = f"{ROOT}/build/ctrl/hs_ctrl_cosim.vvp"
-WORKERS = 1
 
 # Bench levels and times
 VDD_NOMINAL = 1.20
@@ -372,45 +370,14 @@ def evaluate_load_stop(stop_start, stop_end):
 # Knee
 
 def knee_supply(run, parameters, vdd, vref):
-    """The supply where the model's attenuation falls below the limit, found as model.py does, with
-    V_AES held at the loop's target and the code at the lowest one that carries the load. Where the
-    sweep stays above the limit, its lowest supply is returned as a bound, marked as not found."""
+    """model.py's knee sweep in a folder of its own; where the sweep stays above the limit, its
+    lowest supply is returned as a bound, marked as not found."""
     folder = os.path.join(run, "knee")
     os.makedirs(folder, exist_ok=True)
-    target = vaes_target(parameters, vref)
-    supplies = [round(vdd - 0.02 * k, 4) for k in range(int((vdd - target) / 0.02) + 1)]
-    held = model.simulate(folder, "model_codes", model.model_codes_deck(parameters, vref, supplies, target),
-                          [f"codes_{index}.txt" for index in range(len(supplies))])
-    cases = []
-    for index, supply in enumerate(supplies):
-        table = held[f"codes_{index}.txt"]
-        carried = np.nonzero(table["ihold"] <= 0)[0]
-        cases.append((supply, int(round(table["v-sweep"][carried[0]])) if carried.size else 65))
-    runs = {}
-    for phase in model.LOAD_PHASES:
-        tag = int(round(phase * 1e9))
-        runs.update(model.simulate(folder, f"model_knee_{tag}",
-                                   model.model_tran_deck(parameters, vref, cases, phase, target),
-                                   [f"tran_{index}_{tag}.txt" for index in range(len(cases))]))
-    sweep = []
-    for index, (supply, code) in enumerate(cases):
-        tags = [int(round(phase * 1e9)) for phase in model.LOAD_PHASES]
-        atten_db, _ = model.attenuation(*(runs[f"tran_{index}_{tag}.txt"] for tag in tags))
-        sweep.append((supply, code, atten_db))
-        if atten_db < model.KNEE_LIMIT_DB:
-            if len(sweep) < 2:
-                raise BenchError(f"the model's attenuation is already below {model.KNEE_LIMIT_DB} dB at {supply} V")
-            upper_supply, _, upper_db = sweep[-2]
-            knee = supply + (model.KNEE_LIMIT_DB - atten_db) * (upper_supply - supply) / (upper_db - atten_db)
-            return (knee, True), sweep
-    return (sweep[-1][0], False), sweep
-
-
-def vaes_target(parameters, vref):
-    grid = np.arange(0.5, 1.0, 1e-4)
-    f_bleed = parameters["bleed_freq"] * model.above(grid, model.RING_SUPPLY, parameters["bleed_ring_threshold"],
-                                                     parameters["bleed_ring_exponent"])
-    return float(grid[np.argmin(np.abs(f_bleed - reference_frequency(parameters, vref)))])
+    knee, sweep = model.knee_sweep(folder, parameters, vdd, vref, model.loop_target(parameters, vref))
+    if knee is None:
+        return (sweep[-1][0], False), sweep
+    return (knee, True), sweep
 
 
 def bleed_frequency(parameters, rail):
@@ -503,26 +470,22 @@ def main():
     check_cosim()
     parameters = model.fit_parameters(run, vdd, vref)
     runs = scenarios(parameters, vref)
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        knee_job = pool.submit(knee_supply, run, parameters, vdd, vref)
-        jobs = [(name, pool.submit(simulate, run, name, deck, stop_time), evaluations)
-                for name, deck, stop_time, evaluations in runs]
-        errors = []
-        results = []
-        for name, job, evaluations in jobs:
-            try:
-                results.append((name, *job.result(), evaluations))
-            except (BenchError, model.BenchError) as error:
-                errors.append(str(error))
+    errors = []
+    results = []
+    for name, deck, stop_time, evaluations in runs:
         try:
-            knee, sweep = knee_job.result()
+            results.append((name, *simulate(run, name, deck, stop_time), evaluations))
         except (BenchError, model.BenchError) as error:
             errors.append(str(error))
-            knee, sweep = None, []
+    try:
+        knee, sweep = knee_supply(run, parameters, vdd, vref)
+    except (BenchError, model.BenchError) as error:
+        errors.append(str(error))
+        knee, sweep = None, []
 
-    for supply, code, atten_db in sweep:
+    for supply, code, atten_db, _ in sweep:
         print(f"# knee sweep: VDD {supply:.3f} V, code {code}, attenuation {atten_db:.2f} dB")
-    print(f"# loop target V_AES {vaes_target(parameters, vref):.4f} V, "
+    print(f"# loop target V_AES {model.loop_target(parameters, vref):.4f} V, "
           f"reference ring {reference_frequency(parameters, vref) / 1e6:.2f} MHz")
 
     lines = []

@@ -154,6 +154,13 @@ Rsup sup vdd_l 0.5
 Lsup vdd_l vdd 0.5n"""
 
 
+def shifters(supply):
+    """The three level shifters and clock buffers that the counted rings drive in the macro."""
+    rings = ("bleed", "ref", "div")
+    return "\n".join([f"Xls_{ring} {supply} 0 out_{ring} outb_{ring} ls_{ring} hs_lshift" for ring in rings]
+                     + [f"Xbuf_{ring} ck_{ring} ls_{ring} {supply} 0 sg13g2_buf_1" for ring in rings])
+
+
 # Characterization decks
 
 def slices_deck(resting):
@@ -237,12 +244,7 @@ Vshift vshift 0 {{vdda_set}}
 Vrun run_source 0 pwl(0 0 2n 0 2.2n {{vdda_set}})
 Rrun run_source run 1k
 Xsense vdda 0 vaes vref run out_bleed outb_bleed out_ref outb_ref out_div outb_div hs_sense
-Xls_bleed vshift 0 out_bleed outb_bleed ls_bleed hs_lshift
-Xls_ref vshift 0 out_ref outb_ref ls_ref hs_lshift
-Xls_div vshift 0 out_div outb_div ls_div hs_lshift
-Xbuf_bleed ck_bleed ls_bleed vshift 0 sg13g2_buf_1
-Xbuf_ref ck_ref ls_ref vshift 0 sg13g2_buf_1
-Xbuf_div ck_div ls_div vshift 0 sg13g2_buf_1
+{shifters("vshift")}
 Cck_bleed ck_bleed 0 3f
 Cck_ref ck_ref 0 3f
 Cck_div ck_div 0 3f
@@ -277,12 +279,7 @@ Rref ref_source vref 1k
 Vrun run_source 0 pwl(0 0 1n 0 1.2n {{vsupply}})
 Rrun run_source run 1k
 Xsense vdd 0 vaes vref run out_bleed outb_bleed out_ref outb_ref out_div outb_div hs_sense
-Xls_bleed vdd 0 out_bleed outb_bleed ls_bleed hs_lshift
-Xls_ref vdd 0 out_ref outb_ref ls_ref hs_lshift
-Xls_div vdd 0 out_div outb_div ls_div hs_lshift
-Xbuf_bleed ck_bleed ls_bleed vdd 0 sg13g2_buf_1
-Xbuf_ref ck_ref ls_ref vdd 0 sg13g2_buf_1
-Xbuf_div ck_div ls_div vdd 0 sg13g2_buf_1
+{shifters("vdd")}
 Cck_bleed ck_bleed 0 3f
 Cck_ref ck_ref 0 3f
 Cck_div ck_div 0 3f
@@ -764,34 +761,64 @@ def fit_parameters(run, vdd, vref):
     return parameters
 
 
-def main():
-    run, vdd, vref = environment()
-    parameters = fit_parameters(run, vdd, vref)
-    settle_code = resting_code(vdd)
-
-    # V_AES at which the bleed ring counts as fast as the reference ring: the loop's target
+def loop_target(parameters, vref):
+    """V_AES at which the bleed ring counts as fast as the reference ring: the loop's target."""
     grid = np.arange(0.5, 1.0, 1e-4)
     f_bleed_grid = parameters["bleed_freq"] * above(grid, RING_SUPPLY, parameters["bleed_ring_threshold"],
                                                     parameters["bleed_ring_exponent"])
     f_ref_target = parameters["ref_freq"] * float(above(vref, RING_SUPPLY, parameters["ref_ring_threshold"],
                                                         parameters["ref_ring_exponent"]))
-    vaes_target = float(grid[np.argmin(np.abs(f_bleed_grid - f_ref_target))])
+    return float(grid[np.argmin(np.abs(f_bleed_grid - f_ref_target))])
+
+
+def knee_sweep(run, parameters, vdd, vref, target):
+    """The model under the bench load with VDD falling 20 mV a step and V_AES held at target.
+
+    Returns the knee and the sweep as (VDD, code, attenuation, V_AES) rows. The knee is the VDD
+    where the attenuation falls below the limit, the sweep's top where it is below there already,
+    and None where it stays above down to the sweep's bottom."""
+    # the code at each supply is the lowest one whose slices carry the load and the bleed, or all
+    # of them once none does
+    supplies = [round(vdd - 0.02 * k, 4) for k in range(int((vdd - target - 0.04) / 0.02) + 1)]
+    held = simulate(run, "model_codes", model_codes_deck(parameters, vref, supplies, target),
+                    [f"codes_{index}.txt" for index in range(len(supplies))])
+    cases = []
+    for index, supply in enumerate(supplies):
+        table = held[f"codes_{index}.txt"]
+        carried = np.nonzero(table["ihold"] <= 0)[0]
+        cases.append((supply, int(round(table["v-sweep"][carried[0]])) if carried.size else 65))
+
+    tags = [int(round(phase * 1e9)) for phase in LOAD_PHASES]
+    runs = {}
+    for phase, tag in zip(LOAD_PHASES, tags):
+        runs.update(simulate(run, f"model_knee_{tag}",
+                             model_tran_deck(parameters, vref, cases, phase, target, first=1, reltol="1e-3"),
+                             [f"tran_{index}_{tag}.txt" for index in range(1, len(cases) + 1)]))
+
+    knee = None
+    sweep = []
+    for index, (supply, code) in enumerate(cases, start=1):
+        atten_db, vaes_avg = attenuation(*(runs[f"tran_{index}_{tag}.txt"] for tag in tags))
+        sweep.append((supply, code, atten_db, vaes_avg))
+        if knee is None and atten_db < KNEE_LIMIT_DB:
+            if len(sweep) == 1:
+                knee = supply
+            else:
+                upper_supply, _, upper_db, _ = sweep[-2]
+                knee = supply + (KNEE_LIMIT_DB - atten_db) * (upper_supply - supply) / (upper_db - atten_db)
+    return knee, sweep
+
+
+def main():
+    run, vdd, vref = environment()
+    parameters = fit_parameters(run, vdd, vref)
+    settle_code = resting_code(vdd)
+    vaes_target = loop_target(parameters, vref)
 
     # model at the corner supply under the average load, V_AES free
     free = simulate(run, "model_rest", model_codes_deck(parameters, vref, [vdd], None), ["codes_0.txt"])
     rest = free["codes_0.txt"]
     vaes_start = float(np.interp(settle_code, rest["v-sweep"], rest["vrail"]))
-
-    # VDD falling with V_AES held at the loop's target: the code is the lowest one whose slices
-    # carry the load and the bleed there, or all of them once they cannot
-    supplies = [round(vdd - 0.02 * k, 4) for k in range(int((vdd - vaes_target - 0.04) / 0.02) + 1)]
-    held = simulate(run, "model_codes", model_codes_deck(parameters, vref, supplies, vaes_target),
-                    [f"codes_{index}.txt" for index in range(len(supplies))])
-    loop_codes = []
-    for index in range(len(supplies)):
-        table = held[f"codes_{index}.txt"]
-        carried = np.nonzero(table["ihold"] <= 0)[0]
-        loop_codes.append(int(round(table["v-sweep"][carried[0]])) if carried.size else 65)
 
     # extracted core and model on the same load at the resting code, at both load phases
     core = {}
@@ -799,36 +826,14 @@ def main():
         name = f"core_{int(round(phase * 1e9))}"
         core.update(simulate(run, name, core_deck(vdd, vref, settle_code, vaes_start, phase, name + ".txt"), [name + ".txt"]))
     atten_extracted, vaes_extracted = attenuation(*(core[f"core_{int(round(phase * 1e9))}.txt"] for phase in LOAD_PHASES))
-    cases = [(vdd, settle_code)] + list(zip(supplies, loop_codes))
     model = {}
     for phase in LOAD_PHASES:
         tag = int(round(phase * 1e9))
-        model.update(simulate(run, f"model_tran_{tag}", model_tran_deck(parameters, vref, cases[:1], phase),
+        model.update(simulate(run, f"model_tran_{tag}", model_tran_deck(parameters, vref, [(vdd, settle_code)], phase),
                               [f"tran_0_{tag}.txt"]))
-        model.update(simulate(run, f"model_knee_{tag}",
-                              model_tran_deck(parameters, vref, cases[1:], phase, vaes_target, first=1, reltol="1e-3"),
-                              [f"tran_{index}_{tag}.txt" for index in range(1, len(cases))]))
+    atten_model, vaes_model = attenuation(*(model[f"tran_0_{int(round(phase * 1e9))}.txt"] for phase in LOAD_PHASES))
 
-    def model_attenuation(index):
-        return attenuation(*(model[f"tran_{index}_{int(round(phase * 1e9))}.txt"] for phase in LOAD_PHASES))
-
-    atten_model, vaes_model = model_attenuation(0)
-
-    # knee: the first supply of the sweep whose attenuation is below the limit
-    knee_vdd = None
-    sweep = []
-    for index, (supply, code) in enumerate(cases[1:], start=1):
-        atten_db, vaes_avg = model_attenuation(index)
-        sweep.append((supply, code, atten_db, vaes_avg))
-        if atten_db < KNEE_LIMIT_DB:
-            # below the limit at the sweep's top already: the knee is there or above it
-            if len(sweep) < 2:
-                print(f"# the attenuation is below {KNEE_LIMIT_DB} dB at the sweep's top, {supply} V")
-                knee_vdd = supply
-                break
-            upper_supply, _, upper_db, _ = sweep[-2]
-            knee_vdd = supply + (KNEE_LIMIT_DB - atten_db) * (upper_supply - supply) / (upper_db - atten_db)
-            break
+    knee_vdd, sweep = knee_sweep(run, parameters, vdd, vref, vaes_target)
 
     # report
     for supply, code, atten_db, vaes_avg in sweep:
@@ -846,7 +851,7 @@ def main():
     print(f"atten_min_db = {lowest[2]:.3f}")
     print(f"atten_min_vdd = {lowest[0]:.4f}")
     if knee_vdd is None:
-        print(f"# no knee: the attenuation stays above {KNEE_LIMIT_DB} dB down to {supplies[-1]} V")
+        print(f"# no knee: the attenuation stays above {KNEE_LIMIT_DB} dB down to {sweep[-1][0]} V")
     else:
         print(f"knee_vdd = {knee_vdd:.4f}")
     for name, seconds in CPU_SECONDS.items():

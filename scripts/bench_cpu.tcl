@@ -5,7 +5,8 @@
 # Every deck prints `rusage time`, whose "Total analysis time" is the CPU time
 # of its analyses on one thread; the trip search prints it after each of its
 # steps, since reset clears the count. A run folder holds one run; a command
-# bench may leave several logs there, which are added up.
+# bench may leave several logs there, which are added up, unless it prints its
+# own CPU time with all its children (cpu_s or flow_cpu_s), which is taken instead.
 
 proc slurp {path} {
     set channel [open $path]
@@ -32,10 +33,19 @@ foreach folder $argv {
         set runs 0
         foreach run [glob -nocomplain -types d -directory $bench *] {
             set found 0
-            foreach log [glob -nocomplain -directory $run *.log] {
-                foreach {-> value} [regexp -all -inline {Total analysis time \(seconds\) = ([0-9.eE+-]+)} [slurp $log]] {
-                    set seconds [expr {$seconds + $value}]
-                    set found 1
+            set command_cpu {}
+            if {[file exists $run/command.log]} {
+                regexp -line {^(?:flow_)?cpu_s = ([0-9.eE+-]+)$} [slurp $run/command.log] -> command_cpu
+            }
+            if {$command_cpu ne ""} {
+                set seconds [expr {$seconds + $command_cpu}]
+                set found 1
+            } else {
+                foreach log [glob -nocomplain -directory $run *.log] {
+                    foreach {-> value} [regexp -all -inline {Total analysis time \(seconds\) = ([0-9.eE+-]+)} [slurp $log]] {
+                        set seconds [expr {$seconds + $value}]
+                        set found 1
+                    }
                 }
             }
             incr runs

@@ -118,9 +118,9 @@ hs_sense.toml, and exited 0. An earlier run of the same benches with other jobs 
 took 19.9 minutes and 99 CPU-minutes, its knee bench 18.3 and its regulate bench 18.9.
 
 The CPU time of each ngspice deck is ngspice's own analysis time (CPU time of one thread), summed
-by scripts/bench_cpu.tcl at the end of `make check`. The command benches print their own CPU time
-(cpu_s, flow_cpu_s), which bench_cpu.tcl does not read; their rows below come from those lines,
-and the correlation bench's from its fit decks' and its own deck's times.
+by scripts/bench_cpu.tcl at the end of `make check`. A command bench prints its own CPU time with
+all its subprocesses (cpu_s, or flow_cpu_s for the flow), and bench_cpu.tcl takes that line
+instead; only ctrl_reset, which runs Icarus for under a second, prints none.
 
 | Bench | Runs per CI | Simulated | CPU-minutes per CI | Allowance |
 |---|---|---|---|---|
