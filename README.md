@@ -110,12 +110,12 @@ every finger as a device of its own and the whole-macro benches ran several time
 ## Simulation cost
 
 The clean-clone CI run of this cut (`.ci/run` with ../shared beside it and an empty HOME, on this
-machine's 8 cores with nothing else running) took 16.6 minutes and 5,304 CPU-seconds in all, that
-is 88 CPU-minutes for the build, the Icarus and pytest cases, DRC, LVS, the controller's flow and
+machine's 8 cores with nothing else running) took 17.9 minutes and 5,507 CPU-seconds in all, that
+is 92 CPU-minutes for the build, the Icarus and pytest cases, DRC, LVS, the controller's flow and
 every simulation together. It ended SIGNOFF OPEN for haulshield.toml (the overhead row and the
 cascode bias fault stand in signoff/pending) and SIGNOFF PASS for hs_slices.toml and
-hs_sense.toml, and exited 0. An earlier run of the same benches with other jobs sharing the machine
-took 19.9 minutes and 99 CPU-minutes, its knee bench 18.3 and its regulate bench 18.9.
+hs_sense.toml, and exited 0. The figures of the earlier runs of these benches were the same, and
+their CPU time per bench moved by up to a fifth from run to run.
 
 The CPU time of each ngspice deck is ngspice's own analysis time (CPU time of one thread), summed
 by scripts/bench_cpu.tcl at the end of `make check`. A command bench prints its own CPU time with
@@ -124,24 +124,24 @@ instead; only ctrl_reset, which runs Icarus for under a second, prints none.
 
 | Bench | Runs per CI | Simulated | CPU-minutes per CI | Allowance |
 |---|---|---|---|---|
-| regulate | 3 | 8.35 us from PD falling | 20.5 | 45 |
-| knee | 9 | settled from 0.99 V to ALARM, about 3 to 4 us | 22.3 | 40 |
-| step | 3 | settled, to ALARM, about 3.1 us | 4.6 | 10 |
-| detector | 31 | 2.2 us, reduced circuit (30 quiet runs and the VREF-lost run) | 5.9 | 20 |
-| trip, in haulshield.toml and hs_sense.toml | 30 + 30 | search of 4 runs of 0.44 us each | 4.4 + 3.9 | 20 |
-| edges | 6 | settled, 1.1 us | 3.9 | 20 with the next three |
-| powerdown | 1 | 0.4 us, controller as 10,060 kit-cell transistors | 5.0 | (edges) |
+| regulate | 3 | 8.35 us from PD falling | 18.6 | 45 |
+| knee | 9 | settled from 0.99 V to ALARM, about 3 to 4 us | 18.2 | 40 |
+| step | 3 | settled, to ALARM, about 3.1 us | 5.2 | 10 |
+| detector | 31 | 2.2 us, reduced circuit (30 quiet runs and the VREF-lost run) | 7.6 | 20 |
+| trip, in haulshield.toml and hs_sense.toml | 30 + 30 | search of 4 runs of 0.44 us each | 3.9 + 4.6 | 20 |
+| edges | 6 | settled, 1.1 us | 6.0 | 20 with the next three |
+| powerdown | 1 | 0.4 us, controller as 10,060 kit-cell transistors | 5.9 | (edges) |
 | bias | 3 | 3 us, biases and slices | 0.4 | (edges) |
-| powerup | 3 | 0.5 us, alarm path on transistors | 0.3 | (edges) |
+| powerup | 3 | 0.5 us, alarm path on transistors | 0.5 | (edges) |
 | overhead | 1 | settled, 1.1 us, macro part only | 0.7 | 15 |
 | slices (hs_slices.toml) | 6 | .ac | under 0.1 | 5 |
-| model | 1 | fit decks, two 1.15 us core transients at reltol 1e-4, model runs | 2.8 | 15 with the next four |
-| correlation | 1 | fit decks, model over 10,040 load cycles | about 0.4 | (model) |
-| ctrl_bench | 1 | fit decks, 10 model runs with the controller in d_cosim | 0.4 | (model) |
+| model | 1 | fit decks, two 1.15 us core transients at reltol 1e-4, model runs | 3.6 | 15 with the next four |
+| correlation | 1 | fit decks, model over 10,040 load cycles | 0.5 | (model) |
+| ctrl_bench | 1 | fit decks, 10 model runs and the knee sweep with the controller in d_cosim | 0.5 | (model) |
 | ctrl_reset | 1 | Icarus, RTL and gates | under 0.1 | (model) |
-| ctrl_flow | 1 | ORFS on hs_ctrl, two threads | 3.7 | (model) |
-| planted faults' reruns | 4 | bias, ctrl_bench, model twice | about 7 | 10 |
-| total | | | about 87 | 200 |
+| ctrl_flow | 1 | ORFS on hs_ctrl, two threads | 4.7 | (model) |
+| planted faults' reruns | 4 | bias, ctrl_bench, model twice | about 8 (from the benches' own runs) | 10 |
+| total | | | about 89 | 200 |
 
 Every bench is within its allowance. Two things brought the cost down from the 218 CPU-minutes of
 the cut before: the trapezoidal rule at the same tolerance needs about a third fewer Newton
