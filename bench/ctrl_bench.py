@@ -39,7 +39,7 @@ TRACK_WINDOWS = 3
 STEP_LIMIT = 5e-6
 RAMP_RATE = 0.02 / WINDOW
 REF_LOST_LIMIT = 2 * WINDOW
-WATCHDOG_EDGES = 2047
+WATCHDOG_EDGES = 512
 
 
 class BenchError(Exception):
@@ -401,8 +401,8 @@ def scenarios(parameters, vref):
     ramp = [(0, VDD_NOMINAL), (T_EVENT, VDD_NOMINAL), (ramp_end, VDD_NOMINAL - RAMP_RATE * (ramp_end - T_EVENT))]
     ref_lost = [(0, vref), (T_EVENT, vref), (T_EVENT + 10e-9, 0)]
 
-    # The watchdog trips after its edge limit at the bleed rate of the lowest V_AES seen, counted
-    # from the last clear, which came up to a window before CLK changed.
+    # The watchdog trips when the active bleed counter reaches its edge limit at the bleed rate of
+    # the lowest V_AES seen. That counter started up to a window before CLK changed.
     def clock_limit(rail):
         return WATCHDOG_EDGES / bleed_frequency(parameters, rail) + WINDOW
 

@@ -47,10 +47,10 @@ module hs_ctrl_cosim (
     @(posedge ctrl_rst_n);
     if (settle === 1'b1) begin
       @(negedge clk);
-      u_ctrl.window = 3'd7;
-      u_ctrl.ready  = 1'b1;
-      u_ctrl.code   = settle_code;
-      u_ctrl.en_n   = enables(settle_code);
+      u_ctrl.u_window.window = 3'd7;
+      u_ctrl.u_window.ready  = 1'b1;
+      u_ctrl.u_window.code   = settle_code;
+      u_ctrl.u_window.en_n   = enables(settle_code);
       $display("hs_ctrl_cosim: settled start at code %0d, t = %0t", settle_code, $realtime);
     end
     settle_pending = 1'b0;

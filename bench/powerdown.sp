@@ -42,7 +42,7 @@ Rckl ckl_s ckl 50
 set num_threads=1
 save i(Vsup) v(vdda) v(vaes)
 * The supply current is leakage plus what CLK and the load's clock cost at the always-on inputs,
-* so two CLK cycles after the start do. Each timepoint of the 10,060 transistors costs about 0.3 s.
+* so two CLK cycles after the start do. Each timepoint of the 8,372 transistors costs about 0.3 s.
 * steps of at most 0.5 ns, see doc/numerics.rst
 tran 2n 0.4u 0 0.5n
 meas tran isup avg i(Vsup) from=0.275u to=0.4u

@@ -35,8 +35,9 @@ XSLEEP sleep pd vdda vdd_on 0 sg13g2_nand2b_1
 Xalarm vdd_on 0 alarm_set sleep rst_n clk alarm ctrl_rst_n hs_alarm
 
 * VDDA: the alarm_set cone and the divider, with the rest of hs_ctrl as its small-signal supply
-* capacitance (8.0 pF at tt, from an ac run of build/ctrl/hs_ctrl.spice in reset) and the EN
-* inverters, level shifters and clock buffers of hs_core as 0.3 pF more
+* capacitance (8.0 pF at tt, from an ac run in reset of the controller before its ring-rate rework,
+* which had a fifth more transistors than it has now) and the EN inverters, level shifters and
+* clock buffers of hs_core as 0.3 pF more
 Xcone vdda 0 ctrl_rst_n alarm_set hs_ctrl_alarm
 Xdivider vdda 0 vdiv hs_divider
 Xload vdda 0 cparasitic C=8.3p

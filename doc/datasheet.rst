@@ -107,7 +107,8 @@ temperature, load and slice count. ALARM is set when n_b passes n_d in window 6 
 (headroom), when n_d falls below n_r in two consecutive windows (target headroom), when the code
 is at its top and n_b stays below n_r (capacity), when n_r is below its floor or above its ceiling
 (VREF lost, or CLK slowed about three and a half times or more), when any count
-saturates, or when the bleed-domain watchdog sees too many bleed edges without a window select.
+saturates, or when the active bleed counter reaches 512 edges because CLK has stopped (the
+watchdog, which needs no CLK).
 ALARM lives in an always-on flop that only RST_N clears.
 
 The headroom alarm is held off while n_d exceeds n_r and the code stepped down in the previous
@@ -285,7 +286,7 @@ Blocks
      - PMOS 130u/0.13u in 52 fingers
      - 1.8 mV at 120 uA (tt); 0.78 uA off at ff_hot
    * - hs_ctrl
-     - SystemVerilog, 1,017 kit cells after synthesis, 10,060 transistors
+     - SystemVerilog, 788 kit cells after synthesis, 8,372 transistors
      - see the controller section
 
 The block figures come from characterization decks of the schematic netlists run by hand at each
@@ -338,6 +339,55 @@ Note that a ring's NAND half holds one stage and its inverter half two, so the t
 weigh equally in its period, and an x gradient between the bleed and divider rings leaves a small
 residue.
 
+Overhead
+--------
+
+The overhead is every VDD current except the slice array's. The overhead bench (bench/overhead.tcl,
+rows ``overhead``, ``ctrl_current`` and ``ctrl_line``) takes it in three transistor runs at tt,
+with the figures of the CI run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Current
+     - How it is run
+   * - macro less slices and controller
+     - 62.5 uA
+     - whole macro settled at rated load with the controller in d_cosim, 1 us, extracted core
+   * - hs_ctrl's ring parts
+     - 23.5 uA
+     - the three ring parts synthesized on their own, on pulse clocks at the periods of the macro's
+       run (bleed 45.4, reference 47.8, divider 67.4 MHz) through the kit buffer that drives them in
+       hs_core, with one select and one clear a window
+   * - hs_ctrl's CLK part
+     - 14.8 uA
+     - the rest of hs_ctrl synthesized on its own, over window 0 after reset, through a kit buffer
+       as its clock tree
+   * - total
+     - 100.8 uA
+     - limit 120 uA
+
+Each ring part draws about 0.14 pC a ring cycle, most of it in the first counter stage and the
+select flop's clock. The CLK part draws about 0.5 pC in an ordinary cycle, 1.3 to 1.5 pC in the
+cycles that turn the select or see its acknowledge, and 4.0 pC in the read cycle, when the 79
+gated registers take their new values. Window 0 turns the select twice and its read moves the code
+from 64 to 32, so it draws more than a tracking window, and the figures above are on the high
+side. The controller's 38.3 uA is within its 40 uA budget.
+
+What the controller draws once a window makes lines at every multiple of 1 MHz, 20 MHz among them,
+which the attenuation benches do not see because d_cosim draws nothing. The charge beyond the
+ordinary cycles, 7.9 pC, bounds that line at 15.7 uA, and the transform of window 0's current
+gives 3.4 uA, against the plan's 0.5 uA. That needs under 0.25 pC a window, less than a tenth of
+what the read cycle alone takes, so the row is not met. The line is the same in every window and
+does not follow the accelerator's data. The ring parts' counting sits at the ring rates and their
+halves, not at 20 MHz, except where a ring runs near 40 MHz (the slow corners), whose first
+counter stage then toggles near 20 MHz.
+
+The kit's Liberty gives about 30 fC a cycle for each flop on CLK, and about 0.5 pC for the 17 of
+them, in line with the ordinary cycle on transistors. The flow's vectorless power (Controller) is
+not a figure of the controller's current.
+
 Budgets missed
 --------------
 
@@ -352,9 +402,9 @@ Budgets missed
 - The drawn rings run at 49.6 MHz at 0.74 V (tt) against the 60 to 100 MHz budget, because the
   common-centroid crossing adds 3 to 4 fF to nand and OUT besides the long-gate devices' own poly.
   At ss_hot the reference ring runs at 35 MHz, 3 MHz above the acknowledge's need.
-- The synthesized controller has 10,060 transistors. A short transistor-level run just after reset
-  drew about 93 uA with three rings at 100 MHz, above its 40 uA budget, and its per-window charge
-  (budget 0.25 pC) has not been measured.
+- hs_ctrl draws about 7.9 pC once a window beyond its ordinary cycles, against the 0.25 pC
+  budget, so the bound on its line at 20 MHz is 15.7 uA against 0.5 uA (row ``ctrl_line``, see
+  Overhead).
 
 Controller
 ----------
@@ -375,12 +425,20 @@ Controller
    * - n_r ceiling
      - 127 counts (63 in the search windows)
    * - watchdog
-     - 2047 bleed edges without a counter clear
+     - top bit of either bleed counter, set at 512 edges (5 to 15 us of a stopped CLK)
    * - counters
-     - 10-bit ripple, two per ring, saturating at 1023
+     - 10-bit ripple, two per ring, stopping at 512
 
 A ring must give two edges within one CLK period (above about 32 MHz) for its count to be
 acknowledged in time; a slower ring reads as zero, which raises ALARM.
+
+Each ring clocks one flop besides its active counter. That flop takes the window select on the
+ring's falling edge and so has half a ring period, about 10 ns, to settle before an AND gate passes
+the ring clock to one counter or the other, and the select changes only while the ring clock is
+low, so the gated clocks cannot glitch. The acknowledge returns to CLK through two flops. The
+registers that change once a window (window, code, EN, READY, the alarm request and its filters,
+and the observed counts) are clocked through the kit's latch clock gate sg13g2_lgcp_1, so only 17
+flops and that gate see every CLK edge.
 
 hs_ctrl sits behind the header and powers up with VDDA. Its reset comes from hs_alarm on VDD, which
 releases it on the second CLK rising edge after the kit gate XSLEEP sees VDDA above about half of
@@ -399,23 +457,22 @@ corner carry a 5 % derate. The figures come from the ctrl_flow bench of the CI r
    * - Result
      - Value
    * - core
-     - 36,560 um2, about 191 x 191 um
+     - 29,638 um2, about 172 x 172 um
    * - cells
-     - 19,342 um2, 53 % of the core
+     - 15,765 um2, 53 % of the core
    * - routing
      - 0 DRC and 0 antenna violations
    * - setup slack
-     - 3.95 ns slow, 4.58 ns fast (ring clocks)
+     - 4.47 ns slow, 4.78 ns fast (ring clocks)
    * - hold slack
-     - 0.275 ns slow, 0.116 ns fast
+     - 0.252 ns slow, 0.105 ns fast
    * - power, flow estimate
-     - 483 uW slow, 752 uW fast
+     - 190 uW slow, 296 uW fast
 
 The power figure is the flow's vectorless report with every ring clock at 100 MHz, and about three
 quarters of it is the four clock trees. It is not the controller's supply current, which is judged
-on transistors (``ctrl_current``). Every ripple stage after the first, in the counters and the
-watchdog, is clocked by the stage before it, so the timer leaves these 65 flops unclocked. Each
-counter's first flop sits behind a latch clock gate, which is timed with no time borrowing.
+on transistors (``ctrl_current``). Every ripple stage after the first is clocked by the stage
+before it, so the timer leaves these 54 flops unclocked.
 
 The controller bench (bench/ctrl_bench.py, row ``ctrl_bench``) runs the RTL in Icarus through
 d_cosim with the fitted model of the macro as its plant, at tt, so that the same wrapper and the
@@ -428,9 +485,9 @@ scenarios and what the CI run gave:
    * - Scenario
      - Result
    * - wake-up at 1.20 V
-     - READY 7.11 us after PD, no ALARM, V_AES 0.696 to 0.753 V after READY
+     - READY 7.11 us after PD, no ALARM, V_AES 0.696 to 0.770 V after READY
    * - tracking after READY
-     - code 24 to 25 over three windows
+     - code 24 to 26 over three windows
    * - wake-ups at 1.14 and 1.32 V
      - READY at 7.11 us and no ALARM at both; at 1.32 V V_AES falls to 0.625 V after READY (known miss)
    * - VDD step to 0.85 V
@@ -440,11 +497,11 @@ scenarios and what the CI run gave:
    * - VREF lost
      - ALARM 1.11 us after
    * - CLK slowed to a quarter, CLK stopped
-     - ALARM 4.26 us and 45.7 us after
+     - ALARM 4.26 us and 11.35 us after
    * - PD pulses while alarmed
      - ALARM held, READY low
    * - load clock stopped for six windows
-     - no ALARM, code 24 down to 15, V_AES up to 1.04 V while stopped
+     - no ALARM, code 24 down to 14, V_AES up to 1.02 V while stopped
 
 Model
 -----

@@ -27,8 +27,9 @@ that stands for it is named instead.
        20 load periods, and d_cosim draws none of it.
      - high
      - Controller charge per window under 0.25 pC; the overhead bench reports ctrl_line_ua from the
-       controller on transistors, held under 0.5 uA.
-     - overhead bench (ctrl_line_ua); pending until that bench is built.
+       controller on transistors, held under 0.5 uA. Not met: the CLK part draws about 7.9 pC a
+       window beyond its ordinary cycles, because its read cycle alone clocks 79 gated registers.
+     - overhead bench, row ``ctrl_line`` (15.7 uA, pending ``haulshield:spec:ctrl_line``).
    * - R3
      - MT's current follows the square of the NAND overdrive, so the unit current at ff_hot is 2.5 to
        3.3 times that at ss_cold and one slice step moves V_AES 48 to 63 mV.
@@ -143,7 +144,6 @@ Review of the first cut
 
 The first cut was read as a design review, from its netlists, its clean-clone CI run and waveforms
 of the whole macro settled at tt and ss_cold, and a second reading of the revised plan followed.
-R24 belongs to the controller's overhead, which is still open.
 
 .. list-table::
    :header-rows: 1
@@ -191,8 +191,9 @@ R24 belongs to the controller's overhead, which is still open.
      - The overhead row has no figure, and the controller on transistors drew about 93 uA after
        reset against its 40 uA budget.
      - high
-     - Open: the controller's current by clock domain on transistors comes with R24.
-     - pending ``haulshield:spec:overhead``.
+     - The overhead bench adds hs_ctrl on transistors by clock domain to the macro's settled run
+       (R24).
+     - rows ``overhead`` (100.8 uA) and ``ctrl_current`` (38.3 uA).
    * - R20
      - The trip bench included the rings and divider directly, so it would stay on the schematic
        once hs_sense is drawn.
@@ -222,8 +223,13 @@ R24 belongs to the controller's overhead, which is still open.
      - The controller's ring-rate flops break the overhead budget, and its share must be on
        transistors.
      - high
-     - Open for the controller's overhead work.
-     - pending ``haulshield:spec:overhead``, ``ctrl_current``.
+     - Each ring clocks one flop besides its active counter: the select is taken on the ring's
+       falling edge by a single flop and gates the counters through AND gates, and the watchdog is
+       the bleed counters' top bit. The registers that change once a window sit behind the kit's
+       clock gate. The overhead bench runs each ring part on its ring's period and the CLK part over
+       window 0, on transistors.
+     - controller cases ``clk_stop``, ``clk_quarter``, ``powerup_reset``; ctrl_bench; ctrl_flow;
+       rows ``overhead`` and ``ctrl_current``.
    * - R25
      - The model's agreement row cannot see a circuit fault, because the model is refitted from the
        same netlist.

@@ -311,3 +311,42 @@ Model bench without figures on a faulted netlist
   knee sweep, and the bench stopped there with an error, so the fault left no figure for its row to
   judge. The sweep now reports the knee at its top supply in that case and the bench prints every
   figure (15.7 dB for model_attenuation under that fault).
+
+Controller's power-up case on gated clocks
+  The RTL case powerup_reset put ones into hs_ctrl's flops after VDDA was up and counted on later
+  clock edges under reset to clear them, since a simulator applies an asynchronous reset only on
+  its edge. With the window registers behind the clock gate and the watchdog on the counters' top
+  bits, no edge reaches those flops in reset, so the ones stayed after the release and the case
+  failed, although a held reset clears them in silicon. The testbench now gives the controller an
+  unknown reset while VDDA is down, so that the reset falls as VDDA comes up, and the case puts its
+  ones in before that. The alarm path with flops started towards an alarm is shown on transistors
+  by the powerup bench.
+
+Ring parts in the macro's deck stopped on the time step
+  The overhead bench first ran the controller's three ring parts inside the settled macro deck, on
+  the clock buffers of the level shifters. ngspice stopped on the time step 7 to 60 ns after the
+  start with the trapezoidal rule and with Gear, and a charge tolerance of 0.1 fC did not help;
+  steps of at most 0.1 ns ran, at about 200 s per 0.1 us. The ring parts now run in a deck of
+  their own, on clocks of the periods that the macro's run measures, through the same kit buffer.
+
+Ring deck cleared the active counter
+  The first ring deck turned the select and then cleared counter 1, which the select had just made
+  active, and the run stopped on the time step at the clear's release. The deck now clears
+  counter 0 after it has gone idle, as hs_ctrl does.
+
+Controller charges that followed the time step
+  The CLK part's ordinary cycle read 0.27 pC at steps of 1 ns and 0.9 pC at 10 ns under the
+  trapezoidal rule, because kit cell nodes hold less charge than chgtol and a timepoint inside a
+  transition charges its short-circuit current over the whole step. Gear at 1 ns steps agrees with
+  the trapezoidal rule under a 0.1 fC charge tolerance, at 0.52 pC, and both controller decks run
+  it (doc/numerics.rst).
+
+Overhead bench on the schematic sensing core
+  The overhead bench listed only the slice array as its cell, so its deck simulated the schematic
+  sensing core while the README called the figure extracted. It lists both drawn blocks now, and
+  the macro's part fell from 64.4 to 62.5 uA.
+
+CLK part stopped on the time step at the read edge
+  With CLK edges of 0.2 ns into the clock buffer, the CLK part's deck stopped on the time step at
+  the read edge when its supply came from the macro's run (1.199248 V), though it ran at 1.199 V.
+  The buffer's input edges now take 0.5 ns, and the charges are unchanged (doc/numerics.rst).

@@ -94,3 +94,68 @@ The records (extracted slice array and sensing core, tt) give:
 The settings in use meet every tolerance and sit closer to the reference on the counts than the
 former ones, whose divider count difference just missed its 0.25 counts. The three runs shared the
 machine with other record runs, so their times compare only roughly.
+
+Controller decks
+----------------
+
+The overhead bench runs the controller's synthesized netlist on transistors in two decks of kit
+cells alone, one with the three ring parts and one with the CLK part (bench/overhead.tcl). Their
+figures are charges, and the trapezoidal rule at the macro's settings gets them wrong. Kit cell
+nodes hold less than chgtol's 10 fC, so the truncation test does not shorten a step across a
+switching gate, and a timepoint that falls within a transition charges its short-circuit current
+over the whole step. The CLK part's charges over window 0 after reset at tt, by integration
+settings (runs by hand on the decks of the bench, 1.199 V):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Settings
+     - ordinary cycle
+     - read cycle
+     - 20 MHz line of the window
+     - CPU
+   * - trapezoidal, steps up to 10 ns
+     - 0.9 pC
+     - 7.79 pC
+     - (not measured)
+     - 387 s
+   * - trapezoidal, steps up to 1 ns
+     - 0.27 pC
+     - 3.68 pC
+     - (not measured)
+     - 593 s
+   * - trapezoidal, chgtol 1e-16, steps up to 10 ns
+     - 0.48 pC
+     - 3.84 pC
+     - 2.40 uA
+     - 903 s
+   * - trapezoidal, chgtol 1e-16, steps up to 1 ns
+     - 0.52 pC
+     - 3.95 pC
+     - 3.51 uA
+     - 1,024 s
+   * - Gear, steps up to 1 ns
+     - 0.52 pC
+     - 3.99 pC
+     - 3.46 uA
+     - 605 s
+   * - Gear, steps up to 2 ns
+     - 0.52 pC
+     - 3.99 pC
+     - 3.46 uA
+     - 499 s
+
+The ordinary cycle is the median of the fifteen cycles that do not read, and CPU is ngspice's
+analysis time on a machine shared with the other runs. A trapezoidal run with
+steps up to 0.5 ns stopped on the time step at 376 ns. Gear at 1 ns steps agrees with the
+trapezoidal rule under a charge tolerance of 0.1 fC within 4 % on every cycle, and the kit's Liberty
+gives about 30 fC a cycle for each of the 17 flops that see every CLK edge, 0.5 pC in all. The
+CLK part runs Gear at steps of at most 2 ns, which gave the same charges as 1 ns to three digits.
+The ring deck runs Gear at steps of at most 1 ns. Its charge per ring cycle moved by 2 % between
+that and the trapezoidal rule at 0.2 ns steps (0.142 against 0.145 pC for the bleed ring's part),
+and by under 0.2 % at 2 ns steps, which took longer.
+
+With CLK edges of 0.2 ns the CLK part's run stopped on the time step at the read edge, in the clock
+buffer, once the supply was 1.199248 V from the macro's run instead of the 1.199 V of the runs
+above, with Gear at 1 and 2 ns steps alike. With 0.5 ns edges it ran (read cycle 4.00 pC, line
+3.41 uA), and so did 0.2 ns edges with rshunt 1e12 (3.99 pC, 3.46 uA). The bench uses 0.5 ns edges.

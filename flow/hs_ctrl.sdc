@@ -12,19 +12,15 @@ create_clock -name ck_bleed -period $ring_period [get_ports ck_bleed]
 create_clock -name ck_ref -period $ring_period [get_ports ck_ref]
 create_clock -name ck_div -period $ring_period [get_ports ck_div]
 
-# Ring clocks and CLK are unrelated oscillators. Every crossing goes through a two-flop
-# synchronizer (window select, acknowledge, watchdog trip) or is read while the counter that
-# drives it is held, so no path between the groups is timed. rst_n is released on a CLK edge and
-# is timed against CLK alone.
+# Ring clocks and CLK are unrelated oscillators. The window select enters each ring domain through
+# one flop on the ring's falling edge, whose output reaches only the ring's own clock gates half a
+# period later. The acknowledge returns through two CLK flops, and the counts are read while the
+# counter that drives them is held, so no path between the groups is timed. The watchdog's top
+# counter bits reach alarm_set without CLK by design. rst_n is released on a CLK edge and is timed
+# against CLK alone.
 set_clock_groups -name ring_domains -asynchronous \
   -group [get_clocks clk] -group [get_clocks ck_bleed] -group [get_clocks ck_ref] \
   -group [get_clocks ck_div]
-
-# Each counter's clock gate is a latch that opens while its ring clock is low. Its enable comes
-# from the ring's own flops within the high phase, so it needs no borrowing. Without this limit
-# the timer grants the gate its whole low phase, because rst_n also reaches the latch input and
-# that path is cut by the clock groups above.
-set_max_time_borrow 0 [get_cells *gate_open*]
 
 if {[info exists ::clock_tree_built] && $::clock_tree_built} {
   set_propagated_clock [all_clocks]

@@ -4,15 +4,16 @@
 // uncounted. After reset we run one window with all units on, five windows of
 // successive approximation and then track, one slice per window on a large
 // count error and half a slice on a small one, while the count comparisons
-// below decide the alarm request for the always-on flop. The reset comes from
+// decide the alarm request for the always-on flop. The reset comes from
 // hs_alarm on VDD, which holds it until VDDA is up and releases it on a CLK
-// rising edge, so it needs no synchronizer here.
+// rising edge, so it needs no synchronizer here. Each ring clocks one flop
+// besides its active counter, and the registers that change once per window
+// sit behind the kit's clock gate.
 
 module hs_ctrl #(
   parameter int DEADBAND = 2,
   parameter int REF_FLOOR = 16,
-  parameter int REF_CEILING = 127,
-  parameter int WATCHDOG_LIMIT = 2047
+  parameter int REF_CEILING = 127
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -28,38 +29,10 @@ module hs_ctrl #(
   output logic [9:0]  n_d
 );
 
-  localparam logic [10:0] COUNT_FULL = 11'd1023;
-  localparam logic [6:0] CODE_TOP = 7'd65;
-  localparam logic [6:0] SAR_TOP = 7'd62;
-  // Window timing
-  logic [3:0] cycle;
-  logic [2:0] window;
   logic       sel;
-  logic       sar_phase;
-  logic       toggle;
-  logic       read;
-  logic       clear_slot;
-
-  assign sar_phase  = (window <= 3'd5);
-  assign toggle     = (cycle == 4'd12) || (sar_phase && cycle == 4'd4);
-  assign clear_slot = (cycle == 4'd10) || (sar_phase && cycle == 4'd2);
-  assign read       = (cycle == 4'd15);
-
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
-      cycle  <= 4'd0;
-      window <= 3'd0;
-      sel    <= 1'b0;
-    end else begin
-      cycle <= cycle + 4'd1;
-      if (toggle) sel <= ~sel;
-      if (read && window != 3'd7) window <= window + 3'd1;
-    end
-
-  // Ring counter pairs
   logic       ring_sel_b, ring_sel_r, ring_sel_d;
-  logic [9:0] count_b0, count_b1, count_r0, count_r1, count_d0, count_d1;
   logic [1:0] clear_b, clear_r, clear_d;
+  logic [9:0] count_b0, count_b1, count_r0, count_r1, count_d0, count_d1;
 
   hs_ctrl_ring u_ring_b (
     .ck(ck_bleed), .arst_n(rst_n), .sel, .clear(clear_b),
@@ -75,6 +48,77 @@ module hs_ctrl #(
     .ck(ck_div), .arst_n(rst_n), .sel, .clear(clear_d),
     .ring_sel(ring_sel_d), .count0(count_d0), .count1(count_d1)
   );
+
+  hs_ctrl_window #(.DEADBAND(DEADBAND), .REF_FLOOR(REF_FLOOR), .REF_CEILING(REF_CEILING)) u_window (
+    .clk, .rst_n, .ring_sel_b, .ring_sel_r, .ring_sel_d,
+    .count_b0, .count_b1, .count_r0, .count_r1, .count_d0, .count_d1,
+    .sel, .clear_b, .clear_r, .clear_d,
+    .en_n, .ready, .code, .alarm_set, .n_b, .n_r, .n_d
+  );
+
+endmodule
+
+
+// Everything on CLK: window timing, the reads of the idle counters, the
+// comparisons, the wake-up search, tracking and the alarm request.
+module hs_ctrl_window #(
+  parameter int DEADBAND = 2,
+  parameter int REF_FLOOR = 16,
+  parameter int REF_CEILING = 127
+) (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic        ring_sel_b,
+  input  logic        ring_sel_r,
+  input  logic        ring_sel_d,
+  input  logic [9:0]  count_b0,
+  input  logic [9:0]  count_b1,
+  input  logic [9:0]  count_r0,
+  input  logic [9:0]  count_r1,
+  input  logic [9:0]  count_d0,
+  input  logic [9:0]  count_d1,
+  output logic        sel,
+  output logic [1:0]  clear_b,
+  output logic [1:0]  clear_r,
+  output logic [1:0]  clear_d,
+  output logic [32:0] en_n,
+  output logic        ready,
+  output logic [6:0]  code,
+  output logic        alarm_set,
+  output logic [9:0]  n_b,
+  output logic [9:0]  n_r,
+  output logic [9:0]  n_d
+);
+
+  localparam logic [6:0] CODE_TOP = 7'd65;
+  localparam logic [6:0] SAR_TOP = 7'd62;
+
+  // Window timing
+  logic [3:0] cycle;
+  logic [2:0] window;
+  logic       sar_phase;
+  logic       toggle;
+  logic       read;
+  logic       clear_slot;
+
+  assign sar_phase  = (window <= 3'd5);
+  assign toggle     = (cycle == 4'd12) || (sar_phase && cycle == 4'd4);
+  assign clear_slot = (cycle == 4'd10) || (sar_phase && cycle == 4'd2);
+  assign read       = (cycle == 4'd15);
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      cycle <= 4'd0;
+      sel   <= 1'b0;
+    end else begin
+      cycle <= cycle + 4'd1;
+      if (toggle) sel <= ~sel;
+    end
+
+  // Once-per-window clock
+  logic window_clk;
+
+  hs_ctrl_clock_gate u_window_gate (.clk, .enable(read), .gated_clk(window_clk));
 
   // Select acknowledge
   logic [2:0] ack_meta, ack;
@@ -109,18 +153,14 @@ module hs_ctrl #(
   assign reference = (ack[1] == sel) ? {1'b0, sel ? count_r0 : count_r1} : 11'd0;
   assign divider   = (ack[2] == sel) ? {1'b0, sel ? count_d0 : count_d1} : 11'd0;
 
-  // Watchdog in the bleed domain
+  // Watchdog
+  // A stopped or much slowed CLK stops the selects, so the active bleed
+  // counter runs on until it stops at 512, about 5 us at the fastest ring.
+  // Its top bit is a flop output and cannot glitch, so it may set the alarm
+  // flop without CLK.
   logic watchdog_trip;
-  logic [1:0] watchdog_sync;
 
-  // A stopped or slowed CLK stops the clear pulses, so the count runs on.
-  hs_ctrl_watchdog #(.LIMIT(WATCHDOG_LIMIT)) u_watchdog (
-    .ck(ck_bleed), .arst_n(rst_n), .clear(|clear_b), .trip(watchdog_trip)
-  );
-
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) watchdog_sync <= 2'b00;
-    else        watchdog_sync <= {watchdog_sync[0], watchdog_trip};
+  assign watchdog_trip = count_b0[9] | count_b1[9];
 
   // Comparisons
   logic floor_low, ceiling_high, saturated, target_low, capacity_low, headroom_low;
@@ -131,7 +171,7 @@ module hs_ctrl #(
   // slowed by about three and a half times or more, which the watchdog would not see.
   assign floor_low    = sar_phase ? (reference < 11'(REF_FLOOR / 2)) : (reference < 11'(REF_FLOOR));
   assign ceiling_high = sar_phase ? (reference > 11'(REF_CEILING / 2)) : (reference > 11'(REF_CEILING));
-  assign saturated = (bleed == COUNT_FULL) || (reference == COUNT_FULL) || (divider == COUNT_FULL);
+  assign saturated = bleed[9] || reference[9] || divider[9];
 
   // The highest code that the wake-up search can reach is 62, so that is the
   // top until tracking has had a window to move.
@@ -190,11 +230,12 @@ module hs_ctrl #(
     enables[32] = !value[0];
   endfunction
 
-  // Window update
+  // Window update, on the gated clock
   logic alarm_q;
 
-  always_ff @(posedge clk or negedge rst_n)
+  always_ff @(posedge window_clk or negedge rst_n)
     if (!rst_n) begin
+      window        <= 3'd0;
       code          <= 7'd64;
       en_n          <= {1'b1, 32'h0};
       ready         <= 1'b0;
@@ -206,7 +247,8 @@ module hs_ctrl #(
       n_b           <= 10'd0;
       n_r           <= 10'd0;
       n_d           <= 10'd0;
-    end else if (read) begin
+    end else begin
+      if (window != 3'd7) window <= window + 3'd1;
       code          <= code_next;
       en_n          <= enables(code_next);
       stepped_down  <= (window >= 3'd6) && !step_up && step_down;
@@ -214,23 +256,28 @@ module hs_ctrl #(
       capacity_prev <= (window >= 3'd5) && capacity_low;
       headroom_prev <= (window >= 3'd6) && headroom_low;
       alarm_q       <= alarm_q || fault;
-      if (window == 3'd6 && !alarm_q && !fault && !watchdog_sync[1])
+      if (window == 3'd6 && !alarm_q && !fault)
         ready <= 1'b1;
       n_b <= bleed[9:0];
       n_r <= reference[9:0];
       n_d <= divider[9:0];
     end
 
-  // Both sources are sticky flops, so the OR cannot glitch. The reset gates it
-  // too, because a flop can show a one while VDDA ramps, and a static gate
-  // holds alarm_set low from the first few hundred millivolts of VDDA.
+  // Every term is a flop output, so the OR makes no false rising edge. The
+  // reset gates it too, because a flop can show a one while VDDA ramps, and a
+  // static gate holds alarm_set low from the first few hundred millivolts of
+  // VDDA.
   assign alarm_set = (alarm_q | watchdog_trip) & rst_n;
 
 endmodule
 
 
-// Two 10-bit ripple counters of one ring, taking turns under the synchronized
-// window select.
+// Two 10-bit ripple counters of one ring, taking turns under the window
+// select. The select is taken on the ring's falling edge by a single flop,
+// which has the low half of a ring period (5 ns at 100 MHz) to settle before
+// the gates below use it, so the ring clock reaches no synchronizer pair.
+// Because it changes only while the ring clock is low, a plain AND gates the
+// clock without a glitch.
 module hs_ctrl_ring (
   input  logic       ck,
   input  logic       arst_n,
@@ -241,11 +288,9 @@ module hs_ctrl_ring (
   output logic [9:0] count1
 );
 
-  logic sel_meta;
-
-  always_ff @(posedge ck or negedge arst_n)
-    if (!arst_n) {ring_sel, sel_meta} <= 2'b00;
-    else         {ring_sel, sel_meta} <= {sel_meta, sel};
+  always_ff @(negedge ck or negedge arst_n)
+    if (!arst_n) ring_sel <= 1'b0;
+    else         ring_sel <= sel;
 
   hs_ctrl_ripple u_count0 (.ck, .arst_n, .enable(!ring_sel), .clear(clear[0]), .count(count0));
   hs_ctrl_ripple u_count1 (.ck, .arst_n, .enable(ring_sel),  .clear(clear[1]), .count(count1));
@@ -253,7 +298,9 @@ module hs_ctrl_ring (
 endmodule
 
 
-// Ripple counter behind a latch clock gate, holding at 1023.
+// Ripple counter that stops when its top bit sets, at 512. The top bit rises
+// only after a rising ring edge, so it can cut a clock pulse short but never
+// make an extra one.
 module hs_ctrl_ripple (
   input  logic       ck,
   input  logic       arst_n,
@@ -262,16 +309,10 @@ module hs_ctrl_ripple (
   output logic [9:0] count
 );
 
-  logic gate_open, gated_ck, clear_n;
+  logic gated_ck, clear_n;
 
-  assign clear_n = arst_n & ~clear;
-
-  // Clock gate
-  always_latch
-    if (!arst_n)  gate_open = 1'b0;
-    else if (!ck) gate_open = enable && !(&count);
-
-  assign gated_ck = ck & gate_open;
+  assign clear_n  = arst_n & ~clear;
+  assign gated_ck = ck & enable & ~count[9];
 
   always_ff @(posedge gated_ck or negedge clear_n)
     if (!clear_n) count[0] <= 1'b0;
@@ -286,37 +327,22 @@ module hs_ctrl_ripple (
 endmodule
 
 
-// Counts bleed edges since the idle bleed counter was last cleared, which
-// happens once per select change while CLK runs.
-module hs_ctrl_watchdog #(
-  parameter int LIMIT = 2047
-) (
-  input  logic ck,
-  input  logic arst_n,
-  input  logic clear,
-  output logic trip
+// The kit's latch clock gate in synthesis, and its function in simulation.
+module hs_ctrl_clock_gate (
+  input  logic clk,
+  input  logic enable,
+  output logic gated_clk
 );
 
-  localparam int BITS = $clog2(LIMIT + 1);
+`ifdef SYNTHESIS
+  sg13g2_lgcp_1 u_cell (.CLK(clk), .GATE(enable), .GCLK(gated_clk));
+`else
+  logic open;
 
-  logic          clear_n;
-  logic [BITS:0] edges;
+  always_latch
+    if (!clk) open = enable;
 
-  assign clear_n = arst_n & ~clear;
-
-  always_ff @(posedge ck or negedge clear_n)
-    if (!clear_n) edges[0] <= 1'b0;
-    else          edges[0] <= ~edges[0];
-
-  for (genvar i = 1; i <= BITS; i++) begin : g_stage
-    always_ff @(negedge edges[i-1] or negedge clear_n)
-      if (!clear_n) edges[i] <= 1'b0;
-      else          edges[i] <= ~edges[i];
-  end
-
-  always_ff @(posedge ck or negedge arst_n)
-    if (!arst_n)                        trip <= 1'b0;
-    else if (edges >= (BITS+1)'(LIMIT)) trip <= 1'b1;
+  assign gated_clk = clk & open;
+`endif
 
 endmodule
-

@@ -1,4 +1,5 @@
-# Maps hs_ctrl and hs_alarm to sg13g2 standard cells, typical 1.20 V.
+# Maps hs_ctrl and hs_alarm to sg13g2 standard cells, typical 1.20 V, and the
+# controller's ring and CLK parts on their own for the overhead bench.
 # Run from the project root: yosys -c scripts/synth_ctrl.tcl
 yosys -import
 
@@ -7,9 +8,10 @@ set out build/ctrl
 if {[info exists ::env(CTRL_BUILD)]} { set out $::env(CTRL_BUILD) }
 file mkdir $out
 
-foreach top {hs_ctrl hs_alarm} {
+foreach top {hs_ctrl hs_alarm hs_ctrl_ring hs_ctrl_window} {
     design -reset
-    read_slang rtl/hs_ctrl.sv rtl/hs_alarm.sv --top $top
+    read_liberty -lib $liberty
+    read_slang -D SYNTHESIS rtl/hs_ctrl.sv rtl/hs_alarm.sv --top $top
     hierarchy -check -top $top
     synth -flatten -top $top
     dfflibmap -liberty $liberty

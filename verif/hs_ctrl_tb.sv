@@ -21,8 +21,15 @@ module hs_ctrl_tb;
 
   assign sleep = pd | !vdda_up;
 
+  // The controller is unpowered while VDDA is down, so its reset input is
+  // unknown then, and it sees the reset fall as VDDA comes up. Its set output
+  // is unknown then too.
+  logic ctrl_rst_n_iso;
+
+  assign ctrl_rst_n_iso = vdda_up ? ctrl_rst_n : 1'bx;
+
   hs_ctrl dut (
-    .clk, .rst_n(ctrl_rst_n), .ck_bleed, .ck_ref, .ck_div,
+    .clk, .rst_n(ctrl_rst_n_iso), .ck_bleed, .ck_ref, .ck_div,
     .en_n, .ready, .code, .alarm_set, .n_b, .n_r, .n_d
   );
 
@@ -35,7 +42,7 @@ module hs_ctrl_tb;
   int          mismatches = 0, compared = 0;
 
   hs_ctrl_gates gates (
-    .clk, .rst_n(ctrl_rst_n), .ck_bleed, .ck_ref, .ck_div,
+    .clk, .rst_n(ctrl_rst_n_iso), .ck_bleed, .ck_ref, .ck_div,
     .en_n(gates_en_n), .ready(gates_ready), .code(gates_code), .alarm_set(gates_alarm_set),
     .n_b(gates_n_b), .n_r(gates_n_r), .n_d(gates_n_d)
   );
@@ -59,7 +66,6 @@ module hs_ctrl_tb;
     end
 `endif
 
-  // The controller is unpowered while VDDA is down, so its set is unknown then.
   assign alarm_set_iso = vdda_up ? alarm_set : 1'bx;
 
   hs_alarm u_alarm (.clk, .rst_n, .sleep, .set(alarm_set_iso), .ctrl_rst_n, .alarm);
@@ -107,14 +113,14 @@ module hs_ctrl_tb;
       ck_div = 1'b0;
       wait (!pd && !stop_div);
     end
-    #(500.0 / ((dip && dut.cycle >= 4'd12) ? f_dip : f_div)) ck_div = ~ck_div;
+    #(500.0 / ((dip && dut.u_window.cycle >= 4'd12) ? f_dip : f_div)) ck_div = ~ck_div;
   end
 
   // Window bookkeeping
   int windows_done = 0;
 
   always @(posedge clk)
-    if (ctrl_rst_n && dut.read) windows_done <= windows_done + 1;
+    if (ctrl_rst_n && dut.u_window.read) windows_done <= windows_done + 1;
 
   task automatic wait_windows_done(input int n);
     wait (windows_done >= n);
@@ -239,7 +245,7 @@ module hs_ctrl_tb;
     alarm_window = -1;
     wake();
     wait_windows_done(10);
-    wait (dut.cycle == 4'd7);
+    wait (dut.u_window.cycle == 4'd7);
     stop_ref = 1'b1;
     start = windows_done;
     wait_windows_done(start + 3);
@@ -252,7 +258,7 @@ module hs_ctrl_tb;
     alarm_window = -1;
     wake();
     wait_windows_done(10);
-    wait (dut.cycle == 4'd7);
+    wait (dut.u_window.cycle == 4'd7);
     stop_div = 1'b1;
     start = windows_done;
     wait_windows_done(start + 3);
@@ -260,7 +266,7 @@ module hs_ctrl_tb;
     $sformat(text, "stopped in window %0d, alarm after window %0d", start, alarm_window);
     verdict("ring_stop_div", ok, text);
 
-    // clk_slow: 0.5 MHz makes every count saturate
+    // clk_slow: 0.5 MHz makes every count saturate at 512
     defaults();
     alarm_window = -1;
     wake();
@@ -269,13 +275,13 @@ module hs_ctrl_tb;
     clk_half = 1000.0;
     start = windows_done;
     wait_windows_done(start + 3);
-    ok &= alarm && dut.alarm_q && (n_b == 10'd1023 || n_r == 10'd1023 || n_d == 10'd1023);
+    ok &= alarm && dut.u_window.alarm_q && (n_b[9] || n_r[9] || n_d[9]);
     $sformat(text, "alarm %0b, clock-domain alarm %0b, counts %0d %0d %0d",
-             alarm, dut.alarm_q, n_b, n_r, n_d);
+             alarm, dut.u_window.alarm_q, n_b, n_r, n_d);
     verdict("clk_slow", ok, text);
 
     // clk_quarter: 4 MHz with the reference ring at its slowest corner. The counts stay far from
-    // saturation and the watchdog is cleared every window, so only the reference ceiling sees it.
+    // saturation and neither bleed counter runs long enough to stop, so only the reference ceiling sees it.
     defaults();
     f_ref = 35.0;
     alarm_window = -1;
@@ -285,12 +291,12 @@ module hs_ctrl_tb;
     clk_half = 125.0;
     start = windows_done;
     wait_windows_done(start + 2);
-    ok &= alarm && dut.alarm_q && (n_r > 10'd127) && (n_r < 10'd1023) && !dut.u_watchdog.trip;
+    ok &= alarm && dut.u_window.alarm_q && (n_r > 10'd127) && !n_r[9] && !dut.u_window.watchdog_trip;
     $sformat(text, "alarm %0b, clock-domain alarm %0b, n_r %0d, watchdog %0b",
-             alarm, dut.alarm_q, n_r, dut.u_watchdog.trip);
+             alarm, dut.u_window.alarm_q, n_r, dut.u_window.watchdog_trip);
     verdict("clk_quarter", ok, text);
 
-    // clk_stop: only the bleed-domain watchdog can see this
+    // clk_stop: only the watchdog on the bleed counters can see this
     defaults();
     alarm_window = -1;
     wake();
@@ -299,9 +305,9 @@ module hs_ctrl_tb;
     @(negedge clk);
     clk_run = 1'b0;
     #30000;
-    ok &= alarm && dut.u_watchdog.trip && !dut.alarm_q;
+    ok &= alarm && dut.u_window.watchdog_trip && !dut.u_window.alarm_q;
     $sformat(text, "alarm %0b, watchdog %0b, clock-domain alarm %0b",
-             alarm, dut.u_watchdog.trip, dut.alarm_q);
+             alarm, dut.u_window.watchdog_trip, dut.u_window.alarm_q);
     verdict("clk_stop", ok, text);
 
     // supply_dip_late: divider ring slowed in cycles 12 to 15 of every window.
@@ -351,7 +357,7 @@ module hs_ctrl_tb;
       wait_windows_done(windows_done + 1);
       if (int'(n_d) - int'(n_r) < least_margin) least_margin = int'(n_d) - int'(n_r);
     end
-    ok = alarm && dut.alarm_q && !ready && (alarm_window >= 0) && (alarm_window <= 7) && (n_b > n_d);
+    ok = alarm && dut.u_window.alarm_q && !ready && (alarm_window >= 0) && (alarm_window <= 7) && (n_b > n_d);
     repeat (5) begin
       wait_windows_done(windows_done + 1);
       if (int'(n_d) - int'(n_r) < least_margin) least_margin = int'(n_d) - int'(n_r);
@@ -400,18 +406,19 @@ module hs_ctrl_tb;
              wrong, slices, halves, low_min, top_max);
     verdict("track_slice", ok, text);
 
-    // powerup_reset: hs_ctrl comes up requesting an alarm, with its window
-    // and code unknown, while hs_alarm still holds its reset
+    // powerup_reset: hs_ctrl's flops come up requesting an alarm, with its
+    // window and code unknown, and hs_alarm's reset must clear them as VDDA
+    // comes up, before anything reaches ALARM
     defaults();
     alarm_window = -1;
     wake();
+    dut.u_window.alarm_q = 1'b1;
+    dut.u_ring_b.u_count0.count[9] = 1'b1;
+    dut.u_window.window = 3'bx;
+    dut.u_window.code = 7'bx;
     @(posedge vdda_up);
-    dut.alarm_q = 1'b1;
-    dut.u_watchdog.trip = 1'b1;
-    dut.window = 3'bx;
-    dut.code = 7'bx;
     #0.1;
-    ok = (dut.alarm_q === 1'b1) && (dut.u_watchdog.trip === 1'b1) && (ctrl_rst_n === 1'b0);
+    ok = (dut.u_window.alarm_q === 1'b0) && (dut.u_window.watchdog_trip === 1'b0) && (ctrl_rst_n === 1'b0);
     saw_set = 1'b0;
     fork
       begin
