@@ -241,31 +241,42 @@ rusage time
 "
 }
 
-# Run a deck on one thread, and read its figures and the CPU time that it took
+# Run decks side by side, one thread each, and read their figures and the CPU time that they took
 set cpu_total 0.0
-proc simulate {run deck} {
+proc simulate {run args} {
     global cpu_total
-    set log $run/[file rootname $deck].log
-    set status [catch {
-        exec bash -c "ngspice -b $run/$deck > $log 2>&1; status=\$?; times > $log.cpu; exit \$status"
-    } message]
-    if {$status} {
-        puts stderr "overhead: ngspice failed on $deck: $message; see $log"
+    set jobs {}
+    foreach deck $args {
+        set log $run/[file rootname $deck].log
+        file delete $log.status $log.cpu
+        lappend jobs "(ngspice -b $run/$deck > $log 2>&1; echo \$? > $log.status; times > $log.cpu) &"
+    }
+    if {[catch {exec bash -c "[join $jobs { }] wait"} message]} {
+        puts stderr "overhead: the decks did not run: $message"
         exit 1
     }
-    set times [split [string trim [slurp $log.cpu]] \n]
-    if {[llength $times] != 2 || ![regexp {(\d+)m([0-9.]+)s (\d+)m([0-9.]+)s} [lindex $times 1] -> um us sm ss]} {
-        puts stderr "overhead: no CPU time for $deck"
-        exit 1
-    }
-    set cpu_total [expr {$cpu_total + 60 * $um + $us + 60 * $sm + $ss}]
-    set figures [dict create]
-    foreach line [split [slurp $log] \n] {
-        if {[regexp {^(\w+) = ([-+0-9.eE]+)$} [string trim $line] -> name value]} {
-            dict set figures $name $value
+    set results {}
+    foreach deck $args {
+        set log $run/[file rootname $deck].log
+        if {![file exists $log.status] || [string trim [slurp $log.status]] ne "0"} {
+            puts stderr "overhead: ngspice failed on $deck; see $log"
+            exit 1
         }
+        set times [split [string trim [slurp $log.cpu]] \n]
+        if {[llength $times] != 2 || ![regexp {(\d+)m([0-9.]+)s (\d+)m([0-9.]+)s} [lindex $times 1] -> um us sm ss]} {
+            puts stderr "overhead: no CPU time for $deck"
+            exit 1
+        }
+        set cpu_total [expr {$cpu_total + 60 * $um + $us + 60 * $sm + $ss}]
+        set figures [dict create]
+        foreach line [split [slurp $log] \n] {
+            if {[regexp {^(\w+) = ([-+0-9.eE]+)$} [string trim $line] -> name value]} {
+                dict set figures $name $value
+            }
+        }
+        lappend results $figures
     }
-    return $figures
+    return $results
 }
 
 proc need {figures deck names} {
@@ -280,7 +291,7 @@ proc need {figures deck names} {
 cd $run
 file copy -force $stdcells $run/sg13g2_stdcell.spice
 
-set macro [simulate $run macro.sp]
+set macro [lindex [simulate $run macro.sp] 0]
 need $macro macro.sp {iovh_macro_ua vaes_avg vdda_avg period_bleed period_ref period_div}
 set vdda [dict get $macro vdda_avg]
 set periods {}
@@ -294,11 +305,10 @@ foreach name {bleed ref div} {
 }
 
 spit $run/ring.sp [ring_deck $vdda $periods]
-set rings [simulate $run ring.sp]
+spit $run/window.sp [window_deck $vdda $clk_period]
+lassign [simulate $run ring.sp window.sp] rings part
 need $rings ring.sp {qcycle_bleed qevents_bleed qcycle_ref qevents_ref qcycle_div qevents_div}
 
-spit $run/window.sp [window_deck $vdda $clk_period]
-set part [simulate $run window.sp]
 set names {}
 for {set cycle 0} {$cycle < 16} {incr cycle} { lappend names q$cycle }
 need $part window.sp [concat $names line_ua v_code5]

@@ -39,9 +39,9 @@ met stand in [signoff/pending](signoff/pending) with the reason.
 | Row | What | Limit | Figure | Run | From |
 |---|---|---|---|---|---|
 | `function_tt` | attenuation at 20 MHz, whole macro, tt | ≥ 34 dB | 62.6 dB | CI run, regulate, tt | extracted core |
-| `function` | attenuation at 20 MHz, whole macro, every corner | ≥ 34 dB | 58.4 dB (ss_cold); 62.6 tt, 58.6 ff_hot | CI run, regulate, 3 corners | extracted core |
-| `attenuation` | attenuation, extracted core | ≥ 34 dB | 58.4 dB (ss_cold) | CI run, regulate, 3 corners | extracted core |
-| `attenuation_stretch` | attenuation, stretch | ≥ 46 dB | 58.4 dB (ss_cold) | CI run, regulate, 3 corners | extracted core |
+| `function` | attenuation at 20 MHz, whole macro, every corner | ≥ 34 dB | 58.6 dB (ff_hot); 62.6 tt, 59.2 ss_cold | CI run, regulate, 3 corners | extracted core |
+| `attenuation` | attenuation, extracted core | ≥ 34 dB | 58.6 dB (ff_hot) | CI run, regulate, 3 corners | extracted core |
+| `attenuation_stretch` | attenuation, stretch | ≥ 46 dB | 58.6 dB (ff_hot) | CI run, regulate, 3 corners | extracted core |
 | `vaes_min` | lowest V_AES in steady state | ≥ 0.68 V | 0.700 V (ff_hot) | CI run, regulate, 3 corners | extracted core |
 | `vaes_max` | highest V_AES in steady state | ≤ 0.80 V | 0.774 V (tt) | CI run, regulate, 3 corners | extracted core |
 | `loop_stability` | code peak to peak in steady state | ≤ 2 slices | 1 slice (tt) | CI run, regulate, 3 corners | extracted core |
@@ -56,7 +56,7 @@ met stand in [signoff/pending](signoff/pending) with the reason.
 | `bias_top_startup` | VBP settled after PD falls | ≤ 1000 ns | 430 ns (ss_cold) | CI run, bias, 3 corners | extracted slices, schematic bias |
 | `bias_casc_startup` | VBC settled after PD falls | ≤ 1000 ns | 593 ns (ss_cold) | CI run, bias, 3 corners | extracted slices, schematic bias |
 | `powerdown` | VDD current in power-down, ff_hot | ≤ 5 uA | 1.17 uA | CI run, powerdown, ff_hot | extracted core, controller as kit cells |
-| `overhead` | VDD current other than the slices', tt | ≤ 120 uA | not measured: the macro alone draws 64.4 uA; the controller on transistors is not run yet | CI run, overhead, tt | extracted core |
+| `overhead` | VDD current other than the slices', tt | ≤ 120 uA | 100.8 uA: macro 62.5, hs_ctrl's ring parts 23.5, its CLK part 14.8 | CI run, overhead, tt | extracted core; hs_ctrl as kit-cell transistors by clock domain |
 | `vaes_min_edges` (project) | lowest V_AES at the lowest resting code | ≥ 0.68 V | 0.695 V (ff_hot, code 14) | CI run, edges, 3 corners | extracted core |
 | `vaes_max_edges` (project) | highest V_AES at the highest resting code | ≤ 0.80 V | 0.788 V (ss_cold, code 54) | CI run, edges, 3 corners | extracted core |
 | `attenuation_edges` (project) | attenuation at either resting edge | ≥ 34 dB | 50.3 dB (ff_hot, code 14) | CI run, edges, 3 corners x 2 codes | extracted core |
@@ -68,13 +68,20 @@ met stand in [signoff/pending](signoff/pending) with the reason.
 | `ctrl_bench` | failures of the controller bench around the model | 0 | 0 failed of 29 checks, besides 1 known miss (V_AES below the band after a wake-up at 1.32 V, bench/ctrl_bench_misses.txt, signoff/pending `wake_1v32`) | CI run, ctrl_bench | RTL in Icarus, model plant |
 | `ctrl_reset` | unknown output bits of hs_ctrl and hs_alarm after reset | 0 | 0 (RTL 0, gates 0) | CI run, ctrl_reset | RTL, and the synthesized netlist on the kit's Verilog cells |
 | `flow_violations` | routing and antenna violations of the controller's flow | 0 | 0 | CI run, ctrl_flow | ORFS on hs_ctrl |
-| `flow_setup_slow`, `flow_hold_slow` | controller slack, slow corner, 5 % derate | ≥ 0 ns | setup 3.95 ns, hold 0.275 ns | CI run, ctrl_flow | ORFS on hs_ctrl |
-| `flow_setup_fast`, `flow_hold_fast` | controller slack, fast corner, 5 % derate | ≥ 0 ns | setup 4.58 ns, hold 0.116 ns | CI run, ctrl_flow | ORFS on hs_ctrl |
+| `flow_setup_slow`, `flow_hold_slow` | controller slack, slow corner, 5 % derate | ≥ 0 ns | setup 4.47 ns, hold 0.252 ns | CI run, ctrl_flow | ORFS on hs_ctrl |
+| `flow_setup_fast`, `flow_hold_fast` | controller slack, fast corner, 5 % derate | ≥ 0 ns | setup 4.78 ns, hold 0.105 ns | CI run, ctrl_flow | ORFS on hs_ctrl |
+| `ctrl_current` (project) | hs_ctrl's current at rated load, tt | ≤ 40 uA | 38.3 uA | CI run, overhead, tt | kit-cell transistors by clock domain |
+| `ctrl_line` (project) | hs_ctrl's 20 MHz line from its charge once a window, tt | ≤ 0.5 uA | missed: 15.7 uA (7.9 pC a window; the transform of window 0 gives 3.4 uA), in signoff/pending | CI run, overhead, tt | kit-cell transistors |
 
 "Extracted core" means the extracted slice array and sensing core with the schematic bias
 generators, header, level shifters, V_AES capacitor and kit cells. The attenuation figures carry the
 trapezoidal rule's error of up to about 1.4 dB at 50 dB and 0.25 dB at the 34 dB limit
 (doc/numerics.rst).
+
+The overhead row sums three transistor runs of its bench: the macro settled at rated load with the
+controller in d_cosim, hs_ctrl's three ring parts on the ring periods of that run, and its CLK part
+over window 0 after reset. No part of it comes from a Liberty estimate (doc/datasheet.rst,
+Overhead).
 
 ## Sign-off
 
