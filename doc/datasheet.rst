@@ -127,7 +127,7 @@ extracted slice array and sensing core) and redraws the plot with scripts/plot_w
 shown comes from that run on this cut. PD falls at 0.2 us. In window 0 every unit slice is on and
 V_AES overshoots to about 1.1 V, which is why the headroom check waits for window 6. The search then
 tries 16, 8, 12, 14 and 13 units and ends on 12 (code 24), and READY rises at 7.3 us with V_AES at
-about 0.73 V. The pin current stays flat while the load draws its 20 MHz pulses.
+about 0.72 V. The pin current stays flat while the load draws its 20 MHz pulses.
 
 Results
 -------
