@@ -15,6 +15,12 @@ through d_cosim. The slice array and the sensing core are drawn, and every whole
 simulates their extracted netlists (see Layout). ngspice integrates with the trapezoidal rule at
 reltol 1e-3 with steps of at most 0.5 ns (doc/numerics.rst).
 
+The records in doc/records were made before the controller's ring-rate rework and were not run
+again after it. The rework moves the start of each ring's count by up to a ring period. In the CI
+run that moved the regulate bench's attenuation at ss_cold from 58.4 to 59.2 dB and the controller
+bench's codes by one or two, and left the other rows as they were, so the records' figures may
+differ from a run of this cut by similar amounts.
+
 Ports
 -----
 
