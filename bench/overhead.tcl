@@ -104,6 +104,8 @@ rusage time
 # turns and counter 0, now idle, is cleared, once each as in a tracking window, and what the
 # stretch from 0.29 to 0.45 us draws beyond counting is that window's events.
 proc ring_deck {vdda periods} {
+    set events_from 290e-9
+    set events_to 450e-9
     set parts ""
     set measures ""
     set names {}
@@ -128,14 +130,14 @@ Xpart_$name part_$name 0 ck_$name rst_n sel clear 0 ${name}_ring_sel [join $coun
 C${name}_ring_sel ${name}_ring_sel 0 5f
 $loads"
         set cycles [expr {int(0.27e-6 / $period)}]
-        foreach {label from to} [list c 20e-9 [expr {20e-9 + $cycles * $period}] e 290e-9 450e-9] {
+        foreach {label from to} [list c 20e-9 [expr {20e-9 + $cycles * $period}] e $events_from $events_to] {
             foreach source {part drv twin} {
                 append measures "meas tran ${label}_${name}_$source integ i(V${source}_$name) from=$from to=$to\n"
             }
             append measures "let q${label}_$name = -(${label}_${name}_part+${label}_${name}_drv-${label}_${name}_twin)\n"
         }
         append measures "let qcycle_$name = qc_$name/$cycles\n"
-        append measures "let qevents_$name = qe_$name-qcycle_$name*[expr {160e-9 / $period}]\n"
+        append measures "let qevents_$name = qe_$name-qcycle_$name*[expr {($events_to - $events_from) / $period}]\n"
         lappend names qcycle_$name qevents_$name
     }
     return "overhead, the controller's ring parts
@@ -153,7 +155,7 @@ $parts
 set num_threads=1
 save i(Vpart_bleed) i(Vdrv_bleed) i(Vtwin_bleed) i(Vpart_ref) i(Vdrv_ref) i(Vtwin_ref)
 + i(Vpart_div) i(Vdrv_div) i(Vtwin_div)
-tran 1n 450n
+tran 1n $events_to
 $measures
 print [join $names]
 rusage time
@@ -171,7 +173,8 @@ rusage time
 # window, 40 to 46, which raise no alarm. Window 0 turns the select twice and its read sets code
 # 32, so it draws more than a tracking window.
 proc window_deck {vdda clk_period} {
-    set ports {clk rst_n ring_sel_b ring_sel_r ring_sel_d}
+    # Every ring acknowledges at once, so its ring_sel input is sel itself.
+    set ports {clk rst_n sel sel sel}
     set sources ""
     foreach counter {b0 b1 r0 r1 d0 d1} value {40 42 40 41 44 46} {
         for {set bit 0} {$bit < 10} {incr bit} {
@@ -189,7 +192,7 @@ proc window_deck {vdda clk_period} {
     foreach count {n_b n_r n_d} {
         for {set bit 0} {$bit < 10} {incr bit} { lappend outputs ${count}_$bit }
     }
-    set ports [concat [string map {ring_sel_b sel ring_sel_r sel ring_sel_d sel} $ports] $outputs]
+    set ports [concat $ports $outputs]
 
     # Outputs drive a kit gate input each (EN inverters, the ring parts and the alarm flop)
     set loads ""
