@@ -117,13 +117,11 @@ every finger as a device of its own and the whole-macro benches ran several time
 ## Simulation cost
 
 The clean-clone CI run of this cut (`.ci/run` with ../shared beside it and an empty HOME, on this
-machine's 8 cores with nothing else running) took 23.7 minutes and exited 0. Its benches took
-112.8 CPU-minutes by scripts/bench_cpu.tcl, and the planted faults' reruns about 10 more. It ended
+machine's 8 cores with nothing else running) took 22.4 minutes and exited 0. Its benches took
+108.8 CPU-minutes by scripts/bench_cpu.tcl, and the planted faults' reruns about 10 more. It ended
 SIGNOFF OPEN for haulshield.toml (the ctrl_line row and the cascode bias fault stand in
-signoff/pending) and SIGNOFF PASS for hs_slices.toml and hs_sense.toml. A CI run of the commit
-before it, which differs only in running the overhead bench's two controller decks one after the
-other, gave the same figures in 30.2 minutes; the CPU time per bench moves by up to a fifth from
-run to run.
+signoff/pending) and SIGNOFF PASS for hs_slices.toml and hs_sense.toml. Earlier CI runs of the
+rework gave the same figures; the CPU time per bench moves by up to a fifth from run to run.
 
 The CPU time of each ngspice deck is ngspice's own analysis time (CPU time of one thread), summed
 by scripts/bench_cpu.tcl at the end of `make check`. A command bench prints its own CPU time with
@@ -132,26 +130,26 @@ instead; only ctrl_reset, which runs Icarus for under a second, prints none.
 
 | Bench | Runs per CI | Simulated | CPU-minutes per CI | Allowance |
 |---|---|---|---|---|
-| regulate | 3 | 8.35 us from PD falling | 21.7 | 45 |
-| knee | 9 | settled from 0.99 V to ALARM, about 3 to 4 us | 24.9 | 40 |
-| step | 3 | settled, to ALARM, about 3.1 us | 7.6 | 10 |
-| detector | 31 | 2.2 us, reduced circuit (30 quiet runs and the VREF-lost run) | 6.0 | 20 |
-| trip, in haulshield.toml and hs_sense.toml | 30 + 30 | search of 4 runs of 0.44 us each | 4.6 + 4.7 | 20 |
-| edges | 6 | settled, 1.1 us | 7.9 | 20 with the next three |
-| powerdown | 1 | 0.4 us, controller as 8,372 kit-cell transistors | 5.8 | (edges) |
+| regulate | 3 | 8.35 us from PD falling | 20.2 | 45 |
+| knee | 9 | settled from 0.99 V to ALARM, about 3 to 4 us | 20.8 | 40 |
+| step | 3 | settled, to ALARM, about 3.1 us | 8.2 | 10 |
+| detector | 31 | 2.2 us, reduced circuit (30 quiet runs and the VREF-lost run) | 6.8 | 20 |
+| trip, in haulshield.toml and hs_sense.toml | 30 + 30 | search of 4 runs of 0.44 us each | 4.1 + 4.7 | 20 |
+| edges | 6 | settled, 1.1 us | 8.0 | 20 with the next three |
+| powerdown | 1 | 0.4 us, controller as 8,372 kit-cell transistors | 6.0 | (edges) |
 | bias | 3 | 3 us, biases and slices | 0.5 | (edges) |
 | powerup | 3 | 0.5 us, alarm path on transistors | 1.0 | (edges) |
-| overhead | 1 | macro settled 1.1 us; hs_ctrl's ring parts 0.45 us and CLK part 1.1 us on transistors, side by side | 17.3 | 15 |
+| overhead | 1 | macro settled 1.1 us; hs_ctrl's ring parts 0.45 us and CLK part 1.1 us on transistors, side by side | 16.8 | 15 |
 | slices (hs_slices.toml) | 6 | .ac | under 0.1 | 5 |
-| model | 1 | fit decks, two 1.15 us core transients at reltol 1e-4, model runs | 4.5 | 15 with the next four |
+| model | 1 | fit decks, two 1.15 us core transients at reltol 1e-4, model runs | 5.0 | 15 with the next four |
 | correlation | 1 | fit decks, model over 10,040 load cycles | 0.6 | (model) |
-| ctrl_bench | 1 | fit decks, 10 model runs and the knee sweep with the controller in d_cosim | 0.6 | (model) |
+| ctrl_bench | 1 | fit decks, 10 model runs and the knee sweep with the controller in d_cosim | 0.7 | (model) |
 | ctrl_reset | 1 | Icarus, RTL and gates | under 0.1 | (model) |
-| ctrl_flow | 1 | ORFS on hs_ctrl, two threads | 5.1 | (model) |
+| ctrl_flow | 1 | ORFS on hs_ctrl, two threads | 5.2 | (model) |
 | planted faults' reruns | 4 | bias, ctrl_bench, model twice | about 10 (from the benches' own runs) | 10 |
-| total | | | about 123 | 200 |
+| total | | | about 119 | 200 |
 
-Every bench but overhead is within its allowance. The overhead bench took 17.3 CPU-minutes against
+Every bench but overhead is within its allowance. The overhead bench took 16.8 CPU-minutes against
 its 15, and 14.4 alone on an idle machine, because the CLK part's deck on Gear takes about 8 of
 them (doc/numerics.rst); it stands in signoff/pending as overhead_cpu.
 
