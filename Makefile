@@ -10,7 +10,7 @@ LEAVES := $(patsubst xschem/%.sch,%,$(wildcard xschem/*.sch))
 NETLISTS := $(patsubst %,$(BUILD)/xschem/%.spice,$(LEAVES))
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists layouts words sim check plots plot_deps records xtrtol_check numerics_check vaes_mismatch_sweep load_stop start_after_ready wake_0v95 wake_1v32 crossed clean
+.PHONY: all netlists layouts words sim check plots plot_deps records xtrtol_check numerics_check vaes_mismatch_sweep load_stop load_step start_after_ready wake_0v95 wake_1v32 crossed loop_grid vdd_step_deep supply_ends clean
 
 all: netlists ctrl words layouts
 
@@ -135,15 +135,50 @@ numerics_check: all build/sweeps/numerics_ref.sp build/sweeps/numerics_former.sp
 load_stop: all
 	$(call record,load_stop_ss_cold,load_stop,ss_cold)
 
+# The clock bank stopping for three windows and restarting, with READY held to the V_AES band, at
+# tt and ff_hot as CI runs it at ss_cold, and at ss_cold with a stop long enough to settle
+load_step: load_step_tt load_step_ff_hot load_step_long_ss_cold
+load_step_tt load_step_ff_hot: load_step_%: all
+	$(call record,$@,load_step,$*)
+load_step_long_ss_cold: all
+	$(call record,$@,load_step,ss_cold,--at t_load_restart=11.545e-6 --at t_end=21.125e-6)
+
 # Wake-up with the clock bank held back until READY (tt), and into a 0.95 V supply (ss_cold)
 start_after_ready: all
 	$(call record,start_after_ready_tt,wake_events,tt,--at load_on=7.345e-6)
 wake_0v95: all
 	$(call record,wake_0v95_ss_cold,wake_events,ss_cold,--at vsup=0.95)
 
-# Wake-up at the top of the supply range with typical devices, which no locked corner has
+# VDD stepped from 1.20 V below the specified 0.85 V, to 0.75 and 0.65 V, at both extremes: how deep
+# an attack still raises ALARM
+DEEP_STEPS := 0v75_ss_cold 0v65_ss_cold 0v75_ff_hot 0v65_ff_hot
+vdd_step_deep: $(addprefix vdd_step_,$(DEEP_STEPS))
+vdd_step_0v%: all
+	$(call record,$@,step,$(patsubst $(firstword $(subst _, ,$*))_%,%,$*),--at vsup_end=0.$(firstword $(subst _, ,$*)))
+
+# The loop around the fitted model over VDD 1.14 to 1.32 V and five load cases, at each corner.
+# The record keeps each case's line from the bench's own log, and fails where a case failed.
+loop_grid: all
+	@mkdir -p $(RECORDS) $(RECORD_RUNS)/loop_grid
+	{ echo "# make $@: signoff sim $(SWEEPS) loop_grid --corner tt,ss_cold,ff_hot"; \
+	  signoff sim $(SWEEPS) loop_grid --corner tt,ss_cold,ff_hot --out $(RECORD_RUNS)/loop_grid 2>&1; echo "# exit $$?"; \
+	  for corner in tt ss_cold ff_hot; do \
+	    grep -h -e '^grid' -e '^# loop target' $(RECORD_RUNS)/loop_grid/spec/loop_grid/$$corner/command.log 2>/dev/null \
+	      || echo "# no cases from $$corner"; done; } > $(RECORDS)/loop_grid.txt
+	@cat $(RECORDS)/loop_grid.txt
+	@! grep -q -e '^# exit [1-9]' -e '^# no cases' $(RECORDS)/loop_grid.txt
+
+# Wake-up at the top of the supply range with typical devices, which no locked corner has; CI runs
+# it as the rows vaes_min_1v32 and the rest
 wake_1v32: all
 	$(call record,wake_1v32_tt,regulate,tt,--at vdd=1.32)
+
+# Rated-load wake-up at the other supply ends of each corner, the rest of the model grid's
+# wake-ups on transistors
+SUPPLY_ENDS := tt_1v14 ss_cold_1v20 ss_cold_1v32 ff_hot_1v14 ff_hot_1v20
+supply_ends: $(addprefix supply_end_,$(SUPPLY_ENDS))
+supply_end_%: all
+	$(call record,$@,regulate,$(word 1,$(subst _1v, ,$*)),--at vdd=1.$(word 2,$(subst _1v, ,$*)))
 
 # V_AES at the deadband edges over ten mismatch samples, top at ss_cold and bottom at ff_hot
 vaes_mismatch_sweep: all
@@ -167,7 +202,7 @@ crossed: all
 	    echo "# exit $$?"; } > $(RECORDS)/crossed_$${bench}_$$corner.txt; \
 	  head -3 $(RECORDS)/crossed_$${bench}_$$corner.txt; done; done
 
-records: xtrtol_check numerics_check vaes_mismatch_sweep load_stop start_after_ready wake_0v95 wake_1v32 crossed
+records: xtrtol_check numerics_check vaes_mismatch_sweep load_stop load_step start_after_ready wake_0v95 wake_1v32 crossed loop_grid vdd_step_deep supply_ends
 
 clean:
 	rm -rf $(BUILD)

@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
 """Controller bench: hs_ctrl in Icarus with the fitted Verilog-A model of the macro as its plant."""
 
+import functools
+import math
 import os
 import resource
 import shutil
@@ -28,7 +30,7 @@ T_EVENT = T_PD + 8e-6
 T_CLOCK = T_EVENT + 40e-9
 # the load's clock part stops and restarts between two of its pulses
 T_LOAD_STOP = T_EVENT + 20e-9
-LOAD_STOP_WINDOWS = 6
+LOAD_STOP_WINDOWS = 10
 LOAD_DATA_SHARE = 0.2
 
 # Limits
@@ -39,11 +41,21 @@ TRACK_WINDOWS = 3
 STEP_LIMIT = 5e-6
 RAMP_RATE = 0.02 / WINDOW
 REF_LOST_LIMIT = 2 * WINDOW
+# READY may stay high for up to two windows after a load step before the counts show it, and must
+# be back, with V_AES in band, within twelve windows of the step.
+EXCUSED_WINDOWS = 2
+POINTS_PER_US = 10000
+MAX_STEPS = (0.5e-9, 0.4e-9)
+RECOVERY_LIMIT = 12 * WINDOW
 WATCHDOG_EDGES = 512
 
 
 class BenchError(Exception):
     pass
+
+
+class Stalled(BenchError):
+    """A run that stopped advancing or stopped on the time step, which a shorter step may pass."""
 
 
 # Deck
@@ -72,15 +84,29 @@ Rclk clk_s clk 100"""
 # the source that is synthesized and a run takes seconds. The synthesized controller on transistors
 # costs about 0.3 s an iteration.
 def cosim_deck(parameters, title, stop_time, vdd_points, vref, vref_points=None, pd_points=None,
-               clock="run", load_stop=None, stop_on_alarm=False):
+               clock="run", load_stop=None, stop_on_alarm=False, load_points=None, max_step=MAX_STEPS[0]):
+    """load_points, if given, is the accelerator's activity against time (1 at rated load, the
+    data part alone at LOAD_DATA_SHARE, 0 for the bleed alone); load_stop is a stop of its clock
+    part between two times."""
     vref_points = vref_points or [(0, vref)]
     pd_points = pd_points or [(0, LEVEL), (T_PD, LEVEL), (T_PD + 2e-9, 0)]
-    stop_start, stop_end = load_stop if load_stop else (1.0, 1.0)
-    peak = 2 * model.LOAD_PERIOD / 3e-9
+    if load_points is None:
+        stop_start, stop_end = load_stop if load_stop else (1.0, 1.0)
+        load_points = [(0, 1.0)]
+        if load_stop:
+            load_points = [(0, 1.0), (stop_start, 1.0), (stop_start + 1e-9, LOAD_DATA_SHARE),
+                           (stop_end, LOAD_DATA_SHARE), (stop_end + 1e-9, 1.0)]
+    # Triangles of 1.5 ns rise and fall with a 0.1 ns top, whose mean over a load period is one. A
+    # top of 1 ps made ngspice take steps of 1e-20 s for ever in quiet runs with the bleed alone.
+    peak = model.LOAD_PERIOD / 1.6e-9
     dout = " ".join(f"dout{k}" for k in range(71, -1, -1))
     din = " ".join(f"din{k}" for k in range(14))
     din_reversed = " ".join(f"din{k}" for k in range(13, -1, -1))
     stop_line = "stop when v(alarm) > 0.6" if stop_on_alarm else ""
+    # A run takes about 2,700 time points a microsecond. Where ngspice accepts steps that no longer
+    # advance the time, as it did in steady wake-ups with the bleed alone, the run stops at four
+    # times that count, and simulate_steps runs it again with a shorter step.
+    point_limit = int(math.ceil(stop_time / 1e-6)) * POINTS_PER_US
     return f"""Haulshield controller bench: {title}
 * supply through the package, reference through 1 kohm
 Vsup sup 0 {pwl(vdd_points)}
@@ -97,8 +123,9 @@ Nmacro vdd 0 vaes vref ncode ck_bleed ck_ref ck_div hs_model
 Bcode ncode 0 V=(v(code0)+2*v(code1)+4*v(code2)+8*v(code3)+16*v(code4)+32*v(code5)+64*v(code6))/{LEVEL}*(v(pd) < {LEVEL / 2} ? 1 : 0)
 
 * accelerator: 12.5 pC at 0.74 V once per 50 ns while PD is low, four fifths of it the clock part
-Vshape shape 0 PULSE(0 {peak:.6g} 5n 1.5n 1.5n 1p 50n)
-Bload vaes 0 I={model.LOAD_AVERAGE:g}*v(shape)*v(vaes)/{model.LOAD_RAIL}*(v(pd) < {LEVEL / 2} ? 1 : 0)*((time >= {stop_start:.6e} && time < {stop_end:.6e}) ? {LOAD_DATA_SHARE} : 1)
+Vshape shape 0 PULSE(0 {peak:.6g} 5n 1.5n 1.5n 0.1n 50n)
+Vactivity activity 0 {pwl(load_points)}
+Bload vaes 0 I={model.LOAD_AVERAGE:g}*v(shape)*v(vaes)/{model.LOAD_RAIL}*(v(pd) < {LEVEL / 2} ? 1 : 0)*v(activity)
 
 * power-down, reset and clock
 Vpd pd 0 {pwl(pd_points)}
@@ -125,7 +152,8 @@ set wr_vecnames
 set wr_singlescale
 save v(vdd) v(vaes) v(ncode) v(ready) v(alarm) v(pd)
 {stop_line}
-tran 0.5n {stop_time * 1e9:.1f}n 0 0.5n
+stop after {point_limit}
+tran 0.5n {stop_time * 1e9:.1f}n 0 {max_step * 1e9:.2f}n
 let supply = v(vdd)
 let rail = v(vaes)
 let code = v(ncode)
@@ -161,10 +189,15 @@ def simulate(run, name, text, stop_time):
         lines = handle.read().splitlines()
     # A run that stops on ALARM reports itself as interrupted. ngspice goes on past a line that it
     # cannot read and past a failed operating point with only a warning, and a clean run has none.
-    stopped = any("condition met: stop" in line for line in lines)
+    stopped = any("condition met: stop" in line and "after" not in line for line in lines)
+    limited = any("condition met: stop" in line and "after" in line for line in lines)
     errors = [line for line in lines if line.lower().startswith(("error", "warning"))
               or ("simulation interrupted" in line.lower() and not stopped)
               or "timestep too small" in line.lower() or "no convergence" in line.lower()]
+    if process.returncode == 0 and limited:
+        raise Stalled(f"{name} reached its time-point limit; see {log}")
+    if any("timestep too small" in line.lower() for line in lines):
+        raise Stalled(f"{name} stopped on the time step; see {log}")
     if process.returncode != 0 or errors:
         raise BenchError(f"ngspice failed on {name} (exit {process.returncode}): {errors[:3]}; see {log}")
     if not os.path.isfile(waves):
@@ -180,6 +213,21 @@ def simulate(run, name, text, stop_time):
     if not stopped and table["time"][-1] < stop_time * (1 - 1e-6):
         raise BenchError(f"{name} ended at {table['time'][-1] * 1e6:.3f} us of {stop_time * 1e6:.3f} us; see {log}")
     return table, seconds
+
+
+def simulate_steps(run, name, make_deck, stop_time):
+    """simulate() at the usual maximum step, and once more at a shorter one where the run stopped
+    advancing or stopped on the time step; returns the waveforms, the CPU seconds of the run that ended and a note of the retry.
+    cpu_s at the end counts every run."""
+    note = ""
+    for max_step in MAX_STEPS:
+        try:
+            table, seconds = simulate(run, name, make_deck(max_step=max_step), stop_time)
+        except Stalled as error:
+            note = f"{error}, run again at {MAX_STEPS[-1] * 1e9:.1f} ns steps"
+            continue
+        return table, seconds, note
+    raise BenchError(f"{name} stopped advancing at every maximum step")
 
 
 def check_cosim():
@@ -347,6 +395,33 @@ def evaluate_pd_pulses(pulses):
     return evaluate
 
 
+def band_while_ready(scenario, table, steps, start=T_PD):
+    """V_AES in band at every instant with READY high, except within EXCUSED_WINDOWS after each load
+    step, where READY cannot know yet; and READY back within RECOVERY_LIMIT of each step."""
+    time = table["time"]
+    excused = np.zeros(time.size, dtype=bool)
+    for step in steps:
+        excused |= (time >= step) & (time < step + EXCUSED_WINDOWS * WINDOW)
+    counted = (time >= start) & (table["ready_level"] > 0.5) & ~excused
+    if counted.any():
+        low, high = float(table["rail"][counted].min()), float(table["rail"][counted].max())
+        scenario.figure(f"V_AES {low:.3f} to {high:.3f} V with READY high")
+        scenario.check("V_AES in band with READY", VAES_BAND[0] <= low and high <= VAES_BAND[1])
+    else:
+        scenario.figure("READY never high")
+        scenario.check("V_AES in band with READY", False)
+    for index, step in enumerate(steps):
+        low = np.nonzero((table["time"] >= step) & (table["ready_level"] < 0.5))[0]
+        if low.size == 0:
+            # READY never fell: the step left V_AES in band
+            recovered = step
+        else:
+            recovered = first_rise(table, "ready_level", float(table["time"][low[0]]))
+        scenario.figure(f"READY back {(recovered - step) * 1e6:.1f} us after step {index + 1}" if recovered is not None
+                        else f"READY not back after step {index + 1}")
+        scenario.check(f"recovery {index + 1}", recovered is not None and recovered - step <= RECOVERY_LIMIT)
+
+
 def evaluate_load_stop(stop_start, stop_end):
     def evaluate(table):
         scenario = Scenario("load_stop")
@@ -363,6 +438,7 @@ def evaluate_load_stop(stop_start, stop_end):
         scenario.figure("ALARM " + (f"at {alarm * 1e6:.2f} us" if alarm else "never"))
         scenario.check("no ALARM", alarm is None)
         scenario.check("code steps down", lowest < before and restart < before)
+        band_while_ready(scenario, table, [stop_start, stop_end], start=stop_start)
         return scenario
     return evaluate
 
@@ -417,7 +493,7 @@ def scenarios(parameters, vref):
     pulses_end = pulses[-1][0] + pulses[-1][1] + WAKE_LIMIT + 0.5e-6
 
     load_stop = (T_LOAD_STOP, T_LOAD_STOP + LOAD_STOP_WINDOWS * WINDOW)
-    load_end = load_stop[1] + LOAD_STOP_WINDOWS * WINDOW
+    load_end = load_stop[1] + RECOVERY_LIMIT + 0.5 * WINDOW
 
     # The tracking checks read the wake-up run at 1.20 V, whose stimulus is theirs.
     plan = [
@@ -445,7 +521,7 @@ def scenarios(parameters, vref):
         ("load_stop", "load clock stopped", load_end,
          dict(vdd_points=nominal, load_stop=load_stop), [evaluate_load_stop(*load_stop)]),
     ]
-    return [(name, cosim_deck(parameters, title, end, vref=vref, **stimulus), end, evaluations)
+    return [(name, functools.partial(cosim_deck, parameters, title, end, vref=vref, **stimulus), end, evaluations)
             for name, title, end, stimulus, evaluations in plan]
 
 
@@ -474,7 +550,10 @@ def main():
     results = []
     for name, deck, stop_time, evaluations in runs:
         try:
-            results.append((name, *simulate(run, name, deck, stop_time), evaluations))
+            table, seconds, note = simulate_steps(run, name, deck, stop_time)
+            if note:
+                print(f"# {note}")
+            results.append((name, table, seconds, evaluations))
         except (BenchError, model.BenchError) as error:
             errors.append(str(error))
     try:
@@ -509,15 +588,19 @@ def main():
                     failures += 1
     for line in lines:
         print(line)
+    return finish("ctrl_bench", errors, [("checks", checks), ("known_misses", missed), ("failures", failures)])
+
+
+def finish(tag, errors, figures):
+    """The CPU time of every run, then the errors and exit 1, or the figures and exit 0."""
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
     if errors:
         for error in errors:
-            print(f"ctrl_bench: {error}", file=sys.stderr)
+            print(f"{tag}: {error}", file=sys.stderr)
         return 1
-    print(f"checks = {checks}")
-    print(f"known_misses = {missed}")
-    print(f"failures = {failures}")
+    for name, value in figures:
+        print(f"{name} = {value}")
     return 0
 
 

@@ -30,8 +30,8 @@ module hs_ctrl_cosim (
   );
 
   // Settled start. With settle high when hs_alarm releases the controller's
-  // reset, we put it straight into tracking (past window 6, READY high) at
-  // settle_code, one CLK falling edge after that release. Until then the slices
+  // reset, we put it straight into tracking (past window 6, READY high, no
+  // trend from the empty last count) at settle_code, one CLK falling edge after that release. Until then the slices
   // see settle_code too, not the reset state with every unit on, which would
   // lift V_AES by tenths of a volt. The bench must start V_AES from .ic to
   // match the code.
@@ -49,6 +49,7 @@ module hs_ctrl_cosim (
       @(negedge clk);
       u_ctrl.u_window.window = 3'd7;
       u_ctrl.u_window.ready  = 1'b1;
+      u_ctrl.u_window.fresh  = 1'b1;
       u_ctrl.u_window.code   = settle_code;
       u_ctrl.u_window.en_n   = enables(settle_code);
       $display("hs_ctrl_cosim: settled start at code %0d, t = %0t", settle_code, $realtime);

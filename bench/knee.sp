@@ -1,18 +1,24 @@
-Haulshield knee: whole macro settled at 0.99 V, VDD falling 20 mV per window until ALARM
+Haulshield knee: whole macro settled at 0.95 V, VDD falling 20 mV per window until ALARM
 * The controller starts settled (cosim wrapper deposit; V_AES, biases and divider tap from .ic).
-* Windows end at 0.125 us + k us. Earlier runs from 1.05 V raised ALARM at 0.93 to 0.96 V, so the
-* ramp starts a little above that and the alarm comes in the second to fourth window.
+* Windows end at 0.125 us + k us. From 0.99 V, ALARM rose at 0.91 to 0.93 V. At 0.95 V the divider
+* already counts below the reference in window 0, so ALARM rises at 2.125 us, the first window edge
+* that the two-window rule allows, and the figure comes from window 1 (0.93 to 0.91 V). That window
+* lies at or below the one measured from 0.99 V at every corner and sample. The start therefore
+* sets where ALARM rises here, and the trip bench measures the detector's own trip point.
 
 .param vdd=1.2 vref=0.74
-.param vsup_start=0.99 vsup_end=0.85 t_ramp=0.125u t_ramp_end=7.125u
+.param vsup_start=0.95 vsup_end=0.81 t_ramp=0.125u t_ramp_end=7.125u
 .param t_pd=1n settle=1
-* settled code at 0.99 V for each process corner, told apart by the corner's own supply
-.param settle_code={vdd < 1.17 ? 58 : (vdd > 1.26 ? 32 : 32)}
+* Resting code at 0.95 V for each process corner, told apart by the corner's own supply. At tt and
+* ss_cold the loop sits at the top code with V_AES below its target (0.71 and 0.60 V), and at
+* ff_hot it rests at 39 with V_AES at 0.73 V, from settled runs held at 0.95 V for three windows.
+.param settle_code={vdd < 1.17 ? 65 : (vdd > 1.26 ? 39 : 65)}
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .include harness.spice
 .include settled.spice
+.param vaes_ic={vdd < 1.17 ? 0.60 : (vdd > 1.26 ? 0.73 : 0.71)}
 
 .control
 set num_threads=1

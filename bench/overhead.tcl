@@ -235,7 +235,9 @@ Bline_s nls 0 V=i(Vpart)*sin(2*pi*20e6*time)
 .control
 set num_threads=1
 save i(Vpart) v(code_5) v(nlc) v(nls)
-tran 2n [expr {18 * $clk_period + 1e-9}]
+* The part starts from 0 V on every node under reset (uic), because its operating point took gmin
+* stepping for most of an hour. The charges are taken from the second CLK edge on, long after.
+tran 2n [expr {18 * $clk_period + 1e-9}] uic
 $measures
 print [join $names] line_ua v_code5
 rusage time

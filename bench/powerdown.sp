@@ -15,11 +15,14 @@ Haulshield powerdown: VDD current of the whole macro in power-down
 .include ../tests/cases/load_words.spice
 
 * supply, reference, PD held high, reset released
-Vsup vsup 0 {vdd}
+* VDD and PD ramp up together, because the operating point of the controller with VDDA floating
+* did not converge within half an hour. VDDA then starts from 0 V, where the header leaks the most,
+* so the figure reads high rather than low.
+Vsup vsup 0 PWL(0 0 20n {vdd})
 Rsup vsup vdd 0.5
 Vref vref_s 0 {vref}
 Rref vref_s vref 1k
-Vpd pd_s 0 {vdd}
+Vpd pd_s 0 PWL(0 0 20n {vdd})
 Rpd pd_s pd 100
 Vrst rst_s 0 PWL(0 0 50n 0 52n {vdd})
 Rrst rst_s rst_n 100
@@ -42,7 +45,7 @@ Rckl ckl_s ckl 50
 set num_threads=1
 save i(Vsup) v(vdda) v(vaes)
 * The supply current is leakage plus what CLK and the load's clock cost at the always-on inputs,
-* so two CLK cycles after the start do. Each timepoint of the 8,372 transistors costs about 0.3 s.
+* so two CLK cycles after the start do. Each timepoint of the 11,040 transistors costs about 0.3 s.
 * steps of at most 0.5 ns, see doc/numerics.rst
 tran 2n 0.4u 0 0.5n
 meas tran isup avg i(Vsup) from=0.275u to=0.4u

@@ -15,11 +15,11 @@ through d_cosim. The slice array and the sensing core are drawn, and every whole
 simulates their extracted netlists (see Layout). ngspice integrates with the trapezoidal rule at
 reltol 1e-3 with steps of at most 0.5 ns (doc/numerics.rst).
 
-The records in doc/records were made before the controller's ring-rate rework and were not run
-again after it. The rework moves the start of each ring's count by up to a ring period. In the CI
-run that moved the regulate bench's attenuation at ss_cold from 58.4 to 59.2 dB and the controller
-bench's codes by one or two, and left the other rows as they were, so the records' figures may
-differ from a run of this cut by similar amounts.
+The records of the loop (loop_grid, supply_end_*, wake_1v32_tt, load_step_*, load_stop_ss_cold,
+start_after_ready_tt and vdd_step_*) were run on this cut's controller. The others in doc/records
+(crossed corners, numerics and xtrtol checks, the mismatch sweep and wake_0v95_ss_cold) were made
+before the loop's rework and were not run again; they bear on the analog blocks rather than on the
+loop, except wake_0v95_ss_cold, whose search has changed since.
 
 Ports
 -----
@@ -54,7 +54,8 @@ Ports
      - headroom, capacity, reference or clock lost; sticky until RST_N
    * - READY
      - output
-     - V_AES regulated and ALARM decided
+     - V_AES in band by the counts and ALARM decided; low during wake-up and while a load step is
+       re-acquired
    * - CODE[6:0]
      - output
      - slices on, in half-slice steps (0 to 65)
@@ -62,31 +63,46 @@ Ports
 Load contract
 -------------
 
-The accelerator is the macro's rated load. Its clock must run from PD falling until PD rises, at
-rated activity, and it idles with dummy operations rather than a stopped clock. The wake-up search
-sizes the slice array for the load that it sees in windows 1 to 5, so an accelerator held idle
-until READY finds too few slices on when it starts. ``make start_after_ready`` shows it at tt
-(doc/records/start_after_ready_tt.txt, extracted slice array and sensing core): with the clock bank
-held back, the search ends on code 6, and when the bank starts just after READY V_AES falls to
-0.49 V within the window and climbs back one slice a window (codes 8 to 16 over the next four
-windows, V_AES still at 0.54 to 0.57 V in window 11) with no ALARM.
+The accelerator is the macro's rated load, and the loop sizes the slices for what it draws. Its
+activity may start, stop or change at any time. A step in the load moves the rail before the counts
+can show it: V_AES rises towards VDD within a window of a stop, and falls within a window of a
+start. From the next window's counts the controller re-acquires. READY falls at the end of the
+window whose count error passes 5 counts, the code jumps 16 half slices towards the need and the
+search runs again, and READY rises once the counts put V_AES back in band and steady. The table
+gives the excursion from the load_step bench at ss_cold, the corner that the loop grid finds
+deepest (CI rows ``vaes_min_step`` to ``alarm_quiet_step``; extracted slice array and sensing
+core). The clock part, four fifths of the load, stops 0.4 us into window 2 and starts again three
+windows later, while the loop is still searching.
 
-When the accelerator stops or drops its activity at a legal supply anyway, V_AES rises until the
-bleed absorbs the surplus, and the slices leave saturation. Tracking then sheds a whole slice per
-window while the count error is beyond twice the deadband, so protection is lost for about one
-window per slice of surplus current. The headroom alarm is held off while the code steps down and
-the divider count is above the reference count, because the supply is legal, and this hold-off
-lasts as long as the stepping does. The target-headroom alarm stays armed throughout.
+.. list-table:: Load steps at ss_cold, 1.14 V (load_step bench)
+   :header-rows: 1
 
-``make load_stop`` records a stop and restart at ss_cold window by window
-(doc/records/load_stop_ss_cold.txt, extracted slice array and sensing core). The clock bank stops
-in window 2 and restarts in window 7, while the data inverters go on. Within a window V_AES rises
-to 1.06 V, the attenuation of the remaining data current falls to 30 to 34 dB, and the code steps
-down one slice a window (51 to 39 over six windows). When the clock bank restarts, the code is
-short by about six slices, V_AES drops to 0.656 V, below its band, and the code climbs one slice a
-window again. No alarm is raised in either direction. An accelerator that stops must therefore
-expect its rail to sag below 0.68 V for several windows when it starts again, and protection to be
-reduced while it is stopped.
+   * - Step
+     - Excursion of V_AES
+     - Windows out of band
+     - READY
+   * - clock part stops
+     - up to 1.06 V, the slices out of saturation (30 to 34 dB in ``make load_stop``)
+     - 4, until the restart
+     - low from the end of the step's window
+   * - clock part starts again (a burst onto the lifted rail)
+     - down to 0.56 V
+     - 7
+     - back in the eighth window after the step, with V_AES at 0.736 to 0.779 V
+
+READY never stays high with V_AES out of band beyond the window of a step and the one after it,
+and no ALARM is raised at a legal supply. Protection is reduced while V_AES is above its band, for
+about as long as the stop lasts plus the re-acquisition (up to eight windows).
+
+READY cannot warn of a step that has not happened yet. An accelerator that waited for READY after
+idling still runs its first cycles of a burst out of band: with the data part alone the loop rests
+near a quarter of the rated code, and the burst pulls V_AES down to about 0.4 to 0.56 V within its
+first window (loop grid case ``start_after_ready`` on the model, the restart above on transistors).
+Only an accelerator that idles with dummy operations at rated activity stays in band throughout.
+``make load_step`` records the same bench at tt and ff_hot and at ss_cold with a stop long enough
+to settle (doc/records/load_step_*.txt), ``make start_after_ready`` the wake-up with the clock part
+held back until READY, and ``make load_stop`` the stop of six windows
+(doc/records/start_after_ready_tt.txt, doc/records/load_stop_ss_cold.txt).
 
 Waking into a supply below the range raises ALARM rather than READY. ``make wake_0v95`` wakes the
 macro at ss_cold with VDD at 0.95 V (doc/records/wake_0v95_ss_cold.txt): ALARM is set by window 5,
@@ -100,11 +116,18 @@ supply, holds hs_ctrl in reset until two CLK edges after VDDA is up, and ignores
 request until then, so that flops powering up at random cannot set ALARM. The bias generators
 settle within about 0.6 us and the controller counts windows of 16 CLK cycles. Window 0 turns every
 unit slice on to charge V_AES. Windows 1 to 5 search the unit count by successive approximation,
-bits 16 down to 1, keeping a bit while the bleed ring's count n_b is at most the reference ring's
-n_r. From window 6 the code tracks, one slice per window while n_b and n_r differ by more than
-four counts and half a slice while they differ by more than two. Window 6 decides the headroom
-check on its own, and READY rises at its end only if no check has failed. CLK must run at
-wake-up, or hs_ctrl stays in reset and READY stays low.
+bits 16 down to 1. Each search window counts in two halves, and a bit is kept while the predicted
+resting count, the second half's bleed count n_b plus a quarter of its change from the first half,
+is at most the reference count n_r. The half slice then rounds the result. From window 6 the code
+tracks on whole-window counts with half of the change from the last window added, one slice per
+window while n_b and n_r differ by more than four counts and half a slice while they differ by
+more than two, and never a whole slice against the last step. Window 6 decides the headroom check
+on its own. READY rises at the end of a tracking window only if no check has failed and n_b is
+within four counts of n_r and steady, and it falls when they differ by more than five. A count
+error beyond 8 in two tracking windows, or beyond 24 in one, starts a re-acquisition: the code
+jumps 16 half slices towards the error and the search runs again from there, with READY low until
+it ends in band. doc/loop.rst derives these rules from the plant. CLK must run at wake-up, or
+hs_ctrl stays in reset and READY stays low.
 
 The bleed ring and its bank run on V_AES. They are both the loop's sensor and a fast local load
 that damps V_AES between code steps. The reference ring runs on VREF and the divider ring on an
@@ -118,7 +141,7 @@ watchdog, which needs no CLK).
 ALARM lives in an always-on flop that only RST_N clears.
 
 The headroom alarm is held off while n_d exceeds n_r and the code stepped down in the previous
-window. When the accelerator stops at a legal supply the surplus slice current lifts V_AES above
+window or a search is running. When the accelerator stops at a legal supply the surplus slice current lifts V_AES above
 VDIV for many windows while tracking sheds the surplus, and without the hold-off that would latch a
 false ALARM. The target-headroom alarm stays active throughout.
 
@@ -130,10 +153,12 @@ Wake-up
 
 ``make plots`` runs bench/wakeup_plot.sp (the regulate stimulus at tt, through signoff, so with the
 extracted slice array and sensing core) and redraws the plot with scripts/plot_wakeup.py; the plot
-shown comes from that run on this cut. PD falls at 0.2 us. In window 0 every unit slice is on and
-V_AES overshoots to about 1.1 V, which is why the headroom check waits for window 6. The search then
-tries 16, 8, 12, 14 and 13 units and ends on 12 (code 24), and READY rises at 7.3 us with V_AES at
-about 0.72 V. The pin current stays flat while the load draws its 20 MHz pulses.
+shown was drawn before the loop's rework and was not redrawn. PD falls at 0.2 us. In window 0
+every unit slice is on and V_AES overshoots to about 1.1 V, which is why the headroom check waits
+for window 6. In the plot the former search tries 16, 8, 12, 14 and 13 units and ends on 12 (code
+24). On this cut the regulate bench at tt tries the same units, keeps 12, rounds with the half slice
+to code 25, and READY rises 7.1 us after PD falls with V_AES at 0.727 to 0.775 V (CI run). The pin
+current stays flat while the load draws its 20 MHz pulses.
 
 Results
 -------

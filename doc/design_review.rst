@@ -239,3 +239,67 @@ of the whole macro settled at tt and ss_cold, and a second reading of the revise
        schematic.
      - model bench; planted fault ``vaes_cap_multiplier`` caught by ``model_attenuation``; the
        cascode bias fault ``bias_casc_low`` is not caught (pending ``haulshield:faults:bias_casc_low``).
+   * - R26
+     - The wake-up search decided on a rail still falling from window 0, so at tt and 1.32 V it
+       ended on code 14 where 17 is needed and V_AES sat at 0.62 V with READY high.
+     - high
+     - Search windows count in two halves and decide on the predicted resting count, the second
+       half plus a quarter of the change from the first. The last unit is rounded by the half
+       slice, tracking starts in window 6, and READY rises only with the counts in band
+       (doc/loop.rst).
+     - project rows ``vaes_min_1v32``, ``vaes_max_1v32``, ``wakeup_1v32``, ``alarm_quiet_1v32`` and
+       ``attenuation_1v32`` (regulate at tt and 1.32 V); ``make loop_grid`` (doc/records/loop_grid.txt);
+       ``make wake_1v32``.
+   * - R27
+     - After a load stop at ss_cold, tracking stepped down on a lagging rail, overshot and left V_AES
+       at 0.656 V, and the controller bench's load-stop case passed without checking the band.
+     - high
+     - Re-acquisition: a count error beyond 8 counts in two tracking windows (one beyond 24) jumps
+       16 half slices towards it and searches again from there. The controller bench's load-stop
+       case holds V_AES to the band whenever READY is high, outside the two windows after each step,
+       and READY back within 12 windows.
+     - ctrl_bench case ``load_stop``; project rows ``vaes_min_step``, ``vaes_max_step``,
+       ``ready_out_step``, ``recovery_step`` and ``alarm_quiet_step`` (load_step at ss_cold);
+       ``make load_step``; ``make load_stop``; controller case ``reacquire_step``.
+   * - R28
+     - A load started after READY left V_AES at 0.49 to 0.57 V for five windows with READY high.
+     - high
+     - The same re-acquisition; READY falls when the count error passes 5 counts, during a search and
+       on a whole-slice tracking step.
+     - load_step bench (the restart); ``make start_after_ready``; loop grid case
+       ``start_after_ready``; controller case ``reacquire_step``.
+   * - R33
+     - A slope gain tuned to the slowest rail reads the fastest rail's steps too far, because the load
+       is a conductance too.
+     - high
+     - The search's gain is a quarter, below its value at the fastest rail (0.38 at ff_hot under
+       load, from the fitted model). A first version at a half passed the loop model but ended half
+       a slice high on transistors at ff_hot (doc/failures.rst).
+     - regulate rows at ff_hot; loop grid at rated load and with the bleed alone at every corner;
+       doc/loop.rst.
+   * - R34
+     - Keeping a unit while n_b is at most n_r ends the search up to a slice low just before READY.
+     - high
+     - The half slice rounds the search's result, and READY needs the counts within 4 of each other
+       and steady.
+     - regulate rows ``vaes_min``, ``vaes_max`` and ``wakeup`` at every corner; loop grid.
+   * - R35
+     - A power-good with an absolute threshold could hold hs_ctrl in reset during a deep VDD step and
+       hide the attack.
+     - medium
+     - None needed at the specified step: SLEEP follows PD and VDDA through the closed header. Steps
+       to 0.75 and 0.65 V are recorded, and the datasheet says down to where ALARM is shown.
+     - step bench (row ``alarm_step``); ``make vdd_step_deep`` (doc/records/vdd_step_*.txt).
+   * - R36
+     - READY cannot protect a burst that starts from idle, because the burst pulls V_AES down within
+       its first window.
+     - high
+     - The datasheet's load contract gives the depth and length of the excursion for a stop and for
+       a burst from idle, and says that only an accelerator idling at rated activity stays in band.
+     - load_step bench; ``make load_step``; datasheet, Load contract.
+   * - R37
+     - Re-acquisition restarts could keep the code off its top and starve the capacity alarm.
+     - medium
+     - No re-acquisition starts at code 65, and a search that saturates at 65 with n_b below n_r
+       counts towards the capacity alarm.
+     - controller cases ``overload_top``, ``slow_vdd_reacquire`` and ``vdd_step_in_search``.

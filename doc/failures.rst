@@ -350,3 +350,47 @@ CLK part stopped on the time step at the read edge
   With CLK edges of 0.2 ns into the clock buffer, the CLK part's deck stopped on the time step at
   the read edge when its supply came from the macro's run (1.199248 V), though it ran at 1.199 V.
   The buffer's input edges now take 0.5 ns, and the charges are unchanged (doc/numerics.rst).
+
+Wake-up search on a falling rail
+  The first search kept a unit while the bleed count of the window's second half was at most the
+  reference count. After window 0, which runs every slice, V_AES falls with a tau of 0.4 to 1 us,
+  so the search saw a rail that was still high and dropped units. At tt and 1.32 V it ended on
+  code 14 where 17 is needed (doc/records/wake_1v32_tt.txt). The search now decides on the
+  predicted resting count from both half-window counts (doc/loop.rst).
+
+Search from the middle that took the rail below the level shifter's range
+  The first reworked search moved the code up or down from 28 by 14, 8, 4, 2 and 1 half slices on a
+  prediction gain of a half. On the loop model it met every rated-load wake-up, but on transistors
+  the step down to code 14 took V_AES to 0.55 V at tt, where the bleed ring's level shifter stops,
+  and at ss_cold the rail sat at 0.61 to 0.69 V through the search with the counts read short. The
+  wake-up search is a successive approximation from 16 units again, with the prediction, and the
+  half slice rounds its result. It still takes V_AES to 0.53 V at ff_hot in window 4, where the
+  bleed count reads zero and asks for more current, which is the right answer there.
+
+Counter left uncleared after a missing acknowledge
+  The idle counter of a ring was cleared only when the ring had acknowledged the select. With the
+  bleed ring's level shifter stopped, the counter kept its count, and when the shifter came back
+  the next interval read 33 counts at 0.55 to 0.68 V, against a reference of 24, so the search
+  stepped down on a rail far below the target. The idle counters are now cleared whether or not
+  their ring acknowledged; a ring that has not taken the select six cycles after it turned has
+  stopped and has no edges to lose.
+
+Prediction gain of a half at ff_hot
+  With a gain of a half the search at ff_hot and 1.32 V ended half a slice high and V_AES reached
+  0.81 V in window 6, because near VDD the slices leave saturation and the rail moves faster than
+  the fitted tau of 0.39 us. The gain is now a quarter, below its value at the fastest rail.
+
+Whole-slice limit cycle with the bleed alone at 1.32 V
+  At 1.32 V with no load a half slice moves V_AES by about 6 counts, and tracking swung between
+  codes 3 and 5 by whole slices, never trying 4, with V_AES from 0.68 to 0.84 V. A whole-slice
+  step is now never taken against the direction of the last step, and a whole-slice step clears
+  READY.
+
+Model runs that stopped advancing
+  Wake-ups with the bleed alone on the loop model stopped advancing at 18.0 us: ngspice kept
+  accepting time points about 1e-20 s apart, with no error, and would have run for ever. The load's
+  shape source had a flat top of 1 ps, and in a run where nothing else moved, the two breakpoints
+  1 ps apart held the step there. A top of 0.1 ns, with the peak scaled to keep 12.5 pC a cycle, runs
+  through. Every model run of the controller bench and the loop grid also stops after 10,000 time
+  points per simulated microsecond, about four times what a run needs, and is then run once more at
+  a 0.4 ns maximum step, so that a run which stops advancing fails rather than hangs.

@@ -1,12 +1,14 @@
 // Haulshield slice controller.
 // Each 1 us window (16 CLK cycles) the bleed, reference and divider rings are
 // counted by pairs of ripple counters that take turns, so no ring edge goes
-// uncounted. After reset we run one window with all units on, five windows of
-// successive approximation and then track, one slice per window on a large
-// count error and half a slice on a small one, while the count comparisons
-// decide the alarm request for the always-on flop. The reset comes from
-// hs_alarm on VDD, which holds it until VDDA is up and releases it on a CLK
-// rising edge, so it needs no synchronizer here. Each ring clocks one flop
+// uncounted. After reset we run one window with all units on and then a
+// five-window search that decides on where the rail is going (a search
+// window counts in two halves, so its slope is known), then track, and search
+// again from the present code when a load step leaves a large count error.
+// READY is high only while the counts put V_AES in band. The count
+// comparisons decide the alarm request for the always-on flop. The reset comes
+// from hs_alarm on VDD, which holds it until VDDA is up and releases it on a
+// CLK rising edge, so it needs no synchronizer here. Each ring clocks one flop
 // besides its active counter, and the registers that change once per window
 // sit behind the kit's clock gate.
 
@@ -60,11 +62,15 @@ endmodule
 
 
 // Everything on CLK: window timing, the reads of the idle counters, the
-// comparisons, the wake-up search, tracking and the alarm request.
+// comparisons, the search, tracking, READY and the alarm request.
 module hs_ctrl_window #(
   parameter int DEADBAND = 2,
   parameter int REF_FLOOR = 16,
-  parameter int REF_CEILING = 127
+  parameter int REF_CEILING = 127,
+  parameter int BAND_IN = 4,
+  parameter int BAND_OUT = 5,
+  parameter int SLOPE_MAX = 3,
+  parameter int REACQUIRE = 8
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -91,20 +97,26 @@ module hs_ctrl_window #(
 );
 
   localparam logic [6:0] CODE_TOP = 7'd65;
-  localparam logic [6:0] SAR_TOP = 7'd62;
+  localparam logic [6:0] SEARCH_START = 7'd32;
+  localparam logic [6:0] REACQUIRE_JUMP = 7'd16;
 
   // Window timing
+  // A search window counts in two halves, [13, 5) and [5, 13) in cycles, so
+  // that the rail's slope is known; a tracking window counts all sixteen.
   logic [3:0] cycle;
   logic [2:0] window;
-  logic       sar_phase;
+  logic       searching;
+  logic       half_phase;
   logic       toggle;
   logic       read;
+  logic       read_half;
   logic       clear_slot;
 
-  assign sar_phase  = (window <= 3'd5);
-  assign toggle     = (cycle == 4'd12) || (sar_phase && cycle == 4'd4);
-  assign clear_slot = (cycle == 4'd10) || (sar_phase && cycle == 4'd2);
+  assign half_phase = (window == 3'd0) || searching;
+  assign toggle     = (cycle == 4'd12) || (half_phase && cycle == 4'd4);
+  assign clear_slot = (cycle == 4'd10) || (half_phase && cycle == 4'd2);
   assign read       = (cycle == 4'd15);
+  assign read_half  = half_phase && (cycle == 4'd7);
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -115,10 +127,11 @@ module hs_ctrl_window #(
       if (toggle) sel <= ~sel;
     end
 
-  // Once-per-window clock
-  logic window_clk;
+  // Once-per-window clock, and the first-half read of a search window
+  logic window_clk, half_clk;
 
   hs_ctrl_clock_gate u_window_gate (.clk, .enable(read), .gated_clk(window_clk));
+  hs_ctrl_clock_gate u_half_gate (.clk, .enable(read_half), .gated_clk(half_clk));
 
   // Select acknowledge
   logic [2:0] ack_meta, ack;
@@ -132,26 +145,44 @@ module hs_ctrl_window #(
       ack      <= ack_meta;
     end
 
-  // Clear the idle counter of each ring one cycle before it starts again. A
-  // ring whose acknowledge is missing keeps its counter, which then reads as
-  // zero anyway.
+  // Clear the idle counter of each ring one cycle before it starts again,
+  // acknowledged or not. A ring that has not taken the select six cycles after
+  // it turned has stopped, so the counter has no edges to lose, and a counter
+  // left uncleared would add its old count to the next interval.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       clear_b <= 2'b00;
       clear_r <= 2'b00;
       clear_d <= 2'b00;
     end else begin
-      clear_b <= (clear_slot && ack[0] == sel) ? (sel ? 2'b01 : 2'b10) : 2'b00;
-      clear_r <= (clear_slot && ack[1] == sel) ? (sel ? 2'b01 : 2'b10) : 2'b00;
-      clear_d <= (clear_slot && ack[2] == sel) ? (sel ? 2'b01 : 2'b10) : 2'b00;
+      clear_b <= clear_slot ? (sel ? 2'b01 : 2'b10) : 2'b00;
+      clear_r <= clear_slot ? (sel ? 2'b01 : 2'b10) : 2'b00;
+      clear_d <= clear_slot ? (sel ? 2'b01 : 2'b10) : 2'b00;
     end
 
-  // Counts of the interval that just closed, widened for the sums below
+  // Counts of the interval that just closed, widened for the sums below. A
+  // ring without an acknowledge reads as zero: below about 0.6 V of V_AES the
+  // bleed ring's level shifter stops, and zero then asks for more current.
   logic [10:0] bleed, reference, divider;
+  logic        bleed_ok;
 
-  assign bleed     = (ack[0] == sel) ? {1'b0, sel ? count_b0 : count_b1} : 11'd0;
+  assign bleed_ok  = (ack[0] == sel);
+  assign bleed     = bleed_ok ? {1'b0, sel ? count_b0 : count_b1} : 11'd0;
   assign reference = (ack[1] == sel) ? {1'b0, sel ? count_r0 : count_r1} : 11'd0;
   assign divider   = (ack[2] == sel) ? {1'b0, sel ? count_d0 : count_d1} : 11'd0;
+
+  // Bleed count of the first half of a search window
+  logic [9:0] n_first;
+  logic       first_ok;
+
+  always_ff @(posedge half_clk or negedge rst_n)
+    if (!rst_n) begin
+      n_first  <= 10'd0;
+      first_ok <= 1'b0;
+    end else begin
+      n_first  <= bleed[9:0];
+      first_ok <= bleed_ok;
+    end
 
   // Watchdog
   // A stopped or much slowed CLK stops the selects, so the active bleed
@@ -166,16 +197,14 @@ module hs_ctrl_window #(
   logic floor_low, ceiling_high, saturated, target_low, capacity_low, headroom_low;
   logic at_top;
 
-  // Wake-up windows count eight cycles, so the floor and the ceiling are halved there. The
+  // Half windows count eight cycles, so the floor and the ceiling are halved there. The
   // reference ring runs at 35 to 62 MHz over the corners, so a count above the ceiling means a CLK
   // slowed by about three and a half times or more, which the watchdog would not see.
-  assign floor_low    = sar_phase ? (reference < 11'(REF_FLOOR / 2)) : (reference < 11'(REF_FLOOR));
-  assign ceiling_high = sar_phase ? (reference > 11'(REF_CEILING / 2)) : (reference > 11'(REF_CEILING));
+  assign floor_low    = half_phase ? (reference < 11'(REF_FLOOR / 2)) : (reference < 11'(REF_FLOOR));
+  assign ceiling_high = half_phase ? (reference > 11'(REF_CEILING / 2)) : (reference > 11'(REF_CEILING));
   assign saturated = bleed[9] || reference[9] || divider[9];
 
-  // The highest code that the wake-up search can reach is 62, so that is the
-  // top until tracking has had a window to move.
-  assign at_top = (window <= 3'd6) ? (code == SAR_TOP) : (code == CODE_TOP);
+  assign at_top = (code == CODE_TOP);
 
   logic stepped_down;
   logic target_prev, capacity_prev, headroom_prev;
@@ -183,9 +212,10 @@ module hs_ctrl_window #(
   assign target_low   = (divider < reference);
   assign capacity_low = at_top && (bleed < reference);
 
-  // An idle accelerator lifts V_AES above VDIV for many windows while we step
-  // down, so the headroom check waits while the target itself has headroom.
-  assign headroom_low = (bleed > divider) && !(divider > reference && stepped_down);
+  // A load that stops lifts V_AES above VDIV for several windows while we step
+  // down or search, so the headroom check waits then while the target itself
+  // has headroom.
+  assign headroom_low = (bleed > divider) && !(divider > reference && (stepped_down || searching));
 
   // V_AES has settled by window 6, so that window alone decides headroom and
   // READY cannot rise ahead of it. Tracking then asks for two windows in a row.
@@ -196,27 +226,107 @@ module hs_ctrl_window #(
               || (window == 3'd6) && headroom_low
               || (window == 3'd7) && headroom_low && headroom_prev;
 
+  // Errors in counts, signed
+  // The search judges where the rail is going: the second half's level plus a
+  // quarter of the change from the first half, scaled by four to stay in
+  // integers. A quarter is below the value for the fastest rail (0.38 at
+  // ff_hot under load), so the prediction never reads a step too far.
+  // Tracking adds half the change from the last window to its error the same
+  // way, as damping. A count that read as zero gives no trend.
+  logic signed [13:0] error, trend, error_2x, search_4x;
+  logic               fresh, last_ok;
+
+  assign error     = $signed({3'b000, bleed}) - $signed({3'b000, reference});
+  assign trend     = (fresh || !last_ok || !bleed_ok) ? 14'sd0 : $signed({3'b000, bleed}) - $signed({4'b0000, n_b});
+  assign error_2x  = 14'sd2 * error + trend;
+  assign search_4x = (first_ok && bleed_ok)
+                   ? 14'sd5 * $signed({3'b000, bleed}) - 14'sd4 * $signed({3'b000, reference}) - $signed({4'b0000, n_first})
+                   : 14'sd4 * error;
+
+  function automatic logic signed [13:0] magnitude(input logic signed [13:0] value);
+    return (value < 0) ? -value : value;
+  endfunction
+
+  // Re-acquisition steps in half slices, after a jump of 16 towards the error
+  logic       reacquiring;
+  logic [2:0] step_index;
+  logic [6:0] step;
+
+  always_comb
+    case (step_index)
+      3'd0:    step = 7'd12;
+      3'd1:    step = 7'd8;
+      3'd2:    step = 7'd4;
+      3'd3:    step = 7'd2;
+      default: step = 7'd1;
+    endcase
+
+  function automatic logic [6:0] moved(input logic [6:0] value, input logic up, input logic [6:0] size);
+    if (up) return (value > CODE_TOP - size) ? CODE_TOP : value + size;
+    else    return (value < size) ? 7'd0 : value - size;
+  endfunction
+
+  // Tracking: a whole slice beyond twice the deadband, unless the last step
+  // taken went the other way, and half a slice beyond the deadband
+  logic [1:0] last_step;
+  logic       step_up, step_down, slice_up, slice_down;
+  logic       big_error, big_prev, reacquire, in_band, out_band, steady, whole_step;
+
+  assign step_up    = (error_2x < -14'sd2 * DEADBAND) && (code != CODE_TOP);
+  assign step_down  = (error_2x > 14'sd2 * DEADBAND) && (code != 7'd0);
+  assign slice_up   = (error_2x < -14'sd4 * DEADBAND) && (code < CODE_TOP - 7'd1) && (last_step != 2'b10);
+  assign slice_down = (error_2x > 14'sd4 * DEADBAND) && (code > 7'd1) && (last_step != 2'b01);
+
+  // A count error beyond the bound in two tracking windows, level and trend
+  // alike, with the rail not already moving back, starts a new search from the
+  // present code, but never at the top, where the capacity check decides. An
+  // error of three times the bound, as a load that stops or starts gives,
+  // needs one window.
+  logic returning;
+
+  assign returning = (error < 0) ? (trend > 0) : (trend < 0);
+  assign big_error = (magnitude(error) > REACQUIRE) && (magnitude(error_2x) > 2 * REACQUIRE) && !returning;
+  assign reacquire = (window >= 3'd6) && !searching && big_error
+                   && (big_prev || magnitude(error) > 3 * REACQUIRE) && (code != CODE_TOP);
+
+  // A load that starts or stops in the middle of a re-acquisition leaves the
+  // last small steps far from the need. An error of more than 12 counts in a
+  // half window, with the rail not moving back, then starts it again.
+  logic search_restart;
+
+  assign search_restart = searching && reacquiring && (step_index >= 3'd2)
+                        && (magnitude(error) > REACQUIRE + REACQUIRE / 2) && !returning && (code != CODE_TOP);
+
+  assign steady   = fresh || (magnitude(trend) <= SLOPE_MAX);
+  assign in_band  = (magnitude(error) <= BAND_IN) && steady;
+  assign out_band = (magnitude(error) > BAND_OUT);
+
+  // A whole-slice step means the rail is far from its target, so READY falls.
+  assign whole_step = step_up ? slice_up : (step_down && slice_down);
+
+  // Wake-up search: successive approximation of the units from 16 down to 1,
+  // a unit kept while the rail is going to at most the target. The half slice
+  // then rounds the result, so that it is never a whole slice short.
+  logic [5:0] trial_units, kept_units;
+
+  assign trial_units = 6'd16 >> step_index;
+  assign kept_units  = (search_4x <= 0) ? code[6:1] : (code[6:1] & ~trial_units);
+
   // Next code
   logic [6:0] code_next;
-  logic [5:0] units, trial_bit, kept;
-  logic       step_up, step_down, slice_up, slice_down;
-
-  assign units     = code[6:1];
-  assign trial_bit = 6'd32 >> window;
-  assign kept      = (bleed <= reference) ? units : (units & ~trial_bit);
-  assign step_up   = (bleed + 11'(DEADBAND) < reference) && (code != CODE_TOP);
-  assign step_down = (bleed > reference + 11'(DEADBAND)) && (code != 7'd0);
-
-  // Whole-slice steps beyond twice the deadband, half a slice at the limits
-  assign slice_up   = (bleed + 11'(2 * DEADBAND) < reference) && (code < CODE_TOP - 7'd1);
-  assign slice_down = (bleed > reference + 11'(2 * DEADBAND)) && (code > 7'd1);
 
   always_comb begin
     code_next = code;
     if (window == 3'd0)
-      code_next = 7'd32;
-    else if (window <= 3'd5)
-      code_next = {kept | (trial_bit >> 1), 1'b0};
+      code_next = SEARCH_START;
+    else if (search_restart)
+      code_next = moved(code, error < 0, REACQUIRE_JUMP);
+    else if (searching && !reacquiring)
+      code_next = (step_index == 3'd4) ? {kept_units, 1'b1} : {kept_units | (trial_units >> 1), 1'b0};
+    else if (searching)
+      code_next = moved(code, search_4x <= 0, step);
+    else if (reacquire)
+      code_next = moved(code, error < 0, REACQUIRE_JUMP);
     else if (step_up)
       code_next = code + (slice_up ? 7'd2 : 7'd1);
     else if (step_down)
@@ -240,6 +350,13 @@ module hs_ctrl_window #(
       en_n          <= {1'b1, 32'h0};
       ready         <= 1'b0;
       alarm_q       <= 1'b0;
+      searching     <= 1'b0;
+      reacquiring   <= 1'b0;
+      step_index    <= 3'd0;
+      fresh         <= 1'b0;
+      last_ok       <= 1'b0;
+      last_step     <= 2'b00;
+      big_prev      <= 1'b0;
       stepped_down  <= 1'b0;
       target_prev   <= 1'b0;
       capacity_prev <= 1'b0;
@@ -251,16 +368,43 @@ module hs_ctrl_window #(
       if (window != 3'd7) window <= window + 3'd1;
       code          <= code_next;
       en_n          <= enables(code_next);
-      stepped_down  <= (window >= 3'd6) && !step_up && step_down;
+      stepped_down  <= (window >= 3'd6) && !searching && !reacquire && !step_up && step_down;
       target_prev   <= (window >= 3'd1) && target_low;
       capacity_prev <= (window >= 3'd5) && capacity_low;
       headroom_prev <= (window >= 3'd6) && headroom_low;
       alarm_q       <= alarm_q || fault;
-      if (window == 3'd6 && !alarm_q && !fault)
-        ready <= 1'b1;
       n_b <= bleed[9:0];
+      last_ok <= bleed_ok;
       n_r <= reference[9:0];
       n_d <= divider[9:0];
+
+      // search and tracking state
+      if (window == 3'd0 || reacquire || search_restart) begin
+        searching   <= 1'b1;
+        reacquiring <= reacquire || search_restart;
+        step_index  <= 3'd0;
+        fresh       <= 1'b0;
+        big_prev    <= 1'b0;
+        last_step   <= 2'b00;
+      end else if (searching) begin
+        step_index <= step_index + 3'd1;
+        if (step_index == 3'd4) begin
+          searching <= 1'b0;
+          fresh     <= 1'b1;
+        end
+      end else begin
+        fresh     <= 1'b0;
+        big_prev  <= big_error;
+        if (step_up || step_down) last_step <= step_up ? 2'b01 : 2'b10;
+      end
+
+      // READY only with the counts in band, every check decided and no alarm
+      if (searching || reacquire || whole_step || alarm_q || fault || window < 3'd6)
+        ready <= 1'b0;
+      else if (in_band)
+        ready <= 1'b1;
+      else if (out_band)
+        ready <= 1'b0;
     end
 
   // Every term is a flop output, so the OR makes no false rising edge. The

@@ -127,6 +127,133 @@ module hs_ctrl_tb;
     #1;
   endtask
 
+  // Window trace with +trace
+  bit trace = $test$plusargs("trace");
+
+  always @(posedge clk)
+    if (trace && ctrl_rst_n && dut.u_window.read)
+      $strobe("window %0d: code %0d, n_b %0d, n_r %0d, n_d %0d, ready %0b, alarm %0b, search %0b step %0d",
+              windows_done, code, n_b, n_r, n_d, ready, alarm, dut.u_window.searching,
+              dut.u_window.step_index);
+
+  // Loop reference. The state before a window is sampled from the controller
+  // and stepped with the counts of that window, so that both the next code
+  // and the next state can be compared.
+  localparam int DEADBAND = 2, REACQUIRE = 8, REACQUIRE_JUMP = 16, CODE_TOP = 65;
+  localparam int TRACKED = 0, SEARCHED = 1, RESTARTED = 2;
+
+  int       ref_code, ref_n_b, ref_index;
+  bit       ref_searching, ref_reacquiring, ref_fresh, ref_big_prev;
+  bit [1:0] ref_last_step;
+  bit       ref_trend_held, ref_reversal_held;
+
+  function automatic int magnitude(input int value);
+    return (value < 0) ? -value : value;
+  endfunction
+
+  function automatic int moved(input int value, input bit up, input int size);
+    if (up) return (value + size > CODE_TOP) ? CODE_TOP : value + size;
+    else    return (value < size) ? 0 : value - size;
+  endfunction
+
+  // Steps of a re-acquisition; the wake-up search is not part of this case.
+  function automatic int search_step(input int index);
+    case (index)
+      0:       return 12;
+      1:       return 8;
+      2:       return 4;
+      3:       return 2;
+      default: return 1;
+    endcase
+  endfunction
+
+  task automatic sample_loop();
+    ref_code        = code;
+    ref_n_b         = n_b;
+    ref_index       = dut.u_window.step_index;
+    ref_searching   = dut.u_window.searching;
+    ref_reacquiring = dut.u_window.reacquiring;
+    ref_fresh       = dut.u_window.fresh;
+    ref_big_prev    = dut.u_window.big_prev;
+    ref_last_step   = dut.u_window.last_step;
+  endtask
+
+  // n_first still holds the first half of a search window just after it. The
+  // held flags mark a window where the trend kept a large error from a
+  // restart, or where the last step kept a whole slice to a half.
+  function automatic int step_loop();
+    int error, error_2x, search_4x, trend;
+    bit big, whole, returning;
+
+    error = int'(n_b) - int'(n_r);
+    ref_trend_held = 1'b0;
+    ref_reversal_held = 1'b0;
+
+    trend = int'(n_b) - ref_n_b;
+    returning = (error < 0) ? (trend > 0) : (trend < 0);
+
+    if (ref_searching && ref_reacquiring && ref_index >= 2 && magnitude(error) > REACQUIRE + REACQUIRE / 2
+        && !returning && ref_code != CODE_TOP) begin
+      ref_code  = moved(ref_code, error < 0, REACQUIRE_JUMP);
+      ref_index = 0;
+      step_loop = RESTARTED;
+    end else if (ref_searching) begin
+      search_4x = dut.u_window.first_ok ? 5 * int'(n_b) - 4 * int'(n_r) - int'(dut.u_window.n_first)
+                                        : 4 * error;
+      ref_code = moved(ref_code, search_4x <= 0, search_step(ref_index));
+      if (ref_index == 4) begin
+        ref_searching = 1'b0;
+        ref_fresh     = 1'b1;
+      end
+      ref_index = (ref_index + 1) % 8;
+      step_loop = SEARCHED;
+    end else begin
+      trend = ref_fresh ? 0 : int'(n_b) - ref_n_b;
+      error_2x = 2 * error + trend;
+      returning = (error < 0) ? (trend > 0) : (trend < 0);
+      big = (magnitude(error) > REACQUIRE) && (magnitude(error_2x) > 2 * REACQUIRE) && !returning;
+      if (big && (ref_big_prev || magnitude(error) > 3 * REACQUIRE) && ref_code != CODE_TOP) begin
+        ref_code        = moved(ref_code, error < 0, REACQUIRE_JUMP);
+        ref_searching   = 1'b1;
+        ref_reacquiring = 1'b1;
+        ref_index       = 0;
+        ref_fresh       = 1'b0;
+        ref_big_prev    = 1'b0;
+        ref_last_step   = 2'b00;
+        step_loop = RESTARTED;
+      end else begin
+        ref_trend_held = (magnitude(error) > REACQUIRE) && (ref_big_prev || magnitude(error) > 3 * REACQUIRE)
+                      && ref_code != CODE_TOP;
+        if (error_2x < -2 * DEADBAND && ref_code != CODE_TOP) begin
+          whole = (error_2x < -4 * DEADBAND) && (ref_code < CODE_TOP - 1);
+          ref_reversal_held = whole && ref_last_step == 2'b10;
+          ref_code += (whole && !ref_reversal_held) ? 2 : 1;
+          ref_last_step = 2'b01;
+        end else if (error_2x > 2 * DEADBAND && ref_code != 0) begin
+          whole = (error_2x > 4 * DEADBAND) && (ref_code > 1);
+          ref_reversal_held = whole && ref_last_step == 2'b01;
+          ref_code -= (whole && !ref_reversal_held) ? 2 : 1;
+          ref_last_step = 2'b10;
+        end
+        ref_fresh    = 1'b0;
+        ref_big_prev = big;
+        step_loop = TRACKED;
+      end
+    end
+  endfunction
+
+  function automatic bit loop_matches();
+    return ref_code == int'(code) && ref_searching == dut.u_window.searching
+        && ref_reacquiring == dut.u_window.reacquiring && ref_index == int'(dut.u_window.step_index)
+        && ref_fresh == dut.u_window.fresh && ref_big_prev == dut.u_window.big_prev
+        && ref_last_step == dut.u_window.last_step;
+  endfunction
+
+  // A new search after a re-acquisition jump shows for one window as step 0.
+  function automatic bit restarted();
+    return dut.u_window.searching && dut.u_window.reacquiring && dut.u_window.step_index == 3'd0;
+  endfunction
+
   // Results
   int passed = 0, failed = 0;
 
@@ -172,9 +299,12 @@ module hs_ctrl_tb;
   string text;
 
   initial begin
-    int sar_code, start, above, prev, expected, wrong, slices, halves, least_margin, low_min, top_max;
-    int targets[4];
-    bit ok, fell, saw_set;
+    int sar_code, start, above, run, prev, wrong, slices, halves, least_margin, low_min, top_max;
+    int off_table, tracked, searched, restarts, kind, holds_up, holds_down, trend_holds;
+    int from, settle, last_n_b, error, rose_out, ready_out, ready_late, supply_low, top, top_restarts;
+    int ends[11], rates[11], lengths[11], jumps[2];
+    bit ok, fell, saw_set, was_ready, was_searching, was_fresh;
+    string part;
 
     #1;
 
@@ -182,16 +312,20 @@ module hs_ctrl_tb;
     defaults();
     alarm_window = -1;
     wake();
-    wait_windows_done(6);
-    sar_code = code;
-    ok = (sar_code >= target - 2) && (sar_code <= target + 2) && !ready;
-    wait (windows_done == 7);
-    #1;
-    ok &= ready;
-    wait_windows_done(20);
-    ok &= !alarm && (alarm_window < 0) && (code >= target - 3) && (code <= target + 3);
-    $sformat(text, "target %0d, SAR code %0d, code at window 20 %0d, ready %0b, alarm %0b",
-             target, sar_code, code, ready, alarm);
+    ok = 1'b1;
+    ready_out = 0;
+    for (int w = 1; w <= 20; w++) begin
+      wait_windows_done(w);
+      if (w == 6) begin
+        sar_code = code;
+        ok &= (sar_code >= target - 2) && (sar_code <= target + 2) && !ready;
+      end
+      if (w == 7) ok &= ready;
+      if (ready && magnitude(int'(n_b) - int'(n_r)) > 5) ready_out++;
+    end
+    ok &= !alarm && (alarm_window < 0) && (code >= target - 3) && (code <= target + 3) && (ready_out == 0);
+    $sformat(text, {"target %0d, SAR code %0d, code at window 20 %0d, ready %0b, alarm %0b, ",
+                    "ready out of band %0d"}, target, sar_code, code, ready, alarm, ready_out);
     verdict("wake_normal", ok, text);
 
     // wake_low_supply
@@ -326,7 +460,10 @@ module hs_ctrl_tb;
              start, alarm_window, n_d, n_r);
     verdict("supply_dip_late", ok, text);
 
-    // idle_legal: load drops, V_AES above VDIV while the code walks down
+    // idle_legal: load drops, V_AES above VDIV while the code steps down and
+    // searches. The restart sheds the surplus within a few windows, so we ask
+    // for three windows in a row with n_b above n_d, one more than the two
+    // that the headroom check needs, to show that its hold-off did the work.
     defaults();
     target = 55;
     f_div = 110.0;
@@ -337,12 +474,14 @@ module hs_ctrl_tb;
     target = 5;
     start = windows_done;
     above = 0;
+    run = 0;
     repeat (60) begin
       wait_windows_done(windows_done + 1);
-      if (n_b > n_d) above++;
+      run = (n_b > n_d) ? run + 1 : 0;
+      if (run > above) above = run;
     end
-    ok &= !alarm && (alarm_window < 0) && (above >= 15) && (int'(code) <= target + 3);
-    $sformat(text, "n_b above n_d in %0d windows, code %0d, alarm %0b", above, code, alarm);
+    ok &= !alarm && (alarm_window < 0) && (above >= 3) && (int'(code) <= target + 3);
+    $sformat(text, "n_b above n_d in %0d windows in a row, code %0d, alarm %0b", above, code, alarm);
     verdict("idle_legal", ok, text);
 
     // wake_1v05: VDD at 1.05 V puts VDIV at 0.78 V, between VREF and a V_AES
@@ -367,44 +506,229 @@ module hs_ctrl_tb;
              alarm_window, ready, n_b, n_d, least_margin);
     verdict("wake_1v05", ok, text);
 
-    // track_slice: every tracking step against the counts that made it, while
-    // the target walks down, up, below code 0 and beyond code 65
+    // track_slice: every step against the counts that made it, while the
+    // target walks down, up, below code 0 and beyond code 65. A rate of 0 is
+    // a jump. The short walks and the jumps after them catch the loop just
+    // after a step the other way and while a large error shrinks.
     defaults();
     alarm_window = -1;
     wake();
     wait_windows_done(10);
-    targets = '{21, 61, -20, 90};
+    ends = '{21, 61, 45, 55, 47, 23, 39, 31, 39, -20, 90};
+    rates = '{2, 0, 1, 2, 0, 0, 0, 2, 0, 0, 3};
+    lengths = '{30, 25, 25, 5, 12, 1, 15, 5, 12, 40, 40};
     wrong = 0;
+    off_table = 0;
+    tracked = 0;
+    searched = 0;
+    restarts = 0;
     slices = 0;
     halves = 0;
+    holds_up = 0;
+    holds_down = 0;
+    trend_holds = 0;
     low_min = 100;
     top_max = 0;
-    foreach (targets[i]) begin
-      target = targets[i];
-      repeat (40) begin
+    foreach (ends[i]) begin
+      repeat (lengths[i]) begin
+        if (rates[i] == 0 || magnitude(ends[i] - target) <= rates[i])
+          target = ends[i];
+        else
+          target += (ends[i] > target) ? rates[i] : -rates[i];
+        sample_loop();
         prev = code;
         wait_windows_done(windows_done + 1);
-        expected = prev;
-        if (int'(n_b) + 2 < int'(n_r) && prev != 65)
-          expected = prev + ((int'(n_b) + 4 < int'(n_r) && prev < 64) ? 2 : 1);
-        else if (int'(n_b) > int'(n_r) + 2 && prev != 0)
-          expected = prev - ((int'(n_b) > int'(n_r) + 4 && prev > 1) ? 2 : 1);
-        if (code != expected) begin
-          if (wrong < 3)
-            $display("track_slice: code %0d to %0d at n_b %0d, n_r %0d, expected %0d",
-                     prev, code, n_b, n_r, expected);
-          wrong++;
+        kind = step_loop();
+        if (!loop_matches()) begin
+          if (wrong + off_table < 3)
+            $display("track_slice: code %0d to %0d at n_b %0d, n_r %0d, expected %0d, %s window",
+                     prev, code, n_b, n_r, ref_code, (kind == SEARCHED) ? "search" : "tracking");
+          if (kind == SEARCHED) off_table++;
+          else                  wrong++;
         end
-        if (code == prev + 2 || code == prev - 2) slices++;
-        if (code == prev + 1 || code == prev - 1) halves++;
+        case (kind)
+          SEARCHED:  searched++;
+          RESTARTED: restarts++;
+          default: begin
+            tracked++;
+            if (code == prev + 2 || code == prev - 2) slices++;
+            if (code == prev + 1 || code == prev - 1) halves++;
+            if (ref_reversal_held && code > prev) holds_up++;
+            if (ref_reversal_held && code < prev) holds_down++;
+            trend_holds += ref_trend_held;
+          end
+        endcase
         if (code < low_min) low_min = code;
         if (code > top_max) top_max = code;
       end
     end
-    ok = (wrong == 0) && (slices >= 20) && (halves >= 2) && (low_min == 0) && (top_max == 65);
-    $sformat(text, "%0d wrong steps, %0d whole-slice and %0d half-slice steps, code from %0d to %0d",
-             wrong, slices, halves, low_min, top_max);
+    ok = (wrong == 0) && (off_table == 0) && (slices >= 15) && (halves >= 10) && (holds_up >= 1)
+      && (holds_down >= 1) && (trend_holds >= 1) && (restarts >= 3) && (searched >= 15)
+      && (low_min == 0) && (top_max == 65);
+    $sformat(text, {"%0d wrong of %0d tracking windows with %0d whole-slice and %0d half-slice steps, ",
+                    "%0d up and %0d down held to half a slice, %0d trend holds, %0d restarts, ",
+                    "%0d off the step table of %0d search windows, code from %0d to %0d"},
+             wrong, tracked, slices, halves, holds_up, holds_down, trend_holds, restarts, off_table, searched,
+             low_min, top_max);
     verdict("track_slice", ok, text);
+
+    // reacquire_step: load start and load stop from a settled loop. The two
+    // windows after each step may still show READY out of band. READY must
+    // stay low after every search window and rise only on a steady count.
+    defaults();
+    target = 20;
+    alarm_window = -1;
+    wake();
+    wait_windows_done(15);
+    ok = ready && !alarm;
+    text = "";
+    jumps = '{50, 10};
+    foreach (jumps[i]) begin
+      from = target;
+      target = jumps[i];
+      start = windows_done;
+      fell = 1'b0;
+      restarts = 0;
+      settle = -1;
+      rose_out = 0;
+      ready_out = 0;
+      for (int w = 1; w <= 30; w++) begin
+        was_ready = ready;
+        was_searching = dut.u_window.searching;
+        was_fresh = dut.u_window.fresh;
+        last_n_b = n_b;
+        wait_windows_done(start + w);
+        error = int'(n_b) - int'(n_r);
+        if (w <= 2 && !ready) fell = 1'b1;
+        if (restarted()) restarts++;
+        if (ready && !was_ready) begin
+          if (settle < 0) settle = w;
+          if (magnitude(error) > 4 || (!was_fresh && magnitude(int'(n_b) - last_n_b) > 3)) rose_out++;
+        end
+        if ((w > 2 && ready && magnitude(error) > 5) || (ready && was_searching)) ready_out++;
+      end
+      ok &= fell && (restarts >= 1) && (settle > 0) && (rose_out == 0) && (ready_out == 0) && ready
+         && (magnitude(int'(code) - target) <= 2);
+      $sformat(part, {"%0d to %0d: ready low %0b, %0d restarts, ready after %0d windows, code %0d, ",
+                      "ready out of rule %0d; "},
+               from, target, fell, restarts, settle, code, rose_out + ready_out);
+      text = {text, part};
+    end
+    ok &= !alarm && (alarm_window < 0);
+    $sformat(part, "alarm %0b", alarm);
+    verdict("reacquire_step", ok, {text, part});
+
+    // step_in_search: a load stop, then the load back in the third window of
+    // the search that the stop started, so the search's last steps are far
+    // too small; the search must start again and READY come back in band
+    defaults();
+    target = 50;
+    alarm_window = -1;
+    wake();
+    wait_windows_done(15);
+    ok = ready && !alarm;
+    target = 10;
+    start = windows_done;
+    wait (dut.u_window.searching && dut.u_window.reacquiring && dut.u_window.step_index == 3'd2);
+    target = 50;
+    start = windows_done;
+    restarts = 0;
+    settle = -1;
+    ready_out = 0;
+    for (int w = 1; w <= 30; w++) begin
+      was_searching = dut.u_window.searching;
+      wait_windows_done(start + w);
+      if (restarted()) restarts++;
+      if (settle < 0 && ready) settle = w;
+      if ((w > 2 && ready && magnitude(int'(n_b) - int'(n_r)) > 5) || (ready && was_searching)) ready_out++;
+    end
+    ok &= (restarts >= 1) && (settle > 0) && (settle <= 12) && (ready_out == 0) && ready && !alarm
+       && (alarm_window < 0) && (magnitude(int'(code) - target) <= 2);
+    $sformat(text, "%0d restarts, ready after %0d windows, code %0d, ready out of rule %0d, alarm %0b",
+             restarts, settle, code, ready_out, alarm);
+    verdict("step_in_search", ok, text);
+
+    // vdd_step_in_search: the supply drops in the second window of the search
+    // after a load start
+    defaults();
+    target = 20;
+    alarm_window = -1;
+    wake();
+    wait_windows_done(15);
+    ok = ready && !alarm;
+    target = 50;
+    start = windows_done;
+    supply_low = -1;
+    ready_late = 0;
+    for (int w = 1; w <= 12; w++) begin
+      wait_windows_done(start + w);
+      if (supply_low < 0 && dut.u_window.searching && dut.u_window.reacquiring
+          && dut.u_window.step_index == 3'd1) begin
+        f_div = 90.0;
+        supply_low = windows_done;
+      end
+      if (w >= 2 && ready) ready_late++;
+    end
+    ok &= (supply_low >= 0) && alarm && (alarm_window >= 0) && (alarm_window - supply_low <= 3)
+       && (ready_late == 0);
+    $sformat(text, {"load step after window %0d, supply low after window %0d, alarm after window %0d, ",
+                    "ready high in %0d windows"}, start, supply_low, alarm_window, ready_late);
+    verdict("vdd_step_in_search", ok, text);
+
+    // overload_top: the target moves beyond the top from a settled loop. We
+    // expect the alarm within 6 windows: two tracking windows to the restart,
+    // one search window to the top, two capacity windows and one spare.
+    defaults();
+    alarm_window = -1;
+    wake();
+    wait_windows_done(15);
+    ok = ready && !alarm;
+    target = 90;
+    start = windows_done;
+    top = -1;
+    top_restarts = 0;
+    ready_late = 0;
+    for (int w = 1; w <= 20; w++) begin
+      prev = code;
+      wait_windows_done(start + w);
+      if (top < 0 && code == CODE_TOP) top = w;
+      if (prev == CODE_TOP && restarted()) top_restarts++;
+      if (ready) ready_late++;
+    end
+    ok &= (top > 0) && (code == CODE_TOP) && (top_restarts == 0) && alarm && (alarm_window >= 0)
+       && (alarm_window - start <= 6) && (ready_late == 0);
+    $sformat(text, {"code 65 after %0d windows, %0d restarts at 65, alarm after %0d windows, ",
+                    "ready high in %0d windows"}, top, top_restarts, alarm_window - start, ready_late);
+    verdict("overload_top", ok, text);
+
+    // slow_vdd_reacquire: a load step from 24 to 40 starts a re-acquisition,
+    // and VDD then falls slowly, so the target climbs by a half slice a window
+    // to beyond the top while f_div sinks, passing f_ref only in window 34.
+    // Tracking alone follows a climb this slow, so the step is what makes the
+    // loop re-acquire while VDD falls.
+    defaults();
+    target = 24;
+    alarm_window = -1;
+    wake();
+    wait_windows_done(15);
+    ok = ready && !alarm;
+    start = windows_done;
+    top = -1;
+    restarts = 0;
+    ready_out = 0;
+    target = 40;
+    for (int w = 1; w <= 45; w++) begin
+      if (target < 70) target++;
+      f_div = 125.0 - 0.75 * w;
+      wait_windows_done(start + w);
+      if (restarted()) restarts++;
+      if (top < 0 && code == CODE_TOP) top = w;
+      if (ready && (alarm || magnitude(int'(n_b) - int'(n_r)) > 5)) ready_out++;
+    end
+    ok &= alarm && (alarm_window >= 0) && (top > 0) && (code == CODE_TOP) && !ready && (ready_out == 0);
+    $sformat(text, {"code 65 after %0d windows, alarm after %0d windows, %0d restarts, ",
+                    "ready out of band or with alarm %0d"}, top, alarm_window - start, restarts, ready_out);
+    verdict("slow_vdd_reacquire", ok, text);
 
     // powerup_reset: hs_ctrl's flops come up requesting an alarm, with its
     // window and code unknown, and hs_alarm's reset must clear them as VDDA

@@ -1,0 +1,205 @@
+Loop design
+===========
+
+The loop sets the slice code so that the bleed ring counts as fast as the reference ring. Its plant
+is the V_AES rail, a capacitor fed by the slice array and drained by the load and the bleed:
+
+.. math::
+
+   C \frac{dV}{dt} = I_{slices}(code, V_{DD}) - I_{load}(V) - I_{bleed}(V)
+
+Around the target both drains are conductances. The accelerator is an inverter bank, so its current
+follows its supply (250 uA at 0.74 V is 0.34 mS), and the bleed ring and bank add about 0.35 mS.
+The rail therefore settles with tau = C / G, and one slice moves its resting level by I_u / G. The
+table gives these at each corner from the model's fitted parameters (bench/model.py at the corner's
+own supply, the extracted slice array and sensing core). A count is one bleed edge in a 1 us
+window.
+
+.. list-table:: The plant at the target, from the fitted model
+   :header-rows: 1
+
+   * - Corner, load
+     - C (pF)
+     - G (mS)
+     - tau (us)
+     - I_u (uA)
+     - Slices needed
+     - One slice (mV, counts)
+     - One count (mV)
+   * - tt, rated
+     - 301
+     - 0.71
+     - 0.43
+     - 26.1
+     - 12.7
+     - 37, 4.8
+     - 7.7
+   * - tt, bleed only
+     - 301
+     - 0.37
+     - 0.82
+     - 26.1
+     - 3.1
+     - 71, 9.1
+     - 7.7
+   * - ss_cold, rated
+     - 331
+     - 0.67
+     - 0.49
+     - 13.6
+     - 22.9
+     - 20, 2.8
+     - 7.3
+   * - ss_cold, bleed only
+     - 331
+     - 0.33
+     - 0.99
+     - 13.6
+     - 4.5
+     - 41, 5.6
+     - 7.3
+   * - ff_hot, rated
+     - 271
+     - 0.70
+     - 0.39
+     - 44.7
+     - 7.8
+     - 64, 6.3
+     - 10.2
+   * - ff_hot, bleed only
+     - 271
+     - 0.36
+     - 0.75
+     - 44.7
+     - 2.2
+     - 124, 12.1
+     - 10.2
+
+So tau runs from 0.39 us (ff_hot, rated load) to 0.99 us (ss_cold, bleed only), which is as long as
+a window, and a slice is worth 3 to 12 counts. Note that at ff_hot with the bleed alone a half slice
+moves V_AES by 62 mV, about half the band, so there the loop must find the one right half-slice
+code.
+
+Why the level alone is not enough
+---------------------------------
+
+A decision taken on the rail's level within a window of a code change sees part of that change and
+the tail of the one before. Counted from 0.25 to 0.75 us after a change, as the first search did,
+the average of e^(-t/tau) is 0.2 at the fastest tau and 0.5 at the slowest, so up to half of the
+previous step is still in the count. After window 0, which runs every slice and lifts V_AES to 1.0
+to 1.2 V, that tail is larger than any later bit, and the search dropped bits on a rail that was
+still falling. At tt and 1.32 V it ended on code 14 where 17 is needed, and READY rose with V_AES
+at 0.62 V (doc/records/wake_1v32_tt.txt, the record of that design).
+
+Where the rail is going
+-----------------------
+
+A search window counts in two halves of eight cycles, from cycle 13 of the window before to cycle 5
+and from cycle 5 to cycle 13, so each decision knows the rail's level and its slope. For an
+exponential rail the resting count is n_2 + g (n_2 - n_1), with g = 1 / (exp(T/tau) - 1) for
+half-window spacing T. Over the table g runs from 0.38 (ff_hot, rated) to 1.53 (ss_cold, bleed
+only). We use g = 0.25, below the fastest value, so the prediction never reads a step further than
+the rail will go (R33). At the slow end it falls short, and the rounding half slice and tracking
+make that up. In integers the search keeps a unit when 5 n_2 - 4 r_2 - n_1 is at most zero, r_2
+being the reference count of the second half.
+
+The first version of this search used g = 0.5 and moved the code up or down from 28 by 14, 8, 4, 2
+and 1 half slices. On the loop model it met every rated-load wake-up, but on transistors it took the
+rail down to 0.55 V at tt, where the bleed ring's level shifter stops, and at ff_hot the prediction
+read a rail that triode had sped up too far and ended a half slice high (doc/failures.rst).
+
+The search
+----------
+
+Window 0 runs every slice to charge V_AES. The search then tries 16, 8, 4, 2 and 1 units in windows
+1 to 5 and keeps each while the predicted count is at most the reference count. Keeping a unit
+while the rail is short of the target gives the largest code that falls short, up to a slice low
+(R34), so the result is rounded with the half slice: the code at the end of window 5 is twice the
+units plus one. Window 6 is the first tracking window, decided on full-window counts, and READY can
+rise at its end (7.1 us after PD falls).
+
+Tracking
+--------
+
+Tracking counts whole windows. Its error is the bleed count less the reference count plus half the
+change of the bleed count from the last window, the same prediction at a 1 us spacing, where g is
+0.1 at the fastest tau and 0.6 at the slowest. Beyond the deadband of 2 counts it takes a half
+slice, beyond twice the deadband a whole slice, except that a whole slice is never taken against
+the direction of the last step. That rule stops the limit cycle of whole slices (codes 3, 5, 3, 5)
+that the loop model showed at 1.32 V with the bleed alone, where a half slice is about 6 counts.
+
+Re-acquisition
+--------------
+
+A load that starts or stops moves the need by up to 20 slices, and tracking at one slice a window
+would leave V_AES out of band for many windows (R27, R28). When the count error is beyond 8 counts
+in two tracking windows, in level and in prediction alike, and the rail is not already moving
+back, the controller jumps 16 half slices towards the error and searches again with steps of 12,
+8, 4, 2 and 1. An error of more than 24 counts, as a load step gives, starts the search after one
+window. No re-acquisition starts at code 65, where the capacity check decides, and a search that
+saturates at 65 with the bleed count below the reference count counts towards the capacity alarm
+(R37). The search reaches 43 half slices either way, which covers the largest step in the table
+(ss_cold, 23 slices).
+
+READY
+-----
+
+READY rises at the end of a tracking window from window 6 on when the count error is at most 4
+counts, the count moved by at most 3 counts from the last window (or the window is the first after
+a search), every check has been decided and no alarm is pending. It falls when the error exceeds 5
+counts, when a search starts and when tracking takes a whole slice. Four counts are 29 to 41 mV,
+which with half the load ripple (23 mV) stays inside the 60 mV half band except at ff_hot, where the
+loop rests within 2 counts. READY cannot warn of a step that has not happened: a burst from idle
+pulls V_AES down within its first window, and READY falls at the end of the window that counts it
+(R36).
+
+The alarm checks go on through a search. The target-headroom check runs every window, and the
+headroom check is held off while a search runs or the code stepped down, as long as the divider
+count stays above the reference count, because a load that stops lifts V_AES above VDIV at a legal
+supply.
+
+Below about 0.6 V of V_AES the bleed ring's level shifter stops, so its acknowledge goes missing
+and the count reads as zero. Zero asks for more current, which is what a rail that low needs, and a
+zero count gives no trend and no prediction. The idle counters are cleared whether or not their
+ring acknowledged, because a counter left uncleared added its old count to the next interval and
+read a rail at 0.6 V as above the target.
+
+The grid on the model
+---------------------
+
+``make loop_grid`` runs hs_ctrl in Icarus around the Verilog-A model, fitted at tt, ss_cold and
+ff_hot from the extracted blocks as the controller bench fits it, over VDD 1.14, 1.20 and 1.32 V
+and five load cases: wake-up at rated load, wake-up with the bleed alone, a stop of the clock part
+(four fifths of the load) after READY, a stop and a restart ten windows later, and a start after
+READY from the data part alone. Each case holds V_AES to its band at every instant with READY high
+(except the two windows after a load step, which READY cannot know of yet), READY within 8 us of PD
+falling, READY back within 12 us of each load step, and no ALARM. doc/records/loop_grid.txt has
+every case, and the table sums it up (model, this cut): 20 of the 45 cases pass every check.
+
+.. list-table:: Loop grid on the model
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - V_AES in band while READY is high
+     - met in the 43 cases where READY rose; the two wake-ups with the bleed alone at 1.32 V, at
+       ss_cold and ff_hot, raise no READY within 16 us
+   * - READY within 8 us, rated load
+     - 7.1 us at tt (1.14 and 1.20 V) and at ff_hot; late on the model at tt 1.32 V (9.1 us) and at
+       ss_cold (8.1 to 10.1 us), which also fails the load-step cases that start from that wake-up
+   * - READY within 8 us, light load (bleed alone, or the data part alone)
+     - 7.1 us in 6 of 18 cases, 8.1 to 17.1 us in 10, not within 16 us in 2
+   * - READY back within 12 us of a load step
+     - 7.1 to 11.1 us, except the stop at ss_cold (1.20 and 1.32 V) and ff_hot (1.14 V) when the
+       restart comes first (17 to 18 us, READY back after the restart)
+   * - no ALARM
+     - met in every case
+
+The model and the transistors part ways on the rated-load wake-up. The model has no bias start-up
+and charges V_AES in window 0 faster than the transistors do, so its first decisions see a rail
+higher and still falling. On transistors the regulate bench reaches READY at 7.1 us with V_AES in
+band at every corner and at tt with 1.32 V (CI rows), and ``make supply_ends`` records the other
+supply ends (doc/records/supply_end_*.txt), where the model is late. The light-load wake-ups are
+slow on both: with the bleed alone tau is up to 1 us, and window 0, which runs every slice, lifts
+V_AES to 1.0 to 1.2 V, so the rail is still settling when READY is due. They stand in
+signoff/pending with these figures.
