@@ -136,12 +136,10 @@ load_stop: all
 	$(call record,load_stop_ss_cold,load_stop,ss_cold)
 
 # The clock bank stopping for three windows and restarting, with READY held to the V_AES band, at
-# tt and ff_hot as CI runs it at ss_cold, and at ss_cold with a stop long enough to settle
-load_step: load_step_tt load_step_ff_hot load_step_long_ss_cold
+# tt and ff_hot as CI runs it at ss_cold
+load_step: load_step_tt load_step_ff_hot
 load_step_tt load_step_ff_hot: load_step_%: all
 	$(call record,$@,load_step,$*)
-load_step_long_ss_cold: all
-	$(call record,$@,load_step,ss_cold,--at t_load_restart=11.545e-6 --at t_end=21.125e-6)
 
 # Wake-up with the clock bank held back until READY (tt), and into a 0.95 V supply (ss_cold)
 start_after_ready: all

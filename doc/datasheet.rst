@@ -99,8 +99,7 @@ idling still runs its first cycles of a burst out of band: with the data part al
 near a quarter of the rated code, and the burst pulls V_AES down to about 0.4 to 0.56 V within its
 first window (loop grid case ``start_after_ready`` on the model, the restart above on transistors).
 Only an accelerator that idles with dummy operations at rated activity stays in band throughout.
-``make load_step`` records the same bench at tt and ff_hot and at ss_cold with a stop long enough
-to settle (doc/records/load_step_*.txt), ``make start_after_ready`` the wake-up with the clock part
+``make load_step`` records the same bench at tt and ff_hot (doc/records/load_step_*.txt), ``make start_after_ready`` the wake-up with the clock part
 held back until READY, and ``make load_stop`` the stop of six windows
 (doc/records/start_after_ready_tt.txt, doc/records/load_stop_ss_cold.txt).
 

@@ -111,7 +111,7 @@ every finger as a device of its own and the whole-macro benches ran several time
 | `make verif_gates` | the controller's Icarus cases on the synthesized netlist |
 | `make plots` | checks or installs matplotlib and numpy, reruns the wake-up at tt, the trip bench of signoff/hs_sense.toml, the model bench and the attenuation sweep at tt, and redraws doc/wakeup_tt.png, doc/trip_tt.png, doc/knee_model_tt.png, doc/attenuation_ac_tt.png and the two layout pictures |
 | `make loop_grid` | the controller around the fitted model at tt, ss_cold and ff_hot, over VDD 1.14, 1.20 and 1.32 V and five load cases (wake-up at rated load and with the bleed alone, load stop, restart, start after READY), recorded in doc/records/loop_grid.txt; a few CPU-minutes |
-| `make records` | the recorded runs outside CI, each also a target of its own, kept in doc/records/: `xtrtol_check`, `numerics_check` (the integration settings against a reference), `vaes_mismatch_sweep`, `load_stop`, `load_step` (tt, ff_hot, and ss_cold with a stop long enough to settle), `start_after_ready`, `wake_0v95`, `wake_1v32`, `supply_ends` (rated-load wake-ups at the other supply ends), `vdd_step_deep` (VDD stepped to 0.75 and 0.65 V), `loop_grid` and `crossed` (the short benches at crossed corners) |
+| `make records` | the recorded runs outside CI, each also a target of its own, kept in doc/records/: `xtrtol_check`, `numerics_check` (the integration settings against a reference), `vaes_mismatch_sweep`, `load_stop`, `load_step` (tt and ff_hot), `start_after_ready`, `wake_0v95`, `wake_1v32`, `supply_ends` (rated-load wake-ups at the other supply ends), `vdd_step_deep` (VDD stepped to 0.75 and 0.65 V), `loop_grid` and `crossed` (the short benches at crossed corners) |
 
 `.ci/run` installs what the build uses (pytest into build/pydeps where the Python has none) and calls `make check`.
 
