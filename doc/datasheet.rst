@@ -86,7 +86,7 @@ windows later, while the loop is still searching.
      - 4, until the restart
      - low from the end of the step's window
    * - clock part starts again (a burst onto the lifted rail)
-     - down to 0.56 V
+     - down to 0.56 V (0.42 V at tt)
      - 7
      - back in the eighth window after the step, with V_AES at 0.736 to 0.779 V
 
@@ -99,9 +99,21 @@ idling still runs its first cycles of a burst out of band: with the data part al
 near a quarter of the rated code, and the burst pulls V_AES down to about 0.4 to 0.56 V within its
 first window (loop grid case ``start_after_ready`` on the model, the restart above on transistors).
 Only an accelerator that idles with dummy operations at rated activity stays in band throughout.
-``make load_step`` records the same bench at tt and ff_hot (doc/records/load_step_*.txt), ``make start_after_ready`` the wake-up with the clock part
-held back until READY, and ``make load_stop`` the stop of six windows
-(doc/records/start_after_ready_tt.txt, doc/records/load_stop_ss_cold.txt).
+
+``make load_step`` records the same bench at tt and ff_hot (doc/records/load_step_tt.txt and
+load_step_ff_hot.txt, extracted core). At tt the search during the stop reaches code 0 before the
+restart, so the burst takes V_AES down to 0.42 V, and READY is back, in band, eight windows after
+the restart, as at ss_cold. ``make load_stop`` stops the clock part for six windows at ss_cold
+(doc/records/load_stop_ss_cold.txt): V_AES reaches 1.06 V and the attenuation of the data current
+falls to 31 dB in the window after the stop, the search takes the code from 50 down to 10, and after
+the restart V_AES falls to 0.55 V and is back at 0.70 to 0.77 V four windows later. ``make
+start_after_ready`` wakes the macro at tt with the clock part held back
+(doc/records/start_after_ready_tt.txt): the loop rests near code 6 with V_AES at 0.61 V, below the
+band, so READY stays low; the clock part then starts at 7.3 us, V_AES falls to 0.50 V, and the
+re-acquisition brings it to 0.73 to 0.83 V by window 11, with READY still low when the run ends at
+13.3 us.
+
+
 
 Waking into a supply below the range raises ALARM rather than READY. ``make wake_0v95`` wakes the
 macro at ss_cold with VDD at 0.95 V (doc/records/wake_0v95_ss_cold.txt): ALARM is set by window 5,
@@ -172,8 +184,11 @@ V_AES budget
 V_AES is set by the loop to where the bleed ring counts as fast as the reference ring, within the
 tracking deadband of two counts. The edges bench starts the macro settled at the lowest and the
 highest code at which the loop rests at each corner, and measures V_AES and the attenuation over
-ten load periods with the code held (rows ``vaes_min_edges``, ``vaes_max_edges``,
-``attenuation_edges``; CI run, extracted core, nominal devices).
+ten load periods with the code held (extracted core, nominal devices). CI now runs the two cases
+that bound the rows ``vaes_min_edges``, ``vaes_max_edges`` and ``attenuation_edges`` (ff_hot at its
+lowest code, ss_cold at its highest), and their figures in the table are unchanged in the CI run
+of this cut; the other entries come from the CI run of the former cut, which ran all
+six, since the edges deck holds the code and is not moved by the loop's rework.
 
 .. list-table::
    :header-rows: 1
