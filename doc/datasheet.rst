@@ -86,7 +86,7 @@ windows later, while the loop is still searching.
      - 4, until the restart
      - low from the end of the step's window
    * - clock part starts again (a burst onto the lifted rail)
-     - down to 0.56 V (0.42 V at tt)
+     - down to 0.56 V (0.42 V at tt and 0.38 V at ff_hot, from the records below)
      - 7
      - back in the eighth window after the step, with V_AES at 0.736 to 0.779 V
 
@@ -96,14 +96,14 @@ about as long as the stop lasts plus the re-acquisition (up to eight windows).
 
 READY cannot warn of a step that has not happened yet. An accelerator that waited for READY after
 idling still runs its first cycles of a burst out of band: with the data part alone the loop rests
-near a quarter of the rated code, and the burst pulls V_AES down to about 0.4 to 0.56 V within its
-first window (loop grid case ``start_after_ready`` on the model, the restart above on transistors).
-Only an accelerator that idles with dummy operations at rated activity stays in band throughout.
+near a quarter of the rated code, and the burst pulls V_AES down to 0.38 to 0.56 V within its
+first window (loop grid case ``start_after_ready`` on the model, the restarts of the load_step runs
+on transistors). Only an accelerator that idles with dummy operations at rated activity stays in band throughout.
 
 ``make load_step`` records the same bench at tt and ff_hot (doc/records/load_step_tt.txt and
 load_step_ff_hot.txt, extracted core). At tt the search during the stop reaches code 0 before the
-restart, so the burst takes V_AES down to 0.42 V, and READY is back, in band, eight windows after
-the restart, as at ss_cold. ``make load_stop`` stops the clock part for six windows at ss_cold
+restart, so the burst takes V_AES down to 0.42 V (0.38 V at ff_hot), and READY is back, in band,
+eight windows after the restart at both, as at ss_cold. ``make load_stop`` stops the clock part for six windows at ss_cold
 (doc/records/load_stop_ss_cold.txt): V_AES reaches 1.06 V and the attenuation of the data current
 falls to 31 dB in the window after the stop, the search takes the code from 50 down to 10, and after
 the restart V_AES falls to 0.55 V and is back at 0.70 to 0.77 V four windows later. ``make
