@@ -406,24 +406,26 @@ with the figures of the CI run:
        run (bleed 45.4, reference 47.8, divider 67.4 MHz) through the kit buffer that drives them in
        hs_core, with one select and one clear a window
    * - hs_ctrl's CLK part
-     - 14.8 uA
+     - 17.0 uA
      - the rest of hs_ctrl synthesized on its own, over window 0 after reset, through a kit buffer
        as its clock tree
    * - total
-     - 100.8 uA
+     - 103.0 uA
      - limit 120 uA
 
 Each ring part draws about 0.14 pC a ring cycle, most of it in the first counter stage and the
 select flop's clock. The CLK part draws about 0.5 pC in an ordinary cycle, 1.3 to 1.5 pC in the
-cycles that turn the select or see its acknowledge, and 4.0 pC in the read cycle, when the 79
-gated registers take their new values. Window 0 turns the select twice and its read moves the code
-from 64 to 32, so it draws more than a tracking window, and the figures above are on the high
-side. The controller's 38.3 uA is within its 40 uA budget.
+cycles that turn the select or see its acknowledge, and 4.9 pC in the read cycle, when the gated
+registers take their new values. Window 0 turns the select twice, reads the first half of its
+count and moves the code from 64 to 32 at its read, so it draws more than a tracking window, and
+the figures above are on the high side. The controller draws 40.5 uA against its 40 uA budget:
+the loop's search, re-acquisition and READY logic took the CLK part from 14.8 to 17.0 uA, and the
+row stands in signoff/pending. The CLK part's deck starts from 0 V on every node under reset,
+because its operating point no longer converged within the bench's time.
 
 What the controller draws once a window makes lines at every multiple of 1 MHz, 20 MHz among them,
 which the attenuation benches do not see because d_cosim draws nothing. The charge beyond the
-ordinary cycles, 7.9 pC, bounds that line at 15.7 uA, and the transform of window 0's current
-gives 3.4 uA, against the plan's 0.5 uA. That needs under 0.25 pC a window, less than a tenth of
+ordinary cycles, 11.2 pC, bounds that line at 22.3 uA, against the plan's 0.5 uA. That needs under 0.25 pC a window, less than a tenth of
 what the read cycle alone takes, so the row is not met. The line is the same in every window and
 does not follow the accelerator's data. The ring parts' counting sits at the ring rates and their
 halves, not at 20 MHz, except where a ring runs near 40 MHz (the slow corners), whose first
