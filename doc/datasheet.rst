@@ -119,6 +119,14 @@ Waking into a supply below the range raises ALARM rather than READY. ``make wake
 macro at ss_cold with VDD at 0.95 V (doc/records/wake_0v95_ss_cold.txt): ALARM is set by window 5,
 READY stays low, and the search ends on codes 62 to 65 with V_AES at 0.59 to 0.61 V.
 
+ALARM is shown down to a VDD of 0.65 V. ``make vdd_step_deep`` steps VDD from 1.20 V to 0.75 and
+0.65 V in 100 ns at ss_cold and ff_hot (doc/records/vdd_step_*.txt, extracted core), and ALARM rises
+1.63 to 2.63 us after the step in all four runs, through the target-headroom check. In these runs
+the controller is RTL in d_cosim, whose logic levels do not follow VDD, so what they show is the
+analog path (rings, level shifters, divider, header) at that supply. SLEEP is a kit gate on VDD fed
+by PD and VDDA, and VDDA follows VDD through the closed header, so no power-good threshold holds
+the controller in reset during such a step (R35). Below 0.65 V the alarm is not shown.
+
 Operation
 ---------
 
