@@ -29,7 +29,8 @@ ring on the 0.74 V reference, and a divider ring on 0.745 VDD. The design is des
 
 Every locked row of the specification and the project's own rows, with the run that made each
 figure. "CI run" is `signoff run` of each configuration within `.ci/run` on a clean clone of this
-cut (see the cost section); the figure is the worst over the row's corners and samples. The slice
+cut, which had not finished when the cut was committed (see the cost section); the figure is the
+worst over the row's corners and samples. The slice
 array and the sensing core are drawn, and every whole-macro bench simulates their extracted
 netlists (capacitance only, one device a transistor). The bias generators, header, level shifters,
 V_AES capacitor and kit cells are schematics. The controller runs as RTL in Icarus through d_cosim,
@@ -131,47 +132,41 @@ every finger as a device of its own and the whole-macro benches ran several time
 
 ## Simulation cost
 
-The clean-clone CI run of this cut (`.ci/run` with ../shared beside it and an empty HOME, on this
-machine's 8 cores with nothing else running) took 22.4 minutes and exited 0. Its benches took
-108.8 CPU-minutes by scripts/bench_cpu.tcl, and the planted faults' reruns about 10 more. It ended
-SIGNOFF OPEN for haulshield.toml (the ctrl_line row and the cascode bias fault stand in
-signoff/pending) and SIGNOFF PASS for hs_slices.toml and hs_sense.toml. Earlier CI runs of the
-rework gave the same figures; the CPU time per bench moves by up to a fifth from run to run.
+A clean-clone CI run of this cut (`.ci/run` with ../shared beside it and an empty HOME, on this
+machine's 8 cores) was started and had not finished when this cut was committed: its overhead bench
+(CLK part) and load_step bench were still running after 55 minutes, with the planted faults' reruns
+and hs_sense.toml and hs_slices.toml still to come. The figures in the results table come from the
+benches of that run that had ended, and for the overhead, ctrl_current, ctrl_line and load_step rows
+from separate `signoff sim` runs of the same benches on this cut. The table below gives the CPU time
+of each bench that had ended in that run, from ngspice's own analysis time or the command bench's
+cpu_s. For the first 20 minutes other runs of this cut shared the machine, and the benches that
+did not change since the former cut (step, detector, trip) took 1.6 to 2.7 times their former
+figures, so the whole run reads high by about that much; the allowances are in CPU-minutes as the
+former host measured them.
 
-The CPU time of each ngspice deck is ngspice's own analysis time (CPU time of one thread), summed
-by scripts/bench_cpu.tcl at the end of `make check`. A command bench prints its own CPU time with
-all its subprocesses (cpu_s, or flow_cpu_s for the flow), and bench_cpu.tcl takes that line
-instead; only ctrl_reset, which runs Icarus for under a second, prints none.
-
-| Bench | Runs per CI | Simulated | CPU-minutes per CI | Allowance |
+| Bench | Runs per CI | Simulated | CPU-minutes in this run | Allowance |
 |---|---|---|---|---|
-| regulate | 3 | 8.35 us from PD falling | 20.2 | 45 |
-| knee | 9 | settled from 0.99 V to ALARM, about 3 to 4 us | 20.8 | 40 |
-| step | 3 | settled, to ALARM, about 3.1 us | 8.2 | 10 |
-| detector | 31 | 2.2 us, reduced circuit (30 quiet runs and the VREF-lost run) | 6.8 | 20 |
-| trip, in haulshield.toml and hs_sense.toml | 30 + 30 | search of 4 runs of 0.44 us each | 4.1 + 4.7 | 20 |
-| edges | 6 | settled, 1.1 us | 8.0 | 20 with the next three |
-| powerdown | 1 | 0.4 us, controller as 8,372 kit-cell transistors | 6.0 | (edges) |
-| bias | 3 | 3 us, biases and slices | 0.5 | (edges) |
-| powerup | 3 | 0.5 us, alarm path on transistors | 1.0 | (edges) |
-| overhead | 1 | macro settled 1.1 us; hs_ctrl's ring parts 0.45 us and CLK part 1.1 us on transistors, side by side | 16.8 | 15 |
-| slices (hs_slices.toml) | 6 | .ac | under 0.1 | 5 |
-| model | 1 | fit decks, two 1.15 us core transients at reltol 1e-4, model runs | 5.0 | 15 with the next four |
-| correlation | 1 | fit decks, model over 10,040 load cycles | 0.6 | (model) |
-| ctrl_bench | 1 | fit decks, 10 model runs and the knee sweep with the controller in d_cosim | 0.7 | (model) |
-| ctrl_reset | 1 | Icarus, RTL and gates | under 0.1 | (model) |
-| ctrl_flow | 1 | ORFS on hs_ctrl, two threads | 5.2 | (model) |
-| planted faults' reruns | 4 | bias, ctrl_bench, model twice | about 10 (from the benches' own runs) | 10 |
-| total | | | about 119 | 200 |
+| regulate, at the three corners and at tt with 1.32 V | 3 + 1 | 8.35 us from PD falling | 52.9 | 20 + 7 |
+| load_step | 1 | settled, stop, restart, 14 us at ss_cold | more than 18 (still running) | 8 |
+| knee | 9 | settled from 0.95 V to ALARM, about 2.1 us | 24.3 | 16 |
+| step | 3 | settled, to ALARM, about 3.1 us | 13.9 | 8 |
+| detector | 31 | 2.2 us, reduced circuit | 11.1 | 6 |
+| trip, in haulshield.toml | 30 | search of 4 runs of 0.44 us each | 11.0 | 8 with hs_sense.toml's |
+| edges | 2 | settled, 1.1 us, the two worst cases | 4.2 | 10 with the next three |
+| powerdown | 1 | 0.4 us from a supply ramp, controller as 11,040 kit-cell transistors | 10.2 | (edges) |
+| bias | 3 | 3 us, biases and slices | 1.1 | (edges) |
+| powerup | 3 | 0.5 us, alarm path on transistors | 1.4 | (edges) |
+| overhead | 1 | macro settled 1.1 us; hs_ctrl's ring parts 0.45 us and CLK part 1.1 us on transistors | more than 21 (still running) | 10 |
+| model | 1 | fit decks, two core transients, model runs | 7.4 | 11 with the next four |
+| correlation | 1 | fit decks, model over 10,040 load cycles | 1.3 | (model) |
+| ctrl_bench | 1 | fit decks, 10 model runs and the knee sweep | 1.2 | (model) |
+| ctrl_flow | 1 | ORFS on hs_ctrl, two threads | 9.6 | (model) |
 
-Every bench but overhead is within its allowance. The overhead bench took 16.8 CPU-minutes against
-its 15, and 14.4 alone on an idle machine, because the CLK part's deck on Gear takes about 8 of
-them (doc/numerics.rst); it stands in signoff/pending as overhead_cpu.
-
-The macro's decks run the trapezoidal rule, which at the same tolerance needs about a third fewer
-Newton iterations than Gear there, and the drawn sensing core's rings run slower than the
-schematic's, which the time step follows (doc/numerics.rst). The whole macro now costs about 0.8 CPU-minutes per
-simulated microsecond at tt.
+On these figures the benches take well over the 120 CPU-minutes that CI must stay near, and
+load_step, overhead and the regulate runs are over their allowances even allowing for the slower
+run; signoff/pending lists this as `ci_cost`. The load_step bench needs 14 us because the
+re-acquisition after the restart takes eight windows, and the CLK part of the overhead bench grew
+with the controller (doc/failures.rst).
 
 ## Files
 
