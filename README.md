@@ -133,11 +133,12 @@ every finger as a device of its own and the whole-macro benches ran several time
 ## Simulation cost
 
 A clean-clone CI run of this cut (`.ci/run` with ../shared beside it and an empty HOME, on this
-machine's 8 cores) was started and had not finished when this cut was committed: its overhead bench
-(CLK part) and load_step bench were still running after 55 minutes, with the planted faults' reruns
+machine's 8 cores) was started and had not finished when this cut was committed: its load_step
+bench was still running after 58 minutes, with the planted faults' reruns
 and hs_sense.toml and hs_slices.toml still to come. The figures in the results table come from the
-benches of that run that had ended, and for the overhead, ctrl_current, ctrl_line and load_step rows
-from separate `signoff sim` runs of the same benches on this cut. The table below gives the CPU time
+benches of that run that had ended, and for the load_step rows from a separate `signoff sim` run of
+the same bench on this cut. The overhead bench of that run gave the same figures as the separate run
+(103.0, 40.5 and 22.3 uA). The table below gives the CPU time
 of each bench that had ended in that run, from ngspice's own analysis time or the command bench's
 cpu_s. For the first 20 minutes other runs of this cut shared the machine, and the benches that
 did not change since the former cut (step, detector, trip) took 1.6 to 2.7 times their former
@@ -156,7 +157,7 @@ former host measured them.
 | powerdown | 1 | 0.4 us from a supply ramp, controller as 11,040 kit-cell transistors | 10.2 | (edges) |
 | bias | 3 | 3 us, biases and slices | 1.1 | (edges) |
 | powerup | 3 | 0.5 us, alarm path on transistors | 1.4 | (edges) |
-| overhead | 1 | macro settled 1.1 us; hs_ctrl's ring parts 0.45 us and CLK part 1.1 us on transistors | more than 21 (still running) | 10 |
+| overhead | 1 | macro settled 1.1 us; hs_ctrl's ring parts 0.45 us and CLK part 1.1 us on transistors | 34.2 (macro 1.8, ring parts 10.7, CLK part 21.7) | 10 |
 | model | 1 | fit decks, two core transients, model runs | 7.4 | 11 with the next four |
 | correlation | 1 | fit decks, model over 10,040 load cycles | 1.3 | (model) |
 | ctrl_bench | 1 | fit decks, 10 model runs and the knee sweep | 1.2 | (model) |
