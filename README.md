@@ -133,12 +133,11 @@ every finger as a device of its own and the whole-macro benches ran several time
 ## Simulation cost
 
 A clean-clone CI run of this cut (`.ci/run` with ../shared beside it and an empty HOME, on this
-machine's 8 cores) was started and had not finished when this cut was committed: its load_step
-bench was still running after 58 minutes, with the planted faults' reruns
-and hs_sense.toml and hs_slices.toml still to come. The figures in the results table come from the
-benches of that run that had ended, and for the load_step rows from a separate `signoff sim` run of
-the same bench on this cut. The overhead bench of that run gave the same figures as the separate run
-(103.0, 40.5 and 22.3 uA). The table below gives the CPU time
+machine's 8 cores) was started and had not finished when this cut was committed: after 61 minutes
+every bench of haulshield.toml had ended and the planted faults' reruns were running, with
+hs_sense.toml and hs_slices.toml still to come. The figures in the results table come from the
+benches of that run, which gave the same overhead and load_step figures as separate runs of this
+cut. The table below gives the CPU time
 of each bench that had ended in that run, from ngspice's own analysis time or the command bench's
 cpu_s. For the first 20 minutes other runs of this cut shared the machine, and the benches that
 did not change since the former cut (step, detector, trip) took 1.6 to 2.7 times their former
@@ -148,7 +147,7 @@ former host measured them.
 | Bench | Runs per CI | Simulated | CPU-minutes in this run | Allowance |
 |---|---|---|---|---|
 | regulate, at the three corners and at tt with 1.32 V | 3 + 1 | 8.35 us from PD falling | 52.9 | 20 + 7 |
-| load_step | 1 | settled, stop, restart, 14 us at ss_cold | more than 18 (still running) | 8 |
+| load_step | 1 | settled, stop, restart, 14 us at ss_cold | 22.9 | 8 |
 | knee | 9 | settled from 0.95 V to ALARM, about 2.1 us | 24.3 | 16 |
 | step | 3 | settled, to ALARM, about 3.1 us | 13.9 | 8 |
 | detector | 31 | 2.2 us, reduced circuit | 11.1 | 6 |
