@@ -10,7 +10,7 @@ LEAVES := $(patsubst xschem/%.sch,%,$(wildcard xschem/*.sch))
 NETLISTS := $(patsubst %,$(BUILD)/xschem/%.spice,$(LEAVES))
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists layouts words sim check plots plot_deps records xtrtol_check numerics_check vaes_mismatch_sweep load_stop load_step start_after_ready wake_0v95 wake_1v32 crossed loop_grid vdd_step_deep supply_ends clean
+.PHONY: all netlists layouts words sim check plots plot_deps records xtrtol_check numerics_check vaes_mismatch_sweep load_stop load_step start_after_ready wake_0v95 wake_1v32 crossed loop_grid vdd_step_deep supply_ends powerdown_controller clean
 
 all: netlists ctrl words layouts
 
@@ -171,6 +171,11 @@ loop_grid: all
 wake_1v32: all
 	$(call record,wake_1v32_tt,regulate,tt,--at vdd=1.32)
 
+# Power-down with the controller as kit cells behind the header, against the header bound of the
+# powerdown row (about 6 CPU-minutes)
+powerdown_controller: all
+	$(call record,powerdown_controller_ff_hot,powerdown_controller,ff_hot)
+
 # Rated-load wake-up at the other supply ends of each corner, the rest of the model grid's
 # wake-ups on transistors
 SUPPLY_ENDS := tt_1v14 ss_cold_1v20 ss_cold_1v32 ff_hot_1v14 ff_hot_1v20
@@ -200,7 +205,7 @@ crossed: all
 	    echo "# exit $$?"; } > $(RECORDS)/crossed_$${bench}_$$corner.txt; \
 	  head -3 $(RECORDS)/crossed_$${bench}_$$corner.txt; done; done
 
-records: xtrtol_check numerics_check vaes_mismatch_sweep load_stop load_step start_after_ready wake_0v95 wake_1v32 crossed loop_grid vdd_step_deep supply_ends
+records: xtrtol_check numerics_check vaes_mismatch_sweep load_stop load_step start_after_ready wake_0v95 wake_1v32 crossed loop_grid vdd_step_deep supply_ends powerdown_controller
 
 clean:
 	rm -rf $(BUILD)

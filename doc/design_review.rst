@@ -235,10 +235,11 @@ of the whole macro settled at tt and ss_cold, and a second reading of the revise
        same netlist.
      - medium
      - Project row ``model_attenuation`` on the model's own attenuation at tt (at least 34 dB),
-       fitted from the extracted core in the same run; circuit faults sit in blocks that stay
-       schematic.
-     - model bench; planted fault ``vaes_cap_multiplier`` caught by ``model_attenuation``; the
-       cascode bias fault ``bias_casc_low`` is not caught (pending ``haulshield:faults:bias_casc_low``).
+       fitted from the extracted core in the same run. Circuit faults in drawn blocks patch the
+       schematic and the layout script alike and are caught by the shortest row that sees them.
+     - model bench; planted faults ``vaes_cap_multiplier`` (slices bench of signoff/hs_vaes_cap.toml),
+       ``bias_top_decap`` (bias bench of signoff/hs_bias_top.toml) and ``bias_casc_low`` (row
+       ``slice_saturation``).
    * - R26
      - The wake-up search decided on a rail still falling from window 0, so at tt and 1.32 V it
        ended on code 14 where 17 is needed and V_AES sat at 0.62 V with READY high.
@@ -268,6 +269,25 @@ of the whole macro settled at tt and ss_cold, and a second reading of the revise
        on a whole-slice tracking step.
      - load_step bench (the restart); ``make start_after_ready``; loop grid case
        ``start_after_ready``; controller case ``reacquire_step``.
+   * - R30
+     - No row sees the slices leave saturation: with VBC at 0.19 V (planted fault
+       ``bias_casc_low``) every cascode is in triode and the attenuation still reads 47 dB.
+     - medium
+     - Project row ``slice_saturation``: the smaller of Vds - Vdsat of MT and MC, from PSP's own
+       saturation voltage, in a unit slice on both bias generators at V_AES 0.68 and 0.80 V at every
+       corner. The smallest margin is 22.4 mV (MC, ff_hot, 0.80 V) and 27.8 mV (MT, ss_cold, 0.80 V).
+       With the fault MC reads -123 to -234 mV.
+     - saturation bench; planted fault ``bias_casc_low`` caught by ``slice_saturation``.
+   * - R31
+     - The attenuation rows were met with the bias generators, header, level shifters and V_AES
+       capacitor still schematics with estimated wire loads.
+     - medium
+     - All five are drawn (layout/), each with its configuration of kind analog and locked row, and
+       the models configuration simulates every analog leaf extracted. The V_AES capacitor's 200,000
+       um2 of MIM is over the kit's recommended 174,800 um2 per chip (MIM.gR), which no drawing of
+       300 pF of cap_cmim can meet, and stands in signoff/pending.
+     - signoff/hs_bias_top.toml, hs_bias_casc.toml, hs_lshift.toml, hs_header.toml and
+       hs_vaes_cap.toml; the models configuration's report lists only kit cells as schematics.
    * - R33
      - A slope gain tuned to the slowest rail reads the fastest rail's steps too far, because the load
        is a conductance too.

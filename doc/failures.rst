@@ -394,3 +394,49 @@ Model runs that stopped advancing
   through. Every model run of the controller bench and the loop grid also stops after 10,000 time
   points per simulated microsecond, about four times what a run needs, and is then run once more at
   a 0.4 ns maximum step, so that a run which stops advancing fails rather than hangs.
+
+Bias diode's metal1 links left a step at the gate strip
+  A metal1 link from each even drain column of hs_bias_top's MP1 started inside the top edge of the
+  gate strip and left a 30 nm step at its end, which KLayout reported as M1.a. Each link now covers
+  the strip's full height.
+
+cap_cmim arrays placed off their box
+  ``magic::gencell`` centres a cap_cmim array on the box rather than putting its lower left corner
+  there as the MOS generators do, and the decoupling arrays of both bias generators landed across
+  their transistors. The scripts now place each array with ``select cell`` and ``move to``. The
+  generator also joins plates only within a column, so the columns are strapped on Metal5 and
+  TopMetal1.
+
+One-row capacitor array left open
+  The cap_cmim generator draws its column tabs only where a column holds more than one unit, so the
+  V_AES capacitor's straps, which met only the tabs, left a one-unit array unconnected. The script
+  draws its own tabs into the end plates. The generator also stops at 30 um a side unless it is
+  given ``lmax 75 wmax 75``.
+
+Capacitor-only netlist refused by the finger merge
+  scripts/merge_fingers.tcl stopped with "no MOS device" on the V_AES capacitor's extraction, so its
+  netlist could not be built by the common rule. A netlist with devices but no MOS now passes
+  through unchanged, and one with no device at all still fails.
+
+Level shifter contact columns
+  The FET generator puts a gate contact's metal1 over the source and drain columns (5 nm overlap on
+  the 0.13 um NMOS), so the columns cannot be extended towards it: the drains leave on Metal2
+  through a via on the column. The 0.3 um PMOS has a metal1 column only 0.16 um tall, where a
+  centred via pad broke M1.b and a short one M1.d, so the via sits above the contact with its metal1
+  extended. Square-ended extensions reached 0.13 um past a contact (M1.b) and now start at the
+  contact's centre.
+
+V_AES capacitor over the recommended MIM area per chip
+  The kit's deck applies MIM.gR, a recommended limit of 174,800 um2 of MIM per chip. The 300 pF on
+  V_AES is 80 units of 50 x 50 um, 200,000 um2, and any cap_cmim of that value needs about as much,
+  so the drawn capacitor fails that rule alone, with the bias generators' 13,448 um2 and the sensing
+  core's decoupling on top. Every other rule passes. The capacitance could only come within the rule
+  with part of it from another device, such as MOS capacitance under the MIM, which the
+  specification does not provide for, so the rule stands open in signoff/pending.
+
+Power-down bench cost with the controller on transistors
+  The powerdown bench ran hs_ctrl's 11,040 kit-cell transistors behind the open header for about
+  10 CPU-minutes, and the drawn header's configuration needs the same row. Every current of the VDDA
+  domain flows through the header, so the bench now holds VDDA at 0 V, where the header leaks the
+  most, and reads an upper bound: 1.040 uA at ff_hot against 1.033 uA with the controller on
+  transistors (make powerdown_controller), in 0.3 CPU-minutes.

@@ -8,7 +8,7 @@
 # gate, bulk, both channel nets (in either order), model and length become one
 # device with the widths, junction areas and perimeters summed and ng set to the
 # finger count, as the schematics write them. Capacitors and every other line
-# pass through unchanged.
+# pass through unchanged, and so does a netlist with no MOS device.
 
 proc fail {message} {
     puts stderr "merge_fingers: $message"
@@ -114,8 +114,23 @@ foreach line $lines {
     dict set first ng [expr {[dict get $first ng] + $fingers}]
     dict set devices $key $first
 }
+# A block without MOS devices (the V_AES capacitor) passes through unchanged; one without any
+# device is a broken extraction.
 if {$read_devices == 0} {
-    fail "no MOS device in $netlist_in"
+    set any_device 0
+    foreach line $other {
+        if {[string match -nocase x* $line]} {
+            set any_device 1
+            break
+        }
+    }
+    if {!$any_device} {
+        fail "no device in $netlist_in"
+    }
+    set out [open $netlist_out w]
+    puts -nonewline $out $text
+    close $out
+    exit 0
 }
 
 # Devices go where the first one stood, just after the .subckt line.

@@ -27,9 +27,6 @@ C {lab_pin.sym} 220 250 0 0 {name=l16 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 500 100 0 0 {name=C1 model=cap_cmim w=41e-6 l=41e-6 m=4 spiceprefix=X}
 C {lab_pin.sym} 500 70 0 0 {name=l17 lab=VBC}
 C {lab_pin.sym} 500 130 0 0 {name=l18 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 650 100 0 0 {name=C2 model=cparasitic C=60f spiceprefix=X}
-C {lab_pin.sym} 650 70 0 0 {name=l19 lab=VBC}
-C {lab_pin.sym} 650 130 0 0 {name=l20 lab=VSS}
 C {iopin.sym} 50 -400 0 0 {name=p1 lab=VDD}
 C {iopin.sym} 50 -360 0 0 {name=p2 lab=VSS}
 C {ipin.sym} 50 -320 0 0 {name=p3 lab=PDB}
@@ -38,4 +35,3 @@ T {MP1 W=1.2u, MN1 W=0.9u L=1u: 10 uA at tt, VBC at 0.50 V (ss_cold) to 0.59 V (
 T {The ratio splits the headroom: about 0.15 V for MT and 0.19 V for MC at ss_cold, 1.14 V, VAES 0.80 V} 280 -140 0 0 0.2 0.2 {}
 T {MN2, MP2: open the path and pull VBC to VDD in power-down, so MC is off as well as MT} 280 280 0 0 0.2 0.2 {}
 T {C1 10 pF to VSS: holds VBC against VAES ripple through the MC overlap, and returns that current to ground rather than to the pin} 560 40 0 0 0.2 0.2 {}
-T {C2 wire along the 33 slices, about 400 um} 700 140 0 0 0.2 0.2 {}

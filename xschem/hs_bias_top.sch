@@ -32,9 +32,6 @@ C {lab_pin.sym} 220 400 0 0 {name=l20 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 500 -100 0 0 {name=C1 model=cap_cmim w=41e-6 l=41e-6 m=4 spiceprefix=X}
 C {lab_pin.sym} 500 -130 0 0 {name=l21 lab=VBP}
 C {lab_pin.sym} 500 -70 0 0 {name=l22 lab=VDD}
-C {sg13g2_pr/cap_cpara.sym} 650 -100 0 0 {name=C2 model=cparasitic C=60f spiceprefix=X}
-C {lab_pin.sym} 650 -130 0 0 {name=l23 lab=VBP}
-C {lab_pin.sym} 650 -70 0 0 {name=l24 lab=VSS}
 C {iopin.sym} 50 -400 0 0 {name=p1 lab=VDD}
 C {iopin.sym} 50 -360 0 0 {name=p2 lab=VSS}
 C {ipin.sym} 50 -320 0 0 {name=p3 lab=PDB}
@@ -43,4 +40,3 @@ T {MP1 is the A and B pull-ups of the NAND, 9 fingers of 2u, the same finger as 
 T {MN1, MN2 W=0.8u L=1u: set 15 uA at tt and put VBP about 0.1 V of overdrive below VDD minus Vth} 280 60 0 0 0.2 0.2 {}
 T {MN3, MP2: the PDB input, opens the stack and pulls VBP to VDD in power-down} 280 430 0 0 0.2 0.2 {}
 T {C1 10 pF to VDD: VAES couples into VBP through the cascode and the overlap of MT, and 33 MT gates turn any VBP ripple into output current. 2 pF gave 165 uS at 20 MHz, 10 pF gives 53 uS (tt, VAES 0.80 V)} 560 -160 0 0 0.2 0.2 {}
-T {C2 wire along the 33 slices, about 400 um} 700 -60 0 0 0.2 0.2 {}

@@ -9,11 +9,7 @@ C {lab_pin.sym} 220 30 0 0 {name=l1 lab=VDDA}
 C {lab_pin.sym} 180 0 0 0 {name=l2 lab=PD}
 C {lab_pin.sym} 220 -30 0 0 {name=l3 lab=VDD}
 C {lab_pin.sym} 220 0 0 0 {name=l4 lab=VDD}
-C {sg13g2_pr/cap_cpara.sym} 400 0 0 0 {name=C1 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 400 -30 0 0 {name=l5 lab=VDDA}
-C {lab_pin.sym} 400 30 0 0 {name=l6 lab=VDD}
 C {iopin.sym} 50 -400 0 0 {name=p1 lab=VDD}
 C {ipin.sym} 50 -360 0 0 {name=p2 lab=PD}
 C {iopin.sym} 50 -320 0 0 {name=p3 lab=VDDA}
 T {W=130u L=0.13u, 52 fingers: 1.8 mV at 120 uA (tt), 0.78 uA off at ff_hot, 1.32 V} 280 -60 0 0 0.2 0.2 {}
-T {C1 wire from the switch to the VDDA strap, about 200 um} 440 40 0 0 0.2 0.2 {}
