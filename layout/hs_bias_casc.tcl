@@ -1,6 +1,7 @@
 # hs_bias_casc: self-biased mid-rail inverter giving VBC, with its MIM decoupling to VSS beside it
 # Run from the project root: magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/hs_bias_casc.tcl
 
+source layout/draw.tcl
 source layout/bias_common.tcl
 load hs_bias_casc
 
@@ -20,13 +21,8 @@ set x_n2 5.8
 # MP2's gate sits straight above MN2's, so that PDB crosses the channel in one line
 set x_p2 [expr {$x_n2 - 0.31}]
 
-# Rails: VSS tap below, VDD tap and bus above, n-well over the PMOS row
-rect metal1 0 0 $width 0.8
-tap p 0.35 [expr {$width - 0.35}] $y_vss
-tap n 0.35 [expr {$width - 0.35}] $y_vdd
-rect metal2 0 [expr {$y_vdd - 0.3}] $width [expr {$y_vdd + 0.7}]
-via1_row $y_vdd 0.6 [expr {$width - 0.6}]
-rect nwell 0 $y_p $width [expr {$y_vdd + 0.7}]
+# Rails
+rails $width $y_vss $y_p $y_vdd
 
 # MP1 sets the cascode gate voltage and mirrors nothing; it keeps its own size but the gate
 # orientation of MC in the slices (gate contact above, finger vertical).
@@ -81,9 +77,7 @@ hwire metal3 $y_pdb $x_pdb [expr {$width - 0.3}] 0.3
 lassign [decap c1 2 2 [expr {$width + 3.0}] 2.1] cap_x1 cap_y1 cap_x2 cap_y2
 
 # VBC up to the top-plate strap
-stack 2 6 $x_stack $y_vbc
-rect metal6 [expr {$x_stack - 0.9}] [expr {$y_vbc - 0.9}] [expr {$x_stack + 0.9}] [expr {$cap_y2 + 2.64}]
-rect metal6 [expr {$x_stack - 0.9}] [expr {$cap_y2 + 1.0}] $cap_x1 [expr {$cap_y2 + 2.64}]
+top_plate_riser $x_stack $y_vbc $cap_x1 $cap_y2
 
 # VSS to the bottom-plate strap
 stack 1 5 $x_vss_stack $y_vss

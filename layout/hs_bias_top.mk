@@ -3,7 +3,7 @@
 LAYOUT_GDS += build/gds/hs_bias_top.gds
 
 # Magic keeps running after a script error, so the GDS is removed first and checked after.
-build/gds/hs_bias_top.gds: layout/hs_bias_top.tcl layout/bias_common.tcl
+build/gds/hs_bias_top.gds: layout/hs_bias_top.tcl layout/draw.tcl layout/bias_common.tcl
 	@mkdir -p $(@D)
 	rm -f $@
 	$(MAGIC) layout/hs_bias_top.tcl < /dev/null > build/gds/hs_bias_top.log 2>&1

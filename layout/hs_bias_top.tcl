@@ -3,6 +3,7 @@
 
 set decap_units 4
 
+source layout/draw.tcl
 source layout/bias_common.tcl
 load hs_bias_top
 
@@ -23,13 +24,8 @@ set x_n3 10.76
 # MP2's gate sits straight above MN3's, so that PDB crosses the channel in one line
 set x_p2 [expr {$x_n3 - 0.31}]
 
-# Rails: VSS tap below, VDD tap and bus above, n-well over the PMOS row
-rect metal1 0 0 $width 0.8
-tap p 0.35 [expr {$width - 0.35}] $y_vss
-tap n 0.35 [expr {$width - 0.35}] $y_vdd
-rect metal2 0 [expr {$y_vdd - 0.3}] $width [expr {$y_vdd + 0.7}]
-via1_row $y_vdd 0.6 [expr {$width - 0.6}]
-rect nwell 0 $y_p $width [expr {$y_vdd + 0.7}]
+# Rails
+rails $width $y_vss $y_p $y_vdd
 
 # MP1 matches MT of the slices: 2 um fingers of 0.5 um, drawn with MT's generator settings and
 # gate orientation (gate strip below, fingers vertical), so that the mirror ratio holds.
@@ -89,9 +85,7 @@ set columns [expr {$decap_units / 2}]
 lassign [decap c1 $columns 2 [expr {$width + 3.0}] 2.1] cap_x1 cap_y1 cap_x2 cap_y2
 
 # VBP up to the top-plate strap
-stack 2 6 $x_stack $y_vbp
-rect metal6 [expr {$x_stack - 0.9}] [expr {$y_vbp - 0.9}] [expr {$x_stack + 0.9}] [expr {$cap_y2 + 2.64}]
-rect metal6 [expr {$x_stack - 0.9}] [expr {$cap_y2 + 1.0}] $cap_x1 [expr {$cap_y2 + 2.64}]
+top_plate_riser $x_stack $y_vbp $cap_x1 $cap_y2
 
 # VDD down to the bottom-plate strap
 stack 2 5 $x_vdd_stack [expr {$y_vdd + 0.2}]

@@ -3,7 +3,7 @@
 LAYOUT_GDS += build/gds/hs_header.gds
 
 # Magic keeps running after a script error, so the GDS is removed first and checked after.
-build/gds/hs_header.gds: layout/hs_header.tcl
+build/gds/hs_header.gds: layout/hs_header.tcl layout/draw.tcl
 	@mkdir -p $(@D)
 	rm -f $@
 	$(MAGIC) layout/hs_header.tcl < /dev/null > build/gds/hs_header.log 2>&1

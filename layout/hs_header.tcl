@@ -2,30 +2,7 @@
 # Run from the project root; writes build/gds/hs_header.gds.
 
 drc off
-units microns
-snap internal
-
-proc rect {layer x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    paint $layer
-}
-
-proc via1 {x y} {
-    rect m1 [expr {$x - 0.13}] [expr {$y - 0.15}] [expr {$x + 0.13}] [expr {$y + 0.15}]
-    rect m2 [expr {$x - 0.13}] [expr {$y - 0.15}] [expr {$x + 0.13}] [expr {$y + 0.15}]
-    rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-
-proc port_label {name layer x y} {
-    box values $x $y $x $y
-    label $name c $layer
-}
-
-proc pin {inst name} {
-    findlabel $inst/$name
-    set b [box values]
-    return [list [lindex $b 0] [lindex $b 1]]
-}
+source layout/draw.tcl
 
 # Layout grid
 # The generator's device is 3.18 um tall with its gate strip at the top (y 2.95 to 3.11) and
@@ -41,11 +18,8 @@ set bus_width 2.0
 load hs_header
 
 # Switch
-box values $x_device 0 $x_device 0
-magic::gencell sg13g2::sg13_lv_pmos mp w 2.5 l 0.13 nf $fingers guard 0 conn_gates 1 topc 1 botc 0 viagate 0
-select cell mp
-lassign [box values] device_x1 device_y1 device_x2 device_y2
-select clear
+device sg13_lv_pmos mp $x_device 0 w 2.5 l 0.13 nf $fingers guard 0 conn_gates 1 topc 1 botc 0 viagate 0
+lassign [instbox mp] device_x1 device_y1 device_x2 device_y2
 set x_first [lindex [pin mp D0] 0]
 set pitch [expr {[lindex [pin mp S1] 0] - $x_first}]
 set x_last [expr {$x_first + $fingers * $pitch}]
@@ -59,9 +33,7 @@ rect m2 $device_x1 $vdda_y1 $device_x2 $vdda_y2
 
 # N-well tap under the VDD columns
 rect nwell $device_x1 0 $device_x2 $y_well_top
-rect nsd [expr {$x_first - 0.2}] [expr {$y_tap - 0.3}] [expr {$x_last + 0.2}] [expr {$y_tap + 0.3}]
-rect m1 [expr {$x_first - 0.2}] [expr {$y_tap - 0.25}] [expr {$x_last + 0.2}] [expr {$y_tap + 0.25}]
-rect nsc [expr {$x_first - 0.05}] [expr {$y_tap - 0.13}] [expr {$x_last + 0.05}] [expr {$y_tap + 0.13}]
+tap n [expr {$x_first - 0.2}] [expr {$x_last + 0.2}] $y_tap
 
 # Columns: even ones up across the gate strip and the tap to VDD, odd ones down to VDDA
 for {set k 0} {$k <= $fingers} {incr k} {
@@ -78,9 +50,9 @@ for {set k 0} {$k <= $fingers} {incr k} {
 rect m1 0 [expr {$y_gate - 0.08}] [expr {$x_first + 0.1}] [expr {$y_gate + 0.08}]
 
 # Ports
-port_label VDD m2 [expr {$device_x1 + 0.5}] [expr {$vdd_y1 + 1.0}]
-port_label VDDA m2 [expr {$device_x1 + 0.5}] [expr {$vdda_y1 + 1.0}]
-port_label PD m1 0.1 $y_gate
+port_label VDD m2 [expr {$device_x1 + 0.5}] [expr {$vdd_y1 + 1.0}] 0
+port_label VDDA m2 [expr {$device_x1 + 0.5}] [expr {$vdda_y1 + 1.0}] 0
+port_label PD m1 0.1 $y_gate 0
 
 select top cell
 puts "hs_header: [box values] um"

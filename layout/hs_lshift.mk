@@ -3,7 +3,7 @@
 LAYOUT_GDS += build/gds/hs_lshift.gds
 
 # Magic keeps running after a script error, so the GDS is removed first and checked after.
-build/gds/hs_lshift.gds: layout/hs_lshift.tcl
+build/gds/hs_lshift.gds: layout/hs_lshift.tcl layout/draw.tcl
 	@mkdir -p $(@D)
 	rm -f $@
 	$(MAGIC) layout/hs_lshift.tcl < /dev/null > build/gds/hs_lshift.log 2>&1

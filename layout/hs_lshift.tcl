@@ -1,49 +1,7 @@
 # hs_lshift: cross-coupled level shifter, NMOS pair over the VSS tap, PMOS pair under the VDDA tap
 # Run from the project root: magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/hs_lshift.tcl
 
-units microns
-snap internal
-
-# Drawing helpers, all in microns
-
-proc rect {layer x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    paint $layer
-}
-
-proc via1 {x y} {
-    rect m1 [expr {$x - 0.13}] [expr {$y - 0.15}] [expr {$x + 0.13}] [expr {$y + 0.15}]
-    rect m2 [expr {$x - 0.13}] [expr {$y - 0.15}] [expr {$x + 0.13}] [expr {$y + 0.15}]
-    rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-
-proc vwire {layer x y1 y2 {width 0.26}} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {$x - $half}] [expr {min($y1, $y2) - $half}] [expr {$x + $half}] [expr {max($y1, $y2) + $half}]
-}
-
-proc hwire {layer y x1 x2 {width 0.2}} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {min($x1, $x2) - $half}] [expr {$y - $half}] [expr {max($x1, $x2) + $half}] [expr {$y + $half}]
-}
-
-proc tap {kind x1 x2 y} {
-    if {$kind eq "n"} {set diff nsd; set cont nsc} else {set diff psd; set cont psc}
-    rect $diff $x1 [expr {$y - 0.3}] $x2 [expr {$y + 0.3}]
-    rect $cont [expr {$x1 + 0.15}] [expr {$y - 0.13}] [expr {$x2 - 0.15}] [expr {$y + 0.13}]
-}
-
-# Kit device with its bounding box's lower left corner at (x, y)
-proc device {type inst x y args} {
-    box values $x $y $x $y
-    magic::gencell sg13g2::$type $inst {*}$args
-}
-
-proc port_label {name layer x y} {
-    rect $layer [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    box values $x $y $x $y
-    label $name c $layer
-}
+source layout/draw.tcl
 
 # Layout grid
 # Both halves mirror about x_centre: the drains face each other at x_left and x_right, the sources

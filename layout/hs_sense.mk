@@ -2,7 +2,7 @@
 
 LAYOUT_GDS += build/gds/hs_sense.gds
 
-build/gds/hs_sense.gds: layout/hs_sense.tcl layout/add_extblock.py
+build/gds/hs_sense.gds: layout/hs_sense.tcl layout/draw.tcl layout/add_extblock.py
 	@mkdir -p $(@D)
 	rm -f $@
 	$(MAGIC) layout/hs_sense.tcl < /dev/null > build/gds/hs_sense.log 2>&1

@@ -2,60 +2,19 @@
 # Run from the project root; writes build/gds/hs_sense.gds.
 
 drc off
-snap internal
-
-proc um {value} { return [format %.3fum [expr {round($value * 200.0) / 200.0}]] }
-
-proc rect {layer x1 y1 x2 y2} {
-    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-# Via with its landing pads, longer along dir (h or v) to give the end-cap enclosure
-proc via {number x y {dir v}} {
-    set lower [expr {$number == 5 ? "metal5" : "metal$number"}]
-    set upper [expr {$number == 5 ? "metal6" : "metal[expr {$number + 1}]"}]
-    if {$number == 5} {
-        rect $lower [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$y + 0.8}]
-        rect $upper [expr {$x - 0.9}] [expr {$y - 0.9}] [expr {$x + 0.9}] [expr {$y + 0.9}]
-        rect via5 [expr {$x - 0.65}] [expr {$y - 0.65}] [expr {$x + 0.65}] [expr {$y + 0.65}]
-        return
-    }
-    set a [expr {$dir eq "v" ? 0.13 : 0.18}]
-    set b [expr {$dir eq "v" ? 0.18 : 0.13}]
-    if {$number > 1} { set a 0.2; set b 0.2 }
-    rect $lower [expr {$x - $a}] [expr {$y - $b}] [expr {$x + $a}] [expr {$y + $b}]
-    # Metal2 and above need 0.144 um2 even where the pad stands alone
-    rect $upper [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect via$number [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-proc stack {from to x y {dir v}} {
-    for {set n $from} {$n < $to} {incr n} { via $n $x $y $dir }
-}
-
-# Place a cell with its own origin at (x, y)
-proc place {cell x y {orientation ""}} {
-    box [um $x] [um $y] [um $x] [um $y]
-    if {$orientation eq ""} { getcell $cell child 0 0 } else { getcell $cell $orientation child 0 0 }
-}
-
-proc port_label {text layer x y} {
-    box [um $x] [um $y] [um $x] [um $y]
-    label $text c $layer
-}
+source layout/draw.tcl
 
 # Kit devices, one generated cell each, placed by their own origins
-proc device {name type args} {
+proc device_cell {name type args} {
     load $name -force
     box 0 0 0 0
     magic::gencell sg13g2::$type ${name}_0 {*}$args
     set ::device($name) [lindex [cellname list children $name] 0]
 }
 
-device long_p sg13_lv_pmos w 0.53 l 1.68 nf 1 topc 0 botc 1 viasrc 0 viadrn 0 viagate 0
-device short_p sg13_lv_pmos w 0.15 l 0.13 nf 1 topc 0 botc 1 viasrc 0 viadrn 0 viagate 0
-device long_n sg13_lv_nmos w 0.265 l 1.68 nf 1 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0
+device_cell long_p sg13_lv_pmos w 0.53 l 1.68 nf 1 topc 0 botc 1 viasrc 0 viadrn 0 viagate 0
+device_cell short_p sg13_lv_pmos w 0.15 l 0.13 nf 1 topc 0 botc 1 viasrc 0 viadrn 0 viagate 0
+device_cell long_n sg13_lv_nmos w 0.265 l 1.68 nf 1 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0
 
 # The generator centres the channel and so rounds W = 0.265 up to 0.27; trim 5 nm off the channel's far edge.
 load $device(long_n)
@@ -64,7 +23,7 @@ erase nmos
 paint poly
 box -0.91um -0.23um 0.91um -0.225um
 erase ndiff
-device short_n sg13_lv_nmos w 0.5 l 0.13 nf 1 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0
+device_cell short_n sg13_lv_nmos w 0.5 l 0.13 nf 1 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0
 
 # Ring halves
 # Every half has a PMOS and an NMOS column; column 2 is mirrored, so its drains face outward.
@@ -99,7 +58,7 @@ proc column_one {} {
     place $::device(long_p) $c1 $yp
     place $::device(long_n) $c1 $yn
     gate_link $c1 1.8
-    via 1 [expr {$c1 - 1.03}] [expr {$yp + 0.095}]
+    via 1 [expr {$c1 - 1.03}] [expr {$yp + 0.095}] v
     via 1 [expr {$c1 - 1.13}] [expr {$yn - 0.095}] h
     rect metal2 [expr {$c1 - 1.20}] [expr {$yn - 0.095}] [expr {$c1 - 0.93}] [expr {$yp + 0.095}]
     rect metal1 [expr {$c1 + 0.9}] [expr {$yp - 0.1}] [expr {$c1 + 1.16}] 4.6
@@ -112,19 +71,19 @@ place $::device(short_p) $c2 $yp h
 place $::device(short_n) $c2 $yn h
 gate_link $c2 1.9
 # nand: column 1 drains to the short PMOS drain
-via 1 [expr {$c2 + 0.285}] [expr {$yp + 0.21}]
+via 1 [expr {$c2 + 0.285}] [expr {$yp + 0.21}] v
 rect metal2 [expr {$c1 - 1.20}] [expr {$yp + 0.05}] [expr {$c2 + 0.415}] [expr {$yp + 0.30}]
 # stack: long NMOS source to the short NMOS drain
 via 1 [expr {$c1 + 1.13}] [expr {$yn - 0.095}] h
-via 1 [expr {$c2 + 0.255}] [expr {$yn - 0.095}]
+via 1 [expr {$c2 + 0.255}] [expr {$yn - 0.095}] v
 rect metal2 [expr {$c1 + 0.97}] [expr {$yn - 0.22}] [expr {$c2 + 0.385}] [expr {$yn + 0.03}]
 # sources
 rect metal1 [expr {$c2 - 0.415}] [expr {$yp + 0.055}] [expr {$c2 - 0.155}] 4.6
 rect metal1 [expr {$c2 - 0.385}] 0.4 [expr {$c2 - 0.125}] [expr {$yn + 0.085}]
 # pins: nand, OUT, EN, stack
 via 2 [expr {$c1 - 1.065}] $ymid
-stack 1 3 $c1 $ymid
-stack 1 3 $c2 $ymid
+stack 1 3 $c1 $ymid v
+stack 1 3 $c2 $ymid v
 set stack_x 4.28
 via 2 $stack_x [expr {$yn - 0.095}]
 
@@ -134,11 +93,11 @@ column_one
 place $::device(long_p) $c2 $yp h
 place $::device(long_n) $c2 $yn h
 gate_link $c2 1.8
-via 1 [expr {$c2 + 1.03}] [expr {$yp + 0.095}]
+via 1 [expr {$c2 + 1.03}] [expr {$yp + 0.095}] v
 via 1 [expr {$c2 + 1.13}] [expr {$yn - 0.095}] h
 rect metal2 [expr {$c2 + 0.93}] [expr {$yn - 0.095}] [expr {$c2 + 1.20}] [expr {$yp + 0.095}]
 # OUTB: column 1 drains to the column 2 gates
-via 1 $c2 1.9
+via 1 $c2 1.9 v
 rect metal2 [expr {$c1 - 1.20}] 1.77 [expr {$c2 + 0.13}] 2.03
 # sources
 rect metal1 [expr {$c1 + 0.93}] 0.4 [expr {$c1 + 1.19}] [expr {$yn - 0.015}]
@@ -146,7 +105,7 @@ rect metal1 [expr {$c2 - 1.16}] [expr {$yp - 0.1}] [expr {$c2 - 0.9}] 4.6
 rect metal1 [expr {$c2 - 1.19}] 0.4 [expr {$c2 - 0.93}] [expr {$yn - 0.015}]
 # pins: OUTB, nand, OUT
 via 2 [expr {$c1 - 1.065}] $ymid
-stack 1 3 $c1 $ymid
+stack 1 3 $c1 $ymid v
 via 2 [expr {$c2 + 1.065}] $ymid
 
 # End dummies of the counted rows: every terminal on its own rail
@@ -205,7 +164,7 @@ proc track {row k x1 x2} {
 }
 
 # Pin stub from the half's via down to its track
-proc pin {row x ystart k} {
+proc pin_stub {row x ystart k} {
     rect metal3 [expr {$x - 0.13}] [expr {[track_y $row $k] - 0.2}] [expr {$x + 0.13}] [expr {$ystart + 0.18}]
     via 2 $x [track_y $row $k]
 }
@@ -217,16 +176,16 @@ for {set row 0} {$row < $rows} {incr row} {
     set y $row_y($row)
     if {$row == $lower} {
         rect metal1 [expr {$vss_x - 0.4}] [expr {$y + 4.8}] $array_right [expr {$y + 5.4}]
-        stack 1 4 $vss_x [expr {$y + 5.1}]
+        stack 1 4 $vss_x [expr {$y + 5.1}] v
         continue
     }
     rect metal1 [expr {$vss_x - 0.4}] $y $array_right [expr {$y + 0.6}]
-    stack 1 4 $vss_x [expr {$y + 0.3}]
+    stack 1 4 $vss_x [expr {$y + 0.3}] v
     if {$row == $upper} { continue }
 
     # bank row
     rect metal1 [expr {$vaes_x - 0.4}] [expr {$y + 4.5}] $array_right [expr {$y + 5.1}]
-    stack 1 4 $vaes_x [expr {$y + 4.8}]
+    stack 1 4 $vaes_x [expr {$y + 4.8}] v
     foreach k {0 1 2 3 4} { track $row $k [expr {[dict get $bus_x stack] - 0.15}] $array_right }
     foreach {name k} {run 0 nand 1 out 2 outb 3 stack 4} {
         via 2 [dict get $bus_x $name] [track_y $row $k]
@@ -237,12 +196,12 @@ for {set row 0} {$row < $rows} {incr row} {
             place half_x $x $y
             foreach {name k} {nand 1 out 2 en 0 stack 4} {
                 set ystart [expr {$name eq "stack" ? $y + $yn - 0.095 : $y + $ymid}]
-                pin $row [expr {$x + $c1 + [dict get $x_pins $name]}] $ystart $k
+                pin_stub $row [expr {$x + $c1 + [dict get $x_pins $name]}] $ystart $k
             }
         } else {
             place half_y $x $y
             foreach {name k} {outb 3 nand 1 out 2} {
-                pin $row [expr {$x + $c1 + [dict get $y_pins $name]}] [expr {$y + $ymid}] $k
+                pin_stub $row [expr {$x + $c1 + [dict get $y_pins $name]}] [expr {$y + $ymid}] $k
             }
         }
     }
@@ -303,14 +262,14 @@ proc tap_strip {y first last mirrored riser rail} {
     set x1 [expr {$first * $slot_width + ($mirrored ? 1.5 : 0.2)}]
     set x2 [expr {$last * $slot_width + ($mirrored ? 8.3 : 7.0)}]
     rect metal1 $x1 $y $x2 [expr {$y + 0.6}]
-    stack 1 3 $riser [expr {$y + 0.3}]
+    stack 1 3 $riser [expr {$y + 0.3}] v
     rect metal3 [expr {$riser - 0.15}] [expr {min($y + 0.3, $rail) - 0.15}] [expr {$riser + 0.15}] [expr {max($y + 0.3, $rail) + 0.15}]
     via 3 $riser $rail
 }
 
 foreach {y last} [list [expr {$y6 + 4.5}] 2.5 [expr {$y5 + 0.3}] 1.5] {
     rect metal1 [expr {$vaes_x - 0.4}] $y [expr {$last * $slot_width + 7.0}] [expr {$y + 0.6}]
-    stack 1 4 $vaes_x [expr {$y + 0.3}]
+    stack 1 4 $vaes_x [expr {$y + 0.3}] v
 }
 set y [expr {$y6 + 4.5}]
 tap_strip $y 3.5 3.5 0 $riser(vref) $rail_y(vref)
@@ -411,13 +370,13 @@ set wall_x {}
 foreach offset {-12.1 -4.9 4.9 12.1} { lappend wall_x [expr {4 * $slot_width + $offset}] }
 foreach x $wall_x {
     rect metal2 [expr {$x - 0.13}] [expr {$y5 + 5.1}] [expr {$x + 0.13}] [expr {$y6 + 0.3}]
-    via 1 $x [expr {$y5 + 5.1}]
-    via 1 $x [expr {$y6 + 0.3}]
+    via 1 $x [expr {$y5 + 5.1}] v
+    via 1 $x [expr {$y6 + 0.3}] v
     foreach k {2 5} { stack 2 5 $x [line_y $k] }
 }
 foreach x [list [expr {3.5 * $slot_width}] [expr {4.5 * $slot_width}]] {
     foreach {rail y1 y2} [list [expr {$y6 + 0.3}] [expr {$y6 + 0.1}] [expr {$y6 + 5.2}] [expr {$y5 + 5.1}] [expr {$y5 + 0.2}] [expr {$y5 + 5.3}]] {
-        stack 1 3 $x $rail
+        stack 1 3 $x $rail v
         rect metal2 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
         rect metal3 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
     }
@@ -429,10 +388,10 @@ foreach k {2 5} {
 
 # Ring outputs, labelled on their lines and on the inverter halves' OUTB pads
 foreach {ring name} {A BLEED B REF C DIV} {
-    port_label OUT_$name metal5 $line_x($ring,out) [line_y [expr {$ring eq "A" ? 0 : $ring eq "B" ? 4 : 7}]]
+    port_label OUT_$name metal5 $line_x($ring,out) [line_y [expr {$ring eq "A" ? 0 : $ring eq "B" ? 4 : 7}]] 0
     set outb_x [half_pin {*}$y_half($ring) 0.935]
     rect metal3 [expr {$outb_x - 0.2}] [expr {$bottom_pin - 0.2}] [expr {$outb_x + 0.2}] [expr {$bottom_pin + 0.2}]
-    port_label OUTB_$name metal3 $outb_x $bottom_pin
+    port_label OUTB_$name metal3 $outb_x $bottom_pin 0
 }
 
 # Bank buses and supply trunks
@@ -441,10 +400,10 @@ foreach {name x} $bus_x {
     if {$name ne "run"} { set top [track_y [expr {$rows - 1}] [lsearch {run nand out outb stack} $name]] }
     rect metal3 [expr {$x - 0.15}] [expr {[track_y 0 4] - 0.2}] [expr {$x + 0.15}] [expr {$top + 0.2}]
 }
-port_label RUN metal3 [dict get $bus_x run] [expr {[track_y 0 4] - 0.05}]
+port_label RUN metal3 [dict get $bus_x run] [expr {[track_y 0 4] - 0.05}] 0
 set vss_bottom [expr {$array_bottom - 3.0}]
 rect metal4 [expr {$vaes_x - 0.4}] [expr {$array_bottom + 0.5}] [expr {$vaes_x + 0.4}] [expr {$row_y([expr {$rows - 1}]) + 5.1}]
-port_label VAES metal4 $vaes_x [expr {$array_bottom + 1.0}]
+port_label VAES metal4 $vaes_x [expr {$array_bottom + 1.0}] 0
 
 # Divider
 # Unit rppd segments in one row: dummies at both ends, R1 (VDDA to VDIV) at every fourth place, R2 between.
@@ -504,7 +463,7 @@ for {set i 0} {$i < [llength $r1_slots] - 1} {incr i} {
 # VSS strap under the divider: end of R2 and both dummies
 set strap_y [expr {[head_y b] - 3.0}]
 rect metal1 [expr {$vss_x - 0.4}] [expr {$strap_y - 0.3}] [head_x 14] [expr {$strap_y + 0.3}]
-stack 1 4 $vss_x $strap_y
+stack 1 4 $vss_x $strap_y v
 rect metal1 [expr {[head_x 13] - 0.13}] $strap_y [expr {[head_x 13] + 0.13}] [head_y b]
 foreach slot {0 14} {
     rect metal1 [expr {[head_x $slot] - 0.98}] $strap_y [expr {[head_x $slot] + 0.98}] [expr {[head_y t] + 0.145}]
@@ -515,7 +474,7 @@ rect metal4 [expr {$vss_x - 0.4}] $vss_bottom [expr {$vss_x + 0.4}] [expr {$stra
 set vdda_y [expr {[head_y t] + 2.5}]
 stack 1 3 [head_x 3] [head_y t] h
 rect metal3 [expr {[head_x 3] - 0.5}] [head_y t] [expr {[head_x 3] + 0.5}] [expr {$vdda_y + 0.5}]
-port_label VDDA metal3 [head_x 3] $vdda_y
+port_label VDDA metal3 [head_x 3] $vdda_y 0
 
 # VDIV: end of R1 and start of R2 on a Metal3 track under the divider, out to the Metal4 riser
 set vdiv_y [expr {[head_y b] - 2.0}]
@@ -566,7 +525,7 @@ set side_x [expr {$cap_x + 43.0}]
 rect metal5 [expr {$cap_x + 21.4}] [expr {$vref_cap_y - 44.2}] [expr {$side_x + 1.0}] [expr {$vref_cap_y - 42.6}]
 rect metal5 [expr {$cap_x + 21.4}] [expr {$vdiv_cap_y - 44.2}] [expr {$side_x + 1.0}] [expr {$vdiv_cap_y - 42.6}]
 rect metal5 $side_x [expr {$vref_cap_y - 44.2}] [expr {$side_x + 1.0}] [expr {$vdiv_cap_y - 42.6}]
-port_label VSS metal4 $vss_x [expr {$bus_y}]
+port_label VSS metal4 $vss_x [expr {$bus_y}] 0
 
 # VREF: up to TopMetal1 beside the lower capacitor, over to its top strap
 via 4 $vref_x $rail_y(vref)
@@ -574,7 +533,7 @@ via 5 $vref_x $rail_y(vref)
 set strap_top [expr {$vref_cap_y + 42.5}]
 rect metal6 [expr {$vref_x - 0.9}] [expr {$rail_y(vref) - 0.9}] [expr {$vref_x + 0.9}] [expr {$strap_top + 1.64}]
 rect metal6 [expr {$vref_x - 0.9}] $strap_top [expr {$cap_x - 21.0}] [expr {$strap_top + 1.64}]
-port_label VREF metal6 $vref_x [expr {$strap_top + 0.8}]
+port_label VREF metal6 $vref_x [expr {$strap_top + 0.8}] 0
 
 # VDIV: the riser continues to the upper capacitor's top strap
 set strap_top [expr {$vdiv_cap_y + 42.5}]

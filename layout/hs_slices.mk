@@ -3,7 +3,7 @@
 LAYOUT_GDS += build/gds/hs_slices.gds
 
 # Magic keeps running after a script error, so the GDS is removed first and checked after.
-build/gds/hs_slices.gds: layout/hs_slices.tcl
+build/gds/hs_slices.gds: layout/hs_slices.tcl layout/draw.tcl
 	@mkdir -p $(@D)
 	rm -f $@
 	$(MAGIC) layout/hs_slices.tcl < /dev/null > build/gds/hs_slices.log 2>&1

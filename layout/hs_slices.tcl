@@ -1,21 +1,9 @@
 # hs_slices: 32 unit slices and the half-weight slice in one row, with dummy columns at both ends
 # Run from the project root: magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/hs_slices.tcl
 
-units microns
-snap internal
+source layout/draw.tcl
 
-# Drawing helpers, all in microns
-
-proc rect {layer x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    paint $layer
-}
-
-proc via1 {x y} {
-    rect m1 [expr {$x - 0.13}] [expr {$y - 0.15}] [expr {$x + 0.13}] [expr {$y + 0.15}]
-    rect m2 [expr {$x - 0.13}] [expr {$y - 0.15}] [expr {$x + 0.13}] [expr {$y + 0.15}]
-    rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
+# Slice vias and wires
 
 proc via2 {x y} {
     rect m2 [expr {$x - 0.15}] [expr {$y - 0.2}] [expr {$x + 0.15}] [expr {$y + 0.2}]
@@ -30,12 +18,6 @@ proc stack13 {x y} {
     via2 $x $y
 }
 
-# Vertical and horizontal wires centred on a line, with square ends half a width past both points
-proc vwire {layer x y1 y2 {width 0.26}} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {$x - $half}] [expr {min($y1, $y2) - $half}] [expr {$x + $half}] [expr {max($y1, $y2) + $half}]
-}
-
 # Extension of a device's finger column from its centre at y to y_end, square at y_end only
 proc column_wire {layer x y y_end {width 0.26}} {
     set half [expr {$width / 2.0}]
@@ -44,53 +26,6 @@ proc column_wire {layer x y y_end {width 0.26}} {
     } else {
         rect $layer [expr {$x - $half}] $y [expr {$x + $half}] [expr {$y_end + $half}]
     }
-}
-
-proc hwire {layer y x1 x2 {width 0.2}} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {min($x1, $x2) - $half}] [expr {$y - $half}] [expr {max($x1, $x2) + $half}] [expr {$y + $half}]
-}
-
-# Row of via1 cuts along a tap strip, kept clear of the cell edges
-proc via1_row {y x1 x2} {
-    for {set x $x1} {$x + 0.2 <= $x2} {set x [expr {$x + 0.5}]} {
-        rect via1 $x [expr {$y - 0.1}] [expr {$x + 0.2}] [expr {$y + 0.1}]
-    }
-}
-
-# N-well or substrate tap strip: diffusion, one row of contacts and metal1
-proc tap {kind x1 x2 y} {
-    if {$kind eq "n"} {set diff nsd; set cont nsc} else {set diff psd; set cont psc}
-    rect $diff $x1 [expr {$y - 0.3}] $x2 [expr {$y + 0.3}]
-    rect m1 $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
-    rect $cont [expr {$x1 + 0.15}] [expr {$y - 0.13}] [expr {$x2 - 0.15}] [expr {$y + 0.13}]
-}
-
-# Kit device with its bounding box's lower left corner at (x, y)
-proc device {type inst x y args} {
-    box values $x $y $x $y
-    magic::gencell sg13g2::$type $inst {*}$args
-}
-
-# Centre of a label of a placed device
-proc pin {inst name} {
-    findlabel $inst/$name
-    set b [box values]
-    return [list [lindex $b 0] [lindex $b 1]]
-}
-
-# Port label on a small piece of metal of the current cell
-proc port_label {name layer x y} {
-    rect $layer [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    box values $x $y $x $y
-    label $name c $layer
-}
-
-proc instbox {inst} {
-    select cell $inst
-    set b [box values]
-    select clear
-    return $b
 }
 
 # Layout grid
@@ -320,21 +255,17 @@ dummy hs_slice_dummy
 # Top: dummy, 32 unit slices, the half slice, dummy
 
 load hs_slices
-proc place {cell x} {
-    box values $x 0 $x 0
-    getcell $cell child 0 0 parent $x 0
-}
-place hs_slice_dummy 0
+place hs_slice_dummy 0 0
 set x $dummy_width
 for {set i 0} {$i < 32} {incr i} {
-    place hs_slice $x
+    place hs_slice $x 0
     set en_x($i) [expr {$x + $x_en}]
     set x [expr {$x + $slice_width}]
 }
-place hs_slice_half $x
+place hs_slice_half $x 0
 set en_x(32) [expr {$x + $x_en}]
 set x [expr {$x + $slice_width}]
-place hs_slice_dummy $x
+place hs_slice_dummy $x 0
 
 # Port labels on metal
 foreach {name layer y} [list VDD m2 [expr {$y_vdd_tap + 0.2}] VSS m1 0.4 VBP m3 $y_vbp \

@@ -3,7 +3,7 @@
 LAYOUT_GDS += build/gds/hs_vaes_cap.gds
 
 # Magic keeps running after a script error, so the GDS is removed first and checked after.
-build/gds/hs_vaes_cap.gds: layout/hs_vaes_cap.tcl
+build/gds/hs_vaes_cap.gds: layout/hs_vaes_cap.tcl layout/draw.tcl
 	@mkdir -p $(@D)
 	rm -f $@
 	$(MAGIC) layout/hs_vaes_cap.tcl < /dev/null > build/gds/hs_vaes_cap.log 2>&1

@@ -6,18 +6,7 @@ set columns 10
 set rows 8
 
 drc off
-units microns
-snap internal
-
-proc rect {layer x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    paint $layer
-}
-
-proc port_label {name layer x y} {
-    box values $x $y $x $y
-    label $name c $layer
-}
+source layout/draw.tcl
 
 # Metal1 to Metal5 over a stretch of the ring, the cuts filled in by Magic
 proc via_stack {x1 y1 x2 y2} {
@@ -33,8 +22,7 @@ proc via_stack {x1 y1 x2 y2} {
 # Plates are joined down each column by the generator; the columns are joined by the straps below.
 # lmax and wmax are raised from the generator's 30 um to the kit's 75 um.
 load hs_vaes_cap
-box values 0 0 0 0
-magic::gencell sg13g2::cap_cmim array w 50 l 50 lmax 75 wmax 75 nx $columns ny $rows
+device cap_cmim array 0 0 w 50 l 50 lmax 75 wmax 75 nx $columns ny $rows
 select cell array
 move to 5 12
 lassign [box values] array_x1 array_y1 array_x2 array_y2
@@ -90,8 +78,8 @@ for {set column 0} {$column < $columns} {incr column} {
 }
 
 # Ports
-port_label VAES m6 [expr {$array_x1 + 2.5}] [expr {($vaes_y1 + $vaes_y2) / 2.0}]
-port_label VSS m5 [expr {$array_x1 + 2.5}] [expr {$vss_y1 + 0.5}]
+port_label VAES m6 [expr {$array_x1 + 2.5}] [expr {($vaes_y1 + $vaes_y2) / 2.0}] 0
+port_label VSS m5 [expr {$array_x1 + 2.5}] [expr {$vss_y1 + 0.5}] 0
 
 select top cell
 puts "hs_vaes_cap: [box values] um, $columns x $rows units"
