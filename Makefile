@@ -23,10 +23,19 @@ MAGIC ?= magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/
 PYTHON_EXE ?= python3
 include $(wildcard layout/*.mk)
 
+# Kit cells that the decks place around the analog blocks, extracted from the kit's own layout
+# through the project configuration, with the cell's own entry emptied for the extraction
+KIT_CELLS := sg13g2_inv_1 sg13g2_buf_1 sg13g2_buf_4 sg13g2_nand2b_1
+KIT_PEX := $(patsubst %,build/pex/%.spice,$(KIT_CELLS))
+build/pex/sg13g2_%.spice: signoff/haulshield.toml
+	@mkdir -p $(@D)
+	signoff extract -D sg13g2_$*= signoff/haulshield.toml sg13g2_$* > build/pex/sg13g2_$*.log 2>&1 || { cat build/pex/sg13g2_$*.log; exit 1; }
+	cp build/extracted/sg13g2_$*.spice $@
+
 # Drawn blocks: each layout/CELL.mk adds its GDS to LAYOUT_GDS. Magic's extraction of each, through
 # signoff extract (which also runs the LVS match), is cut down to one device a transistor.
 PEX := $(patsubst build/gds/%.gds,build/pex/%.spice,$(LAYOUT_GDS))
-layouts: $(LAYOUT_GDS) $(PEX)
+layouts: $(LAYOUT_GDS) $(PEX) $(KIT_PEX)
 
 # The block's own configuration names this netlist through its [vars] entry extracted, which the
 # extraction that makes it takes away.

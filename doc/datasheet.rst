@@ -11,8 +11,8 @@ lowers VDD far enough to push them out of saturation.
 
 Figures below name the run that made them and say whether they come from the extracted layout or
 the schematic. They are simulated in ngspice 45 with the kit's models, the controller in Icarus
-through d_cosim. The slice array and the sensing core are drawn, and every whole-macro bench
-simulates their extracted netlists (see Layout). ngspice integrates with the trapezoidal rule at
+through d_cosim. Every analog leaf is drawn, and every whole-macro bench simulates their extracted
+netlists, with the kit cells around them extracted from the kit's own layout (see Layout). ngspice integrates with the trapezoidal rule at
 reltol 1e-3 with steps of at most 0.5 ns (doc/numerics.rst).
 
 The records of the loop (loop_grid, supply_end_*, wake_1v32_tt, load_step_*, load_stop_ss_cold,
@@ -246,6 +246,46 @@ error there is +3.2 to +3.4 counts, beyond the deadband, so the loop would step 
 the samples whose count error lies inside the deadband reach at most 0.784 V. A sweep that finds
 each sample's own highest resting code is still to be built (signoff/pending).
 
+Slice saturation
+----------------
+
+Both devices of every slice must stay in saturation across the band, or the array's output
+resistance collapses and the attenuation with it. The saturation bench (bench/saturation.sp, row
+``slice_saturation``) takes the operating point of a unit slice on both extracted bias generators
+with V_AES held at 0.68 and 0.80 V, and reads Vds - Vdsat of MT and MC from the PSP model's own
+saturation voltage. The smallest margin (CI run) is on MC at ff_hot and 0.80 V, where VBC is highest,
+and on MT at ss_cold and 0.80 V, where VDD is lowest:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - MT at 0.68 / 0.80 V
+     - MC at 0.68 / 0.80 V
+   * - tt, 1.20 V
+     - 60.3 / 57.3 mV
+     - 163.6 / 45.1 mV
+   * - ss_cold, 1.14 V
+     - 30.1 / 27.8 mV
+     - 187.0 / 68.3 mV
+   * - ff_hot, 1.32 V
+     - 110.9 / 107.2 mV
+     - 140.6 / 22.4 mV
+
+The unit slice stands for the array, because every slice sits at the same bias. A VBC that sags
+(the planted fault ``bias_casc_low`` puts it at 0.19 V) drives MC 123 to 234 mV into triode, while
+the attenuation still reads about 47 dB, so this row and not the attenuation rows guards the
+cascode bias.
+
+Power-down
+----------
+
+In power-down the slices, bias generators and rings are off and the header opens VDDA. Every
+current of the VDDA domain (controller, level shifters, ring enables) must pass the header, so the
+powerdown bench (bench/powerdown_bound.sp) holds VDDA at 0 V, where the header leaks the most, and
+reads an upper bound of the macro's current. ``make powerdown_controller`` runs the same stimulus
+with hs_ctrl on its 11,040 kit-cell transistors behind the header (doc/records/powerdown_controller_ff_hot.txt).
+
 Crossed corners
 ---------------
 
@@ -339,7 +379,7 @@ Blocks
      - PMOS 130u/0.13u in 52 fingers
      - 1.8 mV at 120 uA (tt); 0.78 uA off at ff_hot
    * - hs_ctrl
-     - SystemVerilog, 788 kit cells after synthesis, 8,372 transistors
+     - SystemVerilog, 11,040 transistors after synthesis on the kit's cells
      - see the controller section
 
 The block figures come from characterization decks of the schematic netlists run by hand at each
@@ -348,10 +388,12 @@ corner while the blocks were sized; the testbench figures in the README come fro
 Layout
 ------
 
-Both drawn blocks are written by short Magic Tcl scripts on the kit's device generators
-(layout/hs_slices.tcl, layout/hs_sense.tcl). `make` writes their GDS into build/gds and their
-extracted netlists into build/pex. Each is DRC clean in the kit's KLayout deck and matches its
-schematic in LVS, both through signoff (signoff/hs_slices.toml, signoff/hs_sense.toml).
+Every analog leaf is written by a short Magic Tcl script on the kit's device generators
+(layout/CELL.tcl). `make` writes their GDS into build/gds and their extracted netlists into
+build/pex. Each has its own configuration of kind analog (signoff/CELL.toml), which checks DRC in
+the kit's KLayout deck, matches the layout against its schematic in LVS and simulates the block's
+locked row on its extracted netlist. All pass except one recommended rule on the V_AES capacitor
+(below).
 
 .. image:: hs_slices_layout.png
    :alt: the slice array, whole and its left end enlarged
@@ -391,6 +433,51 @@ tt, the same 30 samples as that configuration's CI run.
 Note that a ring's NAND half holds one stage and its inverter half two, so the two halves do not
 weigh equally in its period, and an x gradient between the bleed and divider rings leaves a small
 residue.
+
+.. image:: hs_vaes_cap_layout.png
+   :alt: the V_AES capacitor, ten by eight cap_cmim units inside a substrate ring
+
+The V_AES capacitor is one array of 10 x 8 cap_cmim units of 50 x 50 um, 523 x 429 um in all. VAES
+is a TopMetal1 strap along the top that reaches each column's top plates, VSS a Metal5 strap along
+the bottom on the bottom plates, and a p+ substrate ring on VSS surrounds the array. The extraction
+holds the 80 units and 0.55 pF of wiring, 301 pF in all at tt. With the drawn capacitor the slices
+bench reads 51.9 dB (ff_hot, V_AES 0.80 V) to 64.6 dB (signoff run of signoff/hs_vaes_cap.toml,
+extracted). The array holds 200,000 um2 of MIM, over the kit's recommended 174,800 um2 per chip
+(rule MIM.gR), and 300 pF of cap_cmim needs that area however it is drawn. The bias generators
+(13,448 um2) and the sensing core's decoupling (12,800 um2) add to the chip's total. The rule stands
+in signoff/pending, since only part of the capacitance from another device (MOS capacitance under
+the MIM, for example) would meet it.
+
+.. image:: hs_bias_top_layout.png
+   :alt: the VBP generator with its four decoupling units
+
+.. image:: hs_bias_casc_layout.png
+   :alt: the VBC generator with its four decoupling units
+
+Each bias generator is a small transistor block at the lower left of its 2 x 2 array of 41 x 41 um
+cap_cmim units, 101 x 90 um (VBP) and 96 x 90 um (VBC). The top plates are strapped on TopMetal1
+and the bottom plates on Metal5, to VDD for VBP and to VSS for VBC. hs_bias_top's diode MP1 is
+drawn with MT's generator settings (nine fingers of 2 x 0.5 um, gate strip below), so that the
+diode and the 33 devices it mirrors into are alike in finger, length and orientation. hs_bias_casc's
+MP1 keeps its own size and MC's gate orientation. Their wiring is 113 fF and 44 fF. VBP settles
+within 5 mV in 200 to 430 ns and VBC in 327 to 592 ns after PD falls (signoff runs of
+signoff/hs_bias_top.toml and signoff/hs_bias_casc.toml, extracted).
+
+.. image:: hs_lshift_layout.png
+   :alt: the level shifter, two halves mirrored about the centre
+
+The level shifter is one 5.6 x 5.9 um cell, used for all three rings. Its two halves are mirrored
+about the centre line, with the drains facing each other and each drain rising on Metal2 from its
+NMOS to its PMOS. Where the two output nodes must cross, both crossings sit on Metal1 1.1 um above
+the input wires, which brings the difference between IN's and INB's wiring to 5 aF (363 and
+368 aF). The detector bench over the drawn level shifters gives no alarm in 18 runs (three corners,
+1.14 and 1.32 V, three mismatch samples, signoff run of signoff/hs_lshift.toml).
+
+.. image:: hs_header_layout.png
+   :alt: the power-down header, 52 fingers between the VDD and VDDA buses
+
+The header is one PMOS of 52 fingers of 2.5 x 0.13 um, 28.9 x 10.4 um. VDD runs along the top and
+VDDA along the bottom, with the n-well tap strip under the VDD bus. Its wiring is 60 fF.
 
 Overhead
 --------
