@@ -126,8 +126,9 @@ Rck_ref ck_ref 0 1meg
 Cck_div ck_div 0 5f
 Rck_div ck_div 0 1meg
 
-* Only the two currents are kept, and only on the sample grid.
-.option interp
+* Only the two currents are kept, and only on the sample grid. Gear, because with the trapezoidal
+* rule some fits hang at a fraction of a nanosecond, and interp hides that from a time-point limit.
+.option interp method=gear
 
 * load, one pattern a cycle
 Vmload vaes vaes_load 0

@@ -88,7 +88,7 @@ windows later, while the loop is still searching.
    * - clock part starts again (a burst onto the lifted rail)
      - down to 0.56 V (0.42 V at tt and 0.38 V at ff_hot, from the records below)
      - 7
-     - back in the eighth window after the step, with V_AES at 0.736 to 0.779 V
+     - back in the eighth window after the step, with V_AES at 0.729 to 0.779 V
 
 READY never stays high with V_AES out of band beyond the window of a step and the one after it,
 and no ALARM is raised at a legal supply. Protection is reduced while V_AES is above its band, for
@@ -194,9 +194,10 @@ tracking deadband of two counts. The edges bench starts the macro settled at the
 highest code at which the loop rests at each corner, and measures V_AES and the attenuation over
 ten load periods with the code held (extracted core, nominal devices). CI now runs the two cases
 that bound the rows ``vaes_min_edges``, ``vaes_max_edges`` and ``attenuation_edges`` (ff_hot at its
-lowest code, ss_cold at its highest), and their figures in the table are unchanged in the CI run
-of this cut; the other entries come from the CI run of the former cut, which ran all
-six, since the edges deck holds the code and is not moved by the loop's rework.
+lowest code, ss_cold at its highest). Their V_AES figures in the table are unchanged in the CI run
+of this cut, with every leaf drawn, and the attenuation at ff_hot's lowest code rose from 50.3 to
+51.5 dB. The other entries come from an earlier CI run that ran all six, with the bias generators,
+header, level shifters and V_AES capacitor still schematics.
 
 .. list-table::
    :header-rows: 1
@@ -228,7 +229,7 @@ six, since the edges deck holds the code and is not moved by the loop's rework.
    * - attenuation at 20 MHz
      - 60.8 to 66.9 dB
      - 61.9 to 67.4 dB
-     - 50.3 to 60.5 dB
+     - 51.5 to 60.5 dB
 
 The codes were chosen on the schematic sensing core. With the drawn core the count error at code 54
 (ss_cold) and code 14 (ff_hot) lies just beyond the two-count deadband, so the loop would step away
@@ -493,8 +494,8 @@ with the figures of the CI run:
      - Current
      - How it is run
    * - macro less slices and controller
-     - 62.5 uA
-     - whole macro settled at rated load with the controller in d_cosim, 1 us, extracted core
+     - 62.4 uA
+     - whole macro settled at rated load with the controller in d_cosim, 1 us, extracted
    * - hs_ctrl's ring parts
      - 23.5 uA
      - the three ring parts synthesized on their own, on pulse clocks at the periods of the macro's
@@ -505,7 +506,7 @@ with the figures of the CI run:
      - the rest of hs_ctrl synthesized on its own, over window 0 after reset, through a kit buffer
        as its clock tree
    * - total
-     - 103.0 uA
+     - 102.9 uA
      - limit 120 uA
 
 Each ring part draws about 0.14 pC a ring cycle, most of it in the first counter stage and the
@@ -664,13 +665,13 @@ extracted core with the same load at code 25 (CI run, tt):
 
    * - Figure
      - Value
-   * - attenuation at 20 MHz, extracted core
-     - 65.2 dB
+   * - attenuation at 20 MHz, extracted macro
+     - 65.3 dB
    * - attenuation at 20 MHz, model
      - 66.2 dB
    * - difference
-     - 0.94 dB (limit 2 dB)
-   * - V_AES, extracted core and model
+     - 0.85 dB (limit 2 dB)
+   * - V_AES, extracted macro and model
      - 0.732 and 0.731 V
    * - model's attenuation with VDD falling and V_AES held at 0.74 V
      - 65.1 dB at 1.20 V, 32.9 dB at 0.80 V

@@ -440,3 +440,13 @@ Power-down bench cost with the controller on transistors
   domain flows through the header, so the bench now holds VDDA at 0 V, where the header leaks the
   most, and reads an upper bound: 1.040 uA at ff_hot against 1.033 uA with the controller on
   transistors (make powerdown_controller), in 0.3 CPU-minutes.
+
+Correlation run that hung with the trapezoidal rule
+  With the model fitted from the drawn leaves, the correlation bench's 502 us run of the model
+  stopped advancing at 0.22 ns and the bench ran out of its 15 minutes, so the stretch row was not
+  measured. Changing any fitted parameter in its fourth digit let the same run through in 0.2 s for
+  2 us, so the fit was sound and the trapezoidal rule's step control was at fault. The time-point
+  limit that guards the controller bench's model runs cannot see this, because the deck keeps only
+  interpolated samples, which stop growing when the time does. The correlation run now integrates
+  with Gear: on the former fit it gives a peak correlation of 0.09372 against 0.09377 with the
+  trapezoidal rule.

@@ -4,7 +4,8 @@ Integration settings
 Every deck of the macro runs ngspice's trapezoidal rule at reltol 1e-3 (the ``[spice]`` options of
 each configuration in signoff/), with ``set xtrtol=7`` where the deck holds XSPICE instances
 (doc/xtrtol.rst), and every transient deck of the whole macro or the sensing core caps its time
-step at 0.5 ns (``tran 2n T 0 0.5n``).
+step at 0.5 ns (``tran 2n T 0 0.5n``). The one exception is the correlation bench's long run of the
+model, which integrates with Gear because the trapezoidal rule hung on one fit (doc/failures.rst).
 
 Step cap
 --------

@@ -39,50 +39,50 @@ transistors. Rows that are not met stand in [signoff/pending](signoff/pending) w
 
 | Row | What | Limit | Figure | Run | From |
 |---|---|---|---|---|---|
-| `function_tt` | attenuation at 20 MHz, whole macro, tt | ≥ 34 dB | 55.2 dB | CI run, regulate, tt | extracted |
-| `function` | attenuation at 20 MHz, whole macro, every corner | ≥ 34 dB | 55.2 dB (tt); 59.0 ss_cold, 55.3 ff_hot | CI run, regulate, 3 corners | extracted |
-| `attenuation` | attenuation, extracted | ≥ 34 dB | 55.2 dB (tt) | CI run, regulate, 3 corners | extracted |
-| `attenuation_stretch` | attenuation, stretch | ≥ 46 dB | 55.2 dB (tt) | CI run, regulate, 3 corners | extracted |
+| `function_tt` | attenuation at 20 MHz, whole macro, tt | ≥ 34 dB | 58.3 dB | CI run, regulate, tt | extracted |
+| `function` | attenuation at 20 MHz, whole macro, every corner | ≥ 34 dB | 56.7 dB (ff_hot); 58.3 tt, 72.8 ss_cold | CI run, regulate, 3 corners | extracted |
+| `attenuation` | attenuation, extracted | ≥ 34 dB | 56.7 dB (ff_hot) | CI run, regulate, 3 corners | extracted |
+| `attenuation_stretch` | attenuation, stretch | ≥ 46 dB | 56.7 dB (ff_hot) | CI run, regulate, 3 corners | extracted |
 | `vaes_min` | lowest V_AES in steady state | ≥ 0.68 V | 0.700 V (ff_hot) | CI run, regulate, 3 corners | extracted |
 | `vaes_max` | highest V_AES in steady state | ≤ 0.80 V | 0.783 V (ff_hot) | CI run, regulate, 3 corners | extracted |
 | `loop_stability` | code peak to peak in steady state | ≤ 2 slices | 0.5 slice | CI run, regulate, 3 corners | extracted |
 | `wakeup` | PD falling to V_AES in band, READY with every check decided | ≤ 8 us | 7.11 us | CI run, regulate, 3 corners | extracted |
 | `alarm_quiet_loaded` | alarms at rated load | 0 | 0 | CI run, regulate, 3 corners | extracted |
 | `alarm_quiet` | alarm at 1.14 and 1.32 V, V_AES 0.80 V | 0 | 0 in 30 runs | CI run, detector, 3 corners x 2 supplies x 5 samples | extracted |
-| `alarm_before_knee` | attenuation in the window before ALARM, VDD falling | ≥ 20 dB | 43.3 dB (ff_hot sample 1), ALARM at 0.910 V | CI run, knee from 0.95 V, 3 corners x 3 samples | extracted |
-| `offset_sigma` (project) | detector offset in VDD, sigma | ≤ 15 mV | 4.98 mV (mean trip 983 mV) | CI run, trip, 30 samples at tt | extracted |
-| `offset_sigma` (hs_sense) | the same, in the block's own configuration | ≤ 15 mV | 4.72 mV (mean trip 983 mV) | CI run of signoff/hs_sense.toml | extracted |
-| `attenuation` (hs_slices) | attenuation of the drawn array, V_AES 0.68 and 0.80 V | ≥ 34 dB | 53.0 dB (ff_hot, 0.80 V); up to 65.3 dB | CI run of signoff/hs_slices.toml | extracted slices |
-| `attenuation` (hs_vaes_cap) | attenuation with the drawn V_AES capacitor, V_AES 0.68 and 0.80 V | ≥ 34 dB | 51.9 dB (ff_hot, 0.80 V); up to 64.6 dB | CI run of signoff/hs_vaes_cap.toml | extracted capacitor, slices and biases |
-| `bias_top_startup` (hs_bias_top) | VBP of the drawn generator settled after PD falls | ≤ 1000 ns | 430 ns (ss_cold) | CI run of signoff/hs_bias_top.toml | extracted generator |
-| `bias_casc_startup` (hs_bias_casc) | VBC of the drawn generator settled after PD falls | ≤ 1000 ns | 592 ns (ss_cold) | CI run of signoff/hs_bias_casc.toml | extracted generator |
-| `alarm_quiet` (hs_lshift) | alarm at 1.14 and 1.32 V, V_AES 0.80 V, through the drawn level shifters | 0 | 0 in 18 runs | CI run of signoff/hs_lshift.toml, 3 corners x 2 supplies x 3 samples | extracted level shifters |
-| `powerdown` (hs_header) | VDD current in power-down through the drawn header, ff_hot | ≤ 5 uA | 1.015 uA | CI run of signoff/hs_header.toml | extracted header, VDDA held at 0 V (header bound) |
+| `alarm_before_knee` | attenuation in the window before ALARM, VDD falling | ≥ 20 dB | 43.9 dB (ff_hot sample 1), ALARM at 0.910 V | CI run, knee from 0.95 V, 3 corners x 3 samples | extracted |
+| `offset_sigma` (project) | detector offset in VDD, sigma | ≤ 15 mV | 4.64 mV (mean trip 983 mV) | CI run, trip, 30 samples at tt | extracted |
+| `offset_sigma` (hs_sense) | the same, in the block's own configuration | ≤ 15 mV | 4.72 mV (mean trip 983 mV) | CI run of signoff/hs_sense.toml | extracted sensing core, the rest schematics |
+| `attenuation` (hs_slices) | attenuation of the drawn array, V_AES 0.68 and 0.80 V | ≥ 34 dB | 53.0 dB (ff_hot, 0.80 V); up to 65.3 dB | CI run of signoff/hs_slices.toml | extracted array, the rest schematics |
+| `attenuation` (hs_vaes_cap) | attenuation with the drawn V_AES capacitor, V_AES 0.68 and 0.80 V | ≥ 34 dB | 51.9 dB (ff_hot, 0.80 V); up to 64.6 dB | CI run of signoff/hs_vaes_cap.toml | extracted capacitor, the rest schematics |
+| `bias_top_startup` (hs_bias_top) | VBP of the drawn generator settled after PD falls | ≤ 1000 ns | 430 ns (ss_cold) | CI run of signoff/hs_bias_top.toml | extracted generator, the rest schematics |
+| `bias_casc_startup` (hs_bias_casc) | VBC of the drawn generator settled after PD falls | ≤ 1000 ns | 592 ns (ss_cold) | CI run of signoff/hs_bias_casc.toml | extracted generator, the rest schematics |
+| `alarm_quiet` (hs_lshift) | alarm at 1.14 and 1.32 V, V_AES 0.80 V, through the drawn level shifters | 0 | 0 in 18 runs | CI run of signoff/hs_lshift.toml, 3 corners x 2 supplies x 3 samples | extracted level shifters, the rest schematics |
+| `powerdown` (hs_header) | VDD current in power-down through the drawn header, ff_hot | ≤ 5 uA | 1.015 uA | CI run of signoff/hs_header.toml | extracted header, the rest schematics, VDDA held at 0 V (header bound) |
 | `alarm_step` | ALARM after VDD steps 1.20 to 0.85 V | ≤ 5 us | 2.63 us at every corner | CI run, step, 3 corners | extracted |
-| `bias_top_startup` | VBP settled after PD falls | ≤ 1000 ns | 430 ns (ss_cold) | CI run, bias, 3 corners | extracted |
-| `bias_casc_startup` | VBC settled after PD falls | ≤ 1000 ns | 593 ns (ss_cold) | CI run, bias, 3 corners | extracted |
-| `powerdown` | VDD current in power-down, ff_hot | ≤ 5 uA | 1.03 uA | CI run, powerdown, ff_hot | extracted, VDDA held at 0 V (header bound) |
-| `overhead` | VDD current other than the slices', tt | ≤ 120 uA | 103.0 uA: macro 62.5, hs_ctrl's ring parts 23.5, its CLK part 17.0 | CI run, overhead, tt | extracted; hs_ctrl as kit-cell transistors by clock domain |
+| `bias_top_startup` | VBP settled after PD falls | ≤ 1000 ns | 429 ns (ss_cold) | CI run, bias, 3 corners | extracted |
+| `bias_casc_startup` | VBC settled after PD falls | ≤ 1000 ns | 592 ns (ss_cold) | CI run, bias, 3 corners | extracted |
+| `powerdown` | VDD current in power-down, ff_hot | ≤ 5 uA | 1.040 uA (1.032 uA with hs_ctrl on transistors, make powerdown_controller) | CI run, powerdown, ff_hot | extracted, VDDA held at 0 V (header bound) |
+| `overhead` | VDD current other than the slices', tt | ≤ 120 uA | 102.9 uA: macro 62.4, hs_ctrl's ring parts 23.5, its CLK part 17.0 | CI run, overhead, tt | extracted; hs_ctrl as kit-cell transistors by clock domain |
 | `vaes_min_edges` (project) | lowest V_AES at the lowest resting code | ≥ 0.68 V | 0.695 V (ff_hot, code 14) | CI run, edges, ff_hot side 0 | extracted |
 | `vaes_max_edges` (project) | highest V_AES at the highest resting code | ≤ 0.80 V | 0.788 V (ss_cold, code 54) | CI run, edges, ss_cold side 1 | extracted |
-| `attenuation_edges` (project) | attenuation at the lowest resting code | ≥ 34 dB | 50.3 dB (ff_hot, code 14) | CI run, edges, ff_hot side 0 | extracted |
+| `attenuation_edges` (project) | attenuation at the lowest resting code | ≥ 34 dB | 51.5 dB (ff_hot, code 14) | CI run, edges, ff_hot side 0 | extracted |
 | `powerup_alarm` (project) | alarm_set or ALARM while the alarm path wakes | 0 | 0 | CI run, powerup, 3 corners | extracted, alarm path as kit cells |
 | `vref_lost` (project) | ALARM with VREF at 0 V | 1 | 1 | CI run, detector, tt | extracted |
-| `model_agreement` | model's attenuation against the extracted macro's, tt | ≤ 2 dB | 0.94 dB (model 66.2 dB, extracted 65.2 dB) | CI run, model, tt | model fitted to the extracted macro |
+| `model_agreement` | model's attenuation against the extracted macro's, tt | ≤ 2 dB | 0.85 dB (model 66.2 dB, extracted 65.3 dB) | CI run, model, tt | model fitted to the extracted macro |
 | `model_attenuation` (project) | the model's own attenuation at 20 MHz, tt | ≥ 34 dB | 66.2 dB | CI run, model, tt | model |
 | `correlation_stretch` | peak correlation with 1 uA rms noise, over the unprotected load's | ≤ 0.1 | 0.094 (0.094 against 1.000) | CI run, correlation, tt | model, 10,000 patterns |
 | `ctrl_bench` | failures of the controller bench around the model | 0 | 0 failed of 32 checks, besides 1 known miss (READY at 9.1 us after a wake-up at 1.32 V on the model, bench/ctrl_bench_misses.txt) | CI run, ctrl_bench | RTL in Icarus, model plant |
 | `ctrl_reset` | unknown output bits of hs_ctrl and hs_alarm after reset | 0 | 0 (RTL 0, gates 0) | CI run, ctrl_reset | RTL, and the synthesized netlist on the kit's Verilog cells |
 | `flow_violations` | routing and antenna violations of the controller's flow | 0 | 0 | CI run, ctrl_flow | ORFS on hs_ctrl |
-| `flow_setup_slow`, `flow_hold_slow` | controller slack, slow corner, 5 % derate | ≥ 0 ns | setup 4.50 ns, hold 0.245 ns | CI run, ctrl_flow | ORFS on hs_ctrl |
-| `flow_setup_fast`, `flow_hold_fast` | controller slack, fast corner, 5 % derate | ≥ 0 ns | setup 4.79 ns, hold 0.103 ns | CI run, ctrl_flow | ORFS on hs_ctrl |
+| `flow_setup_slow`, `flow_hold_slow` | controller slack, slow corner, 5 % derate | ≥ 0 ns | setup 4.49 ns, hold 0.246 ns | CI run, ctrl_flow | ORFS on hs_ctrl |
+| `flow_setup_fast`, `flow_hold_fast` | controller slack, fast corner, 5 % derate | ≥ 0 ns | setup 4.78 ns, hold 0.103 ns | CI run, ctrl_flow | ORFS on hs_ctrl |
 | `ctrl_current` (project) | hs_ctrl's current at rated load, tt | ≤ 40 uA | missed: 40.5 uA, in signoff/pending | CI run, overhead, tt | kit-cell transistors by clock domain |
 | `ctrl_line` (project) | hs_ctrl's 20 MHz line from its charge once a window, tt | ≤ 0.5 uA | missed: 22.3 uA (11.2 pC a window), in signoff/pending | CI run, overhead, tt | kit-cell transistors |
 | `slice_saturation` (project) | smaller of Vds - Vdsat of MT and MC, unit slice on both bias generators, V_AES 0.68 and 0.80 V | ≥ 0 mV | 22.4 mV (MC, ff_hot, 0.80 V); MT 27.8 mV (ss_cold, 0.80 V) | CI run, saturation, 3 corners x 2 | extracted bias generators, slice schematic |
 | `vaes_min_1v32`, `vaes_max_1v32` (project) | V_AES after wake-up at rated load, tt, VDD 1.32 V | 0.68 to 0.80 V | 0.715 to 0.772 V | CI run, regulate at tt and 1.32 V | extracted |
 | `wakeup_1v32` (project) | the same wake-up to READY | ≤ 8 us | 7.11 us | CI run, regulate at tt and 1.32 V | extracted |
-| `alarm_quiet_1v32`, `attenuation_1v32` (project) | alarms and attenuation there | 0, ≥ 34 dB | 0, 71.0 dB | CI run, regulate at tt and 1.32 V | extracted |
-| `vaes_min_step`, `vaes_max_step` (project) | V_AES with READY high through a load stop and restart | 0.68 to 0.80 V | 0.736 to 0.779 V | CI run, load_step, ss_cold | extracted |
+| `alarm_quiet_1v32`, `attenuation_1v32` (project) | alarms and attenuation there | 0, ≥ 34 dB | 0, 64.6 dB | CI run, regulate at tt and 1.32 V | extracted |
+| `vaes_min_step`, `vaes_max_step` (project) | V_AES with READY high through a load stop and restart | 0.68 to 0.80 V | 0.729 to 0.779 V | CI run, load_step, ss_cold | extracted |
 | `ready_out_step` (project) | windows with READY high and V_AES out of band, beyond the two after each step | 0 | 0 | CI run, load_step, ss_cold | extracted |
 | `recovery_step` (project) | windows from a load step to a whole window with READY high and V_AES in band | ≤ 12 | 8 | CI run, load_step, ss_cold | extracted |
 | `alarm_quiet_step` (project) | alarms through the load steps | 0 | 0 | CI run, load_step, ss_cold | extracted |
