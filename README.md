@@ -140,41 +140,45 @@ every finger as a device of its own and the whole-macro benches ran several time
 
 ## Simulation cost
 
-A clean-clone CI run of this cut (`.ci/run` with ../shared beside it and an empty HOME, on this
-machine's 8 cores) was started and had not finished when this cut was committed: after 61 minutes
-every bench of haulshield.toml had ended and the planted faults' reruns were running, with
-hs_sense.toml and hs_slices.toml still to come. The figures in the results table come from the
-benches of that run, which gave the same overhead and load_step figures as separate runs of this
-cut. The table below gives the CPU time
-of each bench that had ended in that run, from ngspice's own analysis time or the command bench's
-cpu_s. For the first 20 minutes other runs of this cut shared the machine, and the benches that
-did not change since the former cut (step, detector, trip) took 1.6 to 2.7 times their former
-figures, so the whole run reads high by about that much; the allowances are in CPU-minutes as the
-former host measured them.
+The table gives each bench's CPU time in the clean-clone CI run of this cut (`.ci/run` with
+../shared beside it and an empty HOME, on this machine's 8 cores, nothing else running), from
+ngspice's own analysis time or the command bench's cpu_s, as `make check` prints it at the end. The
+run took 36.6 minutes and 181 CPU-minutes of simulation. An earlier run of nearly the same cut on
+this machine took 48 minutes and 229 CPU-minutes, so the figures move by a quarter from run to run
+here. The allowances are in CPU-minutes of the host that set them, where the trip bench of
+hs_sense.toml, unchanged since, took 4.7 CPU-minutes against 10.5 here.
 
-| Bench | Runs per CI | Simulated | CPU-minutes in this run | Allowance |
+| Bench | Runs per CI | Simulated | CPU-minutes | Allowance |
 |---|---|---|---|---|
-| regulate, at the three corners and at tt with 1.32 V | 3 + 1 | 8.35 us from PD falling | 52.9 | 20 + 7 |
-| load_step | 1 | settled, stop, restart, 14 us at ss_cold | 22.9 | 8 |
-| knee | 9 | settled from 0.95 V to ALARM, about 2.1 us | 24.3 | 16 |
-| step | 3 | settled, to ALARM, about 3.1 us | 13.9 | 8 |
-| detector | 31 | 2.2 us, reduced circuit | 11.1 | 6 |
-| trip, in haulshield.toml | 30 | search of 4 runs of 0.44 us each | 11.0 | 8 with hs_sense.toml's |
-| edges | 2 | settled, 1.1 us, the two worst cases | 4.2 | 10 with the next three |
-| powerdown | 1 | 0.4 us from a supply ramp, controller as 11,040 kit-cell transistors | 10.2 | (edges) |
-| bias | 3 | 3 us, biases and slices | 1.1 | (edges) |
-| powerup | 3 | 0.5 us, alarm path on transistors | 1.4 | (edges) |
-| overhead | 1 | macro settled 1.1 us; hs_ctrl's ring parts 0.45 us and CLK part 1.1 us on transistors | 34.2 (macro 1.8, ring parts 10.7, CLK part 21.7) | 10 |
-| model | 1 | fit decks, two core transients, model runs | 7.4 | 11 with the next four |
-| correlation | 1 | fit decks, model over 10,040 load cycles | 1.3 | (model) |
-| ctrl_bench | 1 | fit decks, 10 model runs and the knee sweep | 1.2 | (model) |
-| ctrl_flow | 1 | ORFS on hs_ctrl, two threads | 9.6 | (model) |
+| regulate, at the three corners and at tt with 1.32 V | 3 + 1 | 8.35 us from PD falling | 43.8 | 20 + 7 |
+| load_step | 1 | settled, stop, restart, 14 us at ss_cold | 16.7 | 8 |
+| knee | 9 | settled from 0.95 V to ALARM, about 2.1 us | 19.9 | 16 |
+| step | 3 | settled, to ALARM, about 3.1 us | 12.0 | 8 |
+| detector | 31 | 2.2 us, reduced circuit | 10.1 | 6 |
+| trip, in haulshield.toml and hs_sense.toml | 30 + 30 | search of 4 runs of 0.44 us each | 8.4 + 10.5 | 8 |
+| edges | 2 | settled, 1.1 us, the two worst cases | 3.2 | 10 with the next four |
+| powerdown | 1 | 0.4 us from a supply ramp, VDDA held at 0 V | 0.2 | (edges) |
+| bias | 3 | 3 us, biases and slices | 0.9 | (edges) |
+| powerup | 3 | 0.5 us, alarm path on transistors | 1.3 | (edges) |
+| saturation | 6 | operating point of a unit slice and both bias generators | under 0.1 | (edges) |
+| overhead | 1 | macro settled 1.1 us; hs_ctrl's ring parts 0.45 us and CLK part 1.1 us on transistors | 29.2 (macro 1.7, ring parts 9.5, CLK part 18.1) | 10 |
+| slices, in hs_slices.toml | 6 | operating point and one AC point | under 0.1 | 1 |
+| the later drawn leaves' configurations: bias twice, detector over the level shifters, powerdown, slices with the drawn capacitor | 3 + 3 + 18 + 1 + 6 | as above | 0.6 + 0.6 + 6.2 + 0.2 + under 0.1 | 8 |
+| model, correlation, ctrl_bench, ctrl_flow | 1 each | fit decks and model runs; ORFS on hs_ctrl on two threads | 6.5 + 1.3 + 1.0 + 8.6 | 11 |
+| total | | | 181.3 | 121 |
 
-On these figures the benches take well over the 120 CPU-minutes that CI must stay near, and
-load_step, overhead and the regulate runs are over their allowances even allowing for the slower
-run; signoff/pending lists this as `ci_cost`. The load_step bench needs 14 us because the
-re-acquisition after the restart takes eight windows, and the CLK part of the overhead bench grew
-with the controller (doc/failures.rst).
+The planted faults' reruns are not in the total: they took 70 s on the wall for haulshield.toml's
+two (bias_casc_low on the saturation row and ctrl_target_filter on the controller bench), 19 s for
+bias_top_decap, 8 s for slices_cascode_well and 7 s for vaes_cap_multiplier. Extracting the V_AES
+capacitor array takes about 7 s of the build.
+
+The benches are over the 120 CPU-minutes that CI must stay near and the 30 minutes on 8 cores, and
+regulate, load_step, knee, step, detector, trip, overhead and the model group are over their
+allowances as this machine measures them; signoff/pending lists this as `ci_cost`. The load_step
+bench needs 14 us because the re-acquisition after the restart takes eight windows, and the CLK
+part of the overhead bench grew with the controller (doc/failures.rst). The powerdown row now
+costs 0.2 CPU-minutes, against 10.2 with hs_ctrl on transistors, and the faults rerun short benches
+rather than the model.
 
 ## Files
 
