@@ -101,7 +101,7 @@ first window (loop grid case ``start_after_ready`` on the model, the restarts of
 on transistors). Only an accelerator that idles with dummy operations at rated activity stays in band throughout.
 
 ``make load_step`` records the same bench at tt and ff_hot (doc/records/load_step_tt.txt and
-load_step_ff_hot.txt, extracted core). At tt the search during the stop reaches code 0 before the
+load_step_ff_hot.txt, extracted slice array and sensing core, the other leaves then schematics). At tt the search during the stop reaches code 0 before the
 restart, so the burst takes V_AES down to 0.42 V (0.38 V at ff_hot), and READY is back, in band,
 eight windows after the restart at both, as at ss_cold. ``make load_stop`` stops the clock part for six windows at ss_cold
 (doc/records/load_stop_ss_cold.txt): V_AES reaches 1.06 V and the attenuation of the data current
@@ -120,7 +120,7 @@ macro at ss_cold with VDD at 0.95 V (doc/records/wake_0v95_ss_cold.txt): ALARM i
 READY stays low, and the search ends on codes 62 to 65 with V_AES at 0.59 to 0.61 V.
 
 ALARM is shown down to a VDD of 0.65 V. ``make vdd_step_deep`` steps VDD from 1.20 V to 0.75 and
-0.65 V in 100 ns at ss_cold and ff_hot (doc/records/vdd_step_*.txt, extracted core), and ALARM rises
+0.65 V in 100 ns at ss_cold and ff_hot (doc/records/vdd_step_*.txt, extracted slice array and sensing core), and ALARM rises
 1.63 to 2.63 us after the step in all four runs, through the target-headroom check. In these runs
 the controller is RTL in d_cosim, whose logic levels do not follow VDD, so what they show is the
 analog path (rings, level shifters, divider, header) at that supply. SLEEP is a kit gate on VDD fed
@@ -192,7 +192,7 @@ V_AES budget
 V_AES is set by the loop to where the bleed ring counts as fast as the reference ring, within the
 tracking deadband of two counts. The edges bench starts the macro settled at the lowest and the
 highest code at which the loop rests at each corner, and measures V_AES and the attenuation over
-ten load periods with the code held (extracted core, nominal devices). CI now runs the two cases
+ten load periods with the code held (extracted, nominal devices). CI now runs the two cases
 that bound the rows ``vaes_min_edges``, ``vaes_max_edges`` and ``attenuation_edges`` (ff_hot at its
 lowest code, ss_cold at its highest). Their V_AES figures in the table are unchanged in the CI run
 of this cut, with every leaf drawn, and the attenuation at ff_hot's lowest code rose from 50.3 to
@@ -658,7 +658,7 @@ oscillators, integrated with ddt, whose frequency follows their own supply and w
 tanh of the phase's sine. The model bench (bench/model.py, row ``model_agreement``) fits every
 parameter in the same run from DC and AC runs of the extracted slice array with its bias
 generators and from ring runs of the extracted sensing core, then drives the model and the
-extracted core with the same load at code 25 (CI run, tt):
+extracted macro with the same load at code 25 (CI run, tt):
 
 .. list-table::
    :header-rows: 1
