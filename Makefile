@@ -18,10 +18,23 @@ include ctrl.mk
 include meas/meas.mk
 include model/model.mk
 
-# Tools of the layout fragments
+# Drawn blocks: layout/CELL.tcl draws CELL into build/gds/CELL.gds, and layout/CELL.mk adds the GDS to
+# LAYOUT_GDS with any further prerequisites or steps.
 MAGIC ?= magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 include $(wildcard layout/*.mk)
+
+# Magic keeps running after a script error, so the GDS is removed first and checked after.
+build/gds/%.gds: layout/%.tcl layout/draw.tcl
+	@mkdir -p $(@D)
+	rm -f $@
+	$(MAGIC) $< < /dev/null > build/gds/$*.log 2>&1
+	@test -s $@ || { tail -20 build/gds/$*.log; exit 1; }
+
+.PHONY: layout_plots
+layout_plots: $(patsubst build/gds/%.gds,doc/%_layout.png,$(LAYOUT_GDS))
+doc/%_layout.png: build/gds/%.gds layout/plot_layout.py
+	$(PYTHON_EXE) layout/plot_layout.py $< $* $@
 
 # Kit cells that the decks place around the analog blocks, extracted from the kit's own layout
 # through the project configuration, with the cell's own entry emptied for the extraction
@@ -32,8 +45,8 @@ build/pex/sg13g2_%.spice: signoff/haulshield.toml
 	signoff extract -D sg13g2_$*= signoff/haulshield.toml sg13g2_$* > build/pex/sg13g2_$*.log 2>&1 || { cat build/pex/sg13g2_$*.log; exit 1; }
 	cp build/extracted/sg13g2_$*.spice $@
 
-# Drawn blocks: each layout/CELL.mk adds its GDS to LAYOUT_GDS. Magic's extraction of each, through
-# signoff extract (which also runs the LVS match), is cut down to one device a transistor.
+# Magic's extraction of each drawn block, through signoff extract (which also runs the LVS match),
+# is cut down to one device a transistor.
 PEX := $(patsubst build/gds/%.gds,build/pex/%.spice,$(LAYOUT_GDS))
 layouts: $(LAYOUT_GDS) $(PEX) $(KIT_PEX)
 

@@ -2,6 +2,7 @@
 
 LAYOUT_GDS += build/gds/hs_sense.gds
 
+# Its own recipe: Magic's, then the EXTBlock
 build/gds/hs_sense.gds: layout/hs_sense.tcl layout/draw.tcl layout/add_extblock.py
 	@mkdir -p $(@D)
 	rm -f $@
@@ -18,12 +19,3 @@ build/pex/hs_sense.spice: build/layout/hs_ring.spice
 build/layout/hs_ring.spice: build/xschem/hs_ring.spice
 	@mkdir -p $(@D)
 	grep -iv ' cparasitic ' $< > $@
-
-.PHONY: layout_plots
-layout_plots: doc/hs_sense_layout.png
-# The MIM cuts are left out of the picture: drawn at this scale they are noise and double its size.
-doc/hs_sense_layout.png: build/gds/hs_sense.gds layout/plot_layout.py
-	@mkdir -p build/layout
-	$(PYTHON_EXE) -c 'import sys, klayout.db as db; layout = db.Layout(); layout.read(sys.argv[1]); \
-	    layout.delete_layer(layout.find_layer(129, 0)); layout.write(sys.argv[2])' $< build/layout/hs_sense_view.gds
-	$(PYTHON_EXE) layout/plot_layout.py build/layout/hs_sense_view.gds hs_sense $@

@@ -9,6 +9,7 @@ import klayout.lay as lay
 WIDTH = 1000
 LONG_ASPECT = 4.0
 ZOOM_FRACTION = 0.1
+MIM_CUT = (129, 0)
 
 
 def render(view, box, height):
@@ -20,7 +21,13 @@ def main(gds, cell_name, png):
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
-    index = view.load_layout(gds, True)
+    # The MIM cuts are left out: drawn at this scale they are noise and double the file's size.
+    layout = db.Layout()
+    layout.read(gds)
+    cuts = layout.find_layer(MIM_CUT[0], MIM_CUT[1])
+    if cuts is not None:
+        layout.delete_layer(cuts)
+    index = view.show_layout(layout, True)
     cellview = view.cellview(index)
     cell = cellview.layout().cell(cell_name)
     if cell is None:
