@@ -141,43 +141,45 @@ every finger as a device of its own and the whole-macro benches ran several time
 ## Simulation cost
 
 The table gives each bench's CPU time in the clean-clone CI run of this cut (`.ci/run` with
-../shared beside it and an empty HOME, on this machine's 8 cores, nothing else running), from
-ngspice's own analysis time or the command bench's cpu_s, as `make check` prints it at the end. The
-run took 36.6 minutes and 181 CPU-minutes of simulation. An earlier run of nearly the same cut on
-this machine took 48 minutes and 229 CPU-minutes, so the figures move by a quarter from run to run
-here. The allowances are in CPU-minutes of the host that set them, where the trip bench of
-hs_sense.toml, unchanged since, took 4.7 CPU-minutes against 10.5 here.
+../shared beside it and an empty HOME, on this machine's 8 cores), from ngspice's own analysis time
+or the command bench's cpu_s, as `make check` prints it at the end. The run took 42.3 minutes and
+205 CPU-minutes of simulation. For its first 8 minutes `make powerdown_controller` ran beside it.
+A run of the same benches one commit earlier, with nothing beside it, took 36.6 minutes and 181
+CPU-minutes, and one before that 48 minutes and 229, so the figures move by a quarter from run to
+run here. The allowances are in CPU-minutes of the host that set them, where the trip bench of
+hs_sense.toml, unchanged since, took 4.7 CPU-minutes against 8.8 here.
 
 | Bench | Runs per CI | Simulated | CPU-minutes | Allowance |
 |---|---|---|---|---|
-| regulate, at the three corners and at tt with 1.32 V | 3 + 1 | 8.35 us from PD falling | 43.8 | 20 + 7 |
-| load_step | 1 | settled, stop, restart, 14 us at ss_cold | 16.7 | 8 |
-| knee | 9 | settled from 0.95 V to ALARM, about 2.1 us | 19.9 | 16 |
-| step | 3 | settled, to ALARM, about 3.1 us | 12.0 | 8 |
-| detector | 31 | 2.2 us, reduced circuit | 10.1 | 6 |
-| trip, in haulshield.toml and hs_sense.toml | 30 + 30 | search of 4 runs of 0.44 us each | 8.4 + 10.5 | 8 |
-| edges | 2 | settled, 1.1 us, the two worst cases | 3.2 | 10 with the next four |
-| powerdown | 1 | 0.4 us from a supply ramp, VDDA held at 0 V | 0.2 | (edges) |
-| bias | 3 | 3 us, biases and slices | 0.9 | (edges) |
-| powerup | 3 | 0.5 us, alarm path on transistors | 1.3 | (edges) |
+| regulate, at the three corners and at tt with 1.32 V | 3 + 1 | 8.35 us from PD falling | 51.3 | 20 + 7 |
+| load_step | 1 | settled, stop, restart, 14 us at ss_cold | 19.6 | 8 |
+| knee | 9 | settled from 0.95 V to ALARM, about 2.1 us | 26.9 | 16 |
+| step | 3 | settled, to ALARM, about 3.1 us | 13.1 | 8 |
+| detector | 31 | 2.2 us, reduced circuit | 10.9 | 6 |
+| trip, in haulshield.toml and hs_sense.toml | 30 + 30 | search of 4 runs of 0.44 us each | 10.5 + 8.8 | 8 |
+| edges | 2 | settled, 1.1 us, the two worst cases | 3.4 | 10 with the next four |
+| powerdown | 1 | 0.4 us from a supply ramp, VDDA held at 0 V | 0.3 | (edges) |
+| bias | 3 | 3 us, biases and slices | 1.0 | (edges) |
+| powerup | 3 | 0.5 us, alarm path on transistors | 1.2 | (edges) |
 | saturation | 6 | operating point of a unit slice and both bias generators | under 0.1 | (edges) |
-| overhead | 1 | macro settled 1.1 us; hs_ctrl's ring parts 0.45 us and CLK part 1.1 us on transistors | 29.2 (macro 1.7, ring parts 9.5, CLK part 18.1) | 10 |
+| overhead | 1 | macro settled 1.1 us; hs_ctrl's ring parts 0.45 us and CLK part 1.1 us on transistors | 31.8 (macro 1.8, ring parts 9.7, CLK part 20.3) | 10 |
 | slices, in hs_slices.toml | 6 | operating point and one AC point | under 0.1 | 1 |
-| the later drawn leaves' configurations: bias twice, detector over the level shifters, powerdown, slices with the drawn capacitor | 3 + 3 + 18 + 1 + 6 | as above | 0.6 + 0.6 + 6.2 + 0.2 + under 0.1 | 8 |
-| model, correlation, ctrl_bench, ctrl_flow | 1 each | fit decks and model runs; ORFS on hs_ctrl on two threads | 6.5 + 1.3 + 1.0 + 8.6 | 11 |
-| total | | | 181.3 | 121 |
+| the later drawn leaves' configurations: bias twice, detector over the level shifters, powerdown, slices with the drawn capacitor | 3 + 3 + 18 + 1 + 6 | as above | 0.9 + 0.9 + 7.5 + 0.2 + under 0.1 | 8 |
+| model, correlation, ctrl_bench, ctrl_flow | 1 each | fit decks and model runs; ORFS on hs_ctrl on two threads | 6.3 + 1.4 + 1.1 + 7.8 | 11 |
+| total | | | 205.2 | 121 |
 
-The planted faults' reruns are not in the total: they took 70 s on the wall for haulshield.toml's
-two (bias_casc_low on the saturation row and ctrl_target_filter on the controller bench), 19 s for
-bias_top_decap, 8 s for slices_cascode_well and 7 s for vaes_cap_multiplier. Extracting the V_AES
+The planted faults' reruns are not in the total: they took 88 s on the wall for haulshield.toml's
+two (bias_casc_low on the saturation row and ctrl_target_filter on the controller bench), 29 s for
+bias_top_decap, 7 s for slices_cascode_well and 8 s for vaes_cap_multiplier. Extracting the V_AES
 capacitor array takes about 7 s of the build.
 
 The benches are over the 120 CPU-minutes that CI must stay near and the 30 minutes on 8 cores, and
 regulate, load_step, knee, step, detector, trip, overhead and the model group are over their
-allowances as this machine measures them; signoff/pending lists this as `ci_cost`. The load_step
+allowances as this machine measures them, and the later drawn leaves' configurations too in this
+run (9.5 against 8); signoff/pending lists this as `ci_cost`. The load_step
 bench needs 14 us because the re-acquisition after the restart takes eight windows, and the CLK
 part of the overhead bench grew with the controller (doc/failures.rst). The powerdown row now
-costs 0.2 CPU-minutes, against 10.2 with hs_ctrl on transistors, and the faults rerun short benches
+costs 0.3 CPU-minutes, against 10.2 with hs_ctrl on transistors, and the faults rerun short benches
 rather than the model.
 
 ## Files
