@@ -21,7 +21,9 @@ Vpd pd_s 0 PWL(0 {vsup_start} {t_pd} {vsup_start} {t_pd+2n} 0)
 Rpd pd_s pd 100
 Vrst rst_s 0 PWL(0 0 50n 0 52n {vsup_start})
 Rrst rst_s rst_n 100
-Vclk clk_s 0 PULSE(0 {vsup_start} 0 1n 1n 30.25n 62.5n)
+* CLK's first rising edge comes at t_clk; its phase against PD and the load is arbitrary in use.
+.param t_clk=0
+Vclk clk_s 0 PULSE(0 {vsup_start} {t_clk} 1n 1n 30.25n 62.5n)
 Rclk clk_s clk 100
 
 * macro, slice supply through its own ammeter

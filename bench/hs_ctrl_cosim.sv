@@ -57,6 +57,12 @@ module hs_ctrl_cosim (
     settle_pending = 1'b0;
   end
 
+  // One line a window in the run log: the counts that the window's update used, and its outcome
+  always @(posedge u_ctrl.u_window.window_clk)
+    if (ctrl_rst_n)
+      $strobe("hs_ctrl_cosim: window at %0t ns: n_b %0d (first half %0d), n_r %0d, n_d %0d; code %0d, ready %0b, alarm %0b",
+              $realtime, u_ctrl.u_window.n_b, u_ctrl.u_window.n_first, n_r, n_d, code, ready, alarm);
+
   logic [71:0] dout;
 
   assign dout = {n_d, n_r, n_b, alarm, code, ready,

@@ -9,49 +9,110 @@ Haulshield regulate: whole macro from PD falling to steady state at rated load
 .lib cornerCAP.lib cap_typ
 .include harness.spice
 
+* The run goes on five windows past READY's first chance, so that a READY that falls again or a
+* rail that leaves the band after tracking has taken over is seen.
+.param t_end=12.5u
+.csparam t_end={t_end}
+.csparam t_pd={t_pd}
+.csparam t_clk={t_clk}
+
 .control
 set num_threads=1
 * XSPICE bridges would force trtol to 1 (see doc/xtrtol.rst)
 set xtrtol=7
 save v(vaes) v(nlc) v(nls) v(npc) v(nps) v(ncode) v(nalarm) v(nready) i(Vmload) i(Vsup) i(Vmslices)
 * steps of at most 0.5 ns, see doc/numerics.rst
-tran 2n 8.35u 0 0.5n
+tran 2n $&t_end 0 0.5n
 
-* PD falls at 0.2 us and the reset synchronizer takes two CLK cycles, so window k
-* ends at 1.3125 us + k us. Attenuation is taken over 19 whole load periods inside
-* window 7, where the code holds.
-meas tran load_c integ v(nlc) from=7.3375u to=8.2875u
-meas tran load_s integ v(nls) from=7.3375u to=8.2875u
-meas tran pin_c integ v(npc) from=7.3375u to=8.2875u
-meas tran pin_s integ v(nps) from=7.3375u to=8.2875u
+* hs_alarm releases the controller on the second CLK rising edge after VDDA is up, a few ns after
+* PD falls, and window 0 starts there (0.3125 us with the CLK of t_clk = 0).
+let t_start = t_clk + 62.5e-9*(ceil((t_pd+10e-9-t_clk)/62.5e-9)+1)
+
+* attenuation over 19 whole load periods inside window 7, where the code holds
+let a_from = t_start + 7.025e-6
+let a_to = a_from + 0.95e-6
+meas tran load_c integ v(nlc) from=$&a_from to=$&a_to
+meas tran load_s integ v(nls) from=$&a_from to=$&a_to
+meas tran pin_c integ v(npc) from=$&a_from to=$&a_to
+meas tran pin_s integ v(nps) from=$&a_from to=$&a_to
 let atten_db = 20*log10(sqrt(load_c^2+load_s^2)/sqrt(pin_c^2+pin_s^2))
-meas tran iload avg i(Vmload) from=7.3375u to=8.2875u
-meas tran ipin avg i(Vsup) from=7.3375u to=8.2875u
-meas tran islices avg i(Vmslices) from=7.3375u to=8.2875u
+meas tran iload avg i(Vmload) from=$&a_from to=$&a_to
+meas tran ipin avg i(Vsup) from=$&a_from to=$&a_to
+meas tran islices avg i(Vmslices) from=$&a_from to=$&a_to
 let iload_ua = iload*1e6
 let ipin_ua = -ipin*1e6
 let iovh_macro_ua = (-ipin-islices)*1e6
-meas tran code_held_min min v(ncode) from=7.3375u to=8.2875u
-meas tran code_held_max max v(ncode) from=7.3375u to=8.2875u
+meas tran code_held_min min v(ncode) from=$&a_from to=$&a_to
+meas tran code_held_max max v(ncode) from=$&a_from to=$&a_to
 let atten_code_steps = code_held_max-code_held_min
 
-* steady state: windows 6 and 7, the first two of tracking
-meas tran vaes_min min v(vaes) from=6.3125u to=8.3125u
-meas tran vaes_max max v(vaes) from=6.3125u to=8.3125u
-meas tran code_min min v(ncode) from=6.3125u to=8.3125u
-meas tran code_max max v(ncode) from=6.3125u to=8.3125u
+* READY, and READY with V_AES in band
+let band_low = 0.68
+let band_high = 0.80
+let ready_on = v(nready) gt 0.5
+let settled_v = ready_on and (v(vaes) ge band_low) and (v(vaes) le band_high)
+
+* Failing values, kept where READY never rises
+let t_ready = t_end
+let t_settled = t_end
+let t_last = t_end - 1e-9
+meas tran t_ready when v(nready)=0.5 rise=1
+meas tran t_settled when settled_v=0.5 rise=last
+meas tran settled_end find settled_v at=$&t_last
+
+* V_AES and the code from READY's first rise to the end of the run
+let vaes_min = 0
+let vaes_max = 9
+let code_min = 0
+let code_max = 130
+if t_ready lt t_end
+  meas tran vaes_min min v(vaes) from=$&t_ready to=$&t_end
+  meas tran vaes_max max v(vaes) from=$&t_ready to=$&t_end
+  meas tran code_min min v(ncode) from=$&t_ready to=$&t_end
+  meas tran code_max max v(ncode) from=$&t_ready to=$&t_end
+end
 let code_pp = (code_max-code_min)/2
 let code_end = code_max
 
-* wake-up: READY's low time after PD falls, so that a READY that never rises reads as the whole run.
-* hs_ctrl raises READY only once every alarm check has been decided, so READY is the wake-up.
-let ready_low_v = 1-v(nready)
-meas tran ready_low integ ready_low_v from=200n to=8.3125u
-let wake_us = ready_low*1e6
-meas tran alarm_max max v(nalarm) from=60n to=8.3125u
+* Wake-up: PD falling to the time from which READY stays high with V_AES in band to the end. hs_ctrl
+* raises READY only once every alarm check has been decided.
+let wake_first_us = (t_ready-t_pd)*1e6
+let wake_us = (t_end-t_pd)*1e6
+if settled_end gt 0.5
+  let wake_us = (t_settled-t_pd)*1e6
+end
+
+* READY, the code and V_AES of each window; READY falls that follow its first rise are counted.
+* READY is read 0.1 us into the next window, after the window's own decision.
+let ready_falls = 0
+let ready_was = 0
+let window = 0
+while t_start + (window+1)*1e-6 lt t_end - 0.1e-6
+  let t_from = t_start + window*1e-6
+  let t_to = t_from + 1e-6
+  let t_read = t_to + 0.1e-6
+  let t_code = t_to - 25e-9
+  let win_low = 0
+  let win_high = 9
+  let win_code = -1
+  let win_ready = 0
+  meas tran win_low min v(vaes) from=$&t_from to=$&t_to
+  meas tran win_high max v(vaes) from=$&t_from to=$&t_to
+  meas tran win_code find v(ncode) at=$&t_code
+  meas tran win_ready find v(nready) at=$&t_read
+  let ready_now = win_ready gt 0.5
+  if ready_was and (ready_now eq 0)
+    let ready_falls = ready_falls + 1
+  end
+  let ready_was = ready_now
+  echo window_$&window vaes_min $&win_low vaes_max $&win_high code $&win_code ready_after $&ready_now
+  let window = window + 1
+end
+
+meas tran alarm_max max v(nalarm) from=60n to=$&t_end
 let alarms = alarm_max gt 0.5
 
-print atten_db iload_ua ipin_ua iovh_macro_ua atten_code_steps vaes_min vaes_max code_pp code_end wake_us alarms
+print atten_db iload_ua ipin_ua iovh_macro_ua atten_code_steps vaes_min vaes_max code_pp code_end wake_us wake_first_us ready_falls alarms
 rusage totiter
 rusage time
 .endc
