@@ -10,7 +10,7 @@ LEAVES := $(patsubst xschem/%.sch,%,$(wildcard xschem/*.sch))
 NETLISTS := $(patsubst %,$(BUILD)/xschem/%.spice,$(LEAVES))
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists layouts words sim check plots plot_deps records xtrtol_check numerics_check vaes_mismatch_sweep load_stop load_step start_after_ready wake_0v95 wake_1v32 crossed loop_grid vdd_step_deep supply_ends powerdown_controller clean
+.PHONY: all netlists layouts words sim check plots plot_deps records xtrtol_check numerics_check vaes_mismatch_sweep load_stop load_step start_after_ready wake_0v95 wake_1v32 crossed loop_grid vdd_step_deep supply_ends clk_phase powerdown_controller clean
 
 all: netlists ctrl words layouts
 
@@ -205,6 +205,13 @@ supply_ends: $(addprefix supply_end_,$(SUPPLY_ENDS))
 supply_end_%: all
 	$(call record,$@,regulate,$(word 1,$(subst _1v, ,$*)),--at vdd=1.$(word 2,$(subst _1v, ,$*)))
 
+# The rated-load wake-up with CLK's first edge half a cycle (31.25 ns) later than in CI, at each
+# corner's own supply and at tt with 1.32 V
+CLK_PHASES := tt_1v20 ss_cold_1v14 ff_hot_1v32 tt_1v32
+clk_phase: $(addprefix clk_phase_,$(CLK_PHASES))
+clk_phase_%: all
+	$(call record,$@,regulate,$(word 1,$(subst _1v, ,$*)),--at vdd=1.$(word 2,$(subst _1v, ,$*)) --at t_clk=31.25n)
+
 # V_AES at the deadband edges over ten mismatch samples, top at ss_cold and bottom at ff_hot
 vaes_mismatch_sweep: all
 	$(call record,vaes_mismatch_sweep,edges_mismatch,ss_cold$(comma)ff_hot)
@@ -227,7 +234,7 @@ crossed: all
 	    echo "# exit $$?"; } > $(RECORDS)/crossed_$${bench}_$$corner.txt; \
 	  head -3 $(RECORDS)/crossed_$${bench}_$$corner.txt; done; done
 
-records: xtrtol_check numerics_check vaes_mismatch_sweep load_stop load_step start_after_ready wake_0v95 wake_1v32 crossed loop_grid vdd_step_deep supply_ends powerdown_controller
+records: xtrtol_check numerics_check vaes_mismatch_sweep load_stop load_step start_after_ready wake_0v95 wake_1v32 crossed loop_grid vdd_step_deep supply_ends clk_phase powerdown_controller
 
 clean:
 	rm -rf $(BUILD)

@@ -64,8 +64,8 @@ def pwl(points):
     return "PWL(" + " ".join(f"{t:.6e} {value:.6g}" for t, value in points) + ")"
 
 
-def clock_lines(mode):
-    fast = "Vclk_fast clk_fast 0 PULSE(0 {level} 0 1n 1n 30.25n 62.5n)".format(level=LEVEL)
+def clock_lines(mode, phase=0.0):
+    fast = f"Vclk_fast clk_fast 0 PULSE(0 {LEVEL} {phase:.6g} 1n 1n 30.25n 62.5n)"
     if mode == "run":
         return fast + "\nRclk clk_fast clk 100"
     if mode == "slow":
@@ -84,10 +84,11 @@ Rclk clk_s clk 100"""
 # the source that is synthesized and a run takes seconds. The synthesized controller on transistors
 # costs about 0.3 s an iteration.
 def cosim_deck(parameters, title, stop_time, vdd_points, vref, vref_points=None, pd_points=None,
-               clock="run", load_stop=None, stop_on_alarm=False, load_points=None, max_step=MAX_STEPS[0]):
+               clock="run", load_stop=None, stop_on_alarm=False, load_points=None, max_step=MAX_STEPS[0],
+               clock_phase=0.0):
     """load_points, if given, is the accelerator's activity against time (1 at rated load, the
     data part alone at LOAD_DATA_SHARE, 0 for the bleed alone); load_stop is a stop of its clock
-    part between two times."""
+    part between two times; clock_phase delays CLK's first rising edge."""
     vref_points = vref_points or [(0, vref)]
     pd_points = pd_points or [(0, LEVEL), (T_PD, LEVEL), (T_PD + 2e-9, 0)]
     if load_points is None:
@@ -131,7 +132,7 @@ Bload vaes 0 I={model.LOAD_AVERAGE:g}*v(shape)*v(vaes)/{model.LOAD_RAIL}*(v(pd) 
 Vpd pd 0 {pwl(pd_points)}
 Vrst rst_s 0 PWL(0 0 50n 0 52n {LEVEL})
 Rrst rst_s rst_n 100
-{clock_lines(clock)}
+{clock_lines(clock, clock_phase)}
 Vlow low 0 0
 
 * controller, with its settled start unused

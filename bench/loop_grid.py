@@ -4,16 +4,25 @@
 import os
 import sys
 
+import numpy as np
+
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import ctrl_bench as bench  # noqa: E402
 import model  # noqa: E402
 
 SUPPLIES = (1.14, 1.20, 1.32)
+# CLK's first rising edge, at the bench's phase and half a cycle later
+CLOCK_PHASES = (0.0, 31.25e-9)
 BLEED_ONLY = 0.0
 STOP_WINDOWS = 10
 SETTLE = bench.TRACK_WINDOWS * bench.WINDOW
-# the bleed-only wake-up runs longer, so that a late READY still gets a figure
-LATE_WINDOWS = 8
+# The bleed-only wake-up runs longer, so that a late READY still gets a figure. Four windows keep it
+# near 15 us, because runs of 19.2 us with the bleed alone stalled on the model's implicit equations
+# at 16.3 to 16.8 us, with either integration method and at steps down to 0.25 ns.
+LATE_WINDOWS = 4
+# the rated-load wake-up runs at least this long, as the regulate bench does, so that READY and V_AES
+# are seen for several windows of tracking
+WAKE_END = bench.T_PD + 12.5e-6
 
 
 def cases():
@@ -24,13 +33,32 @@ def cases():
     wake_end = bench.T_EVENT + SETTLE
     restart = event + STOP_WINDOWS * bench.WINDOW
     return [
-        ("wake_rated", [(0, 1.0)], [], wake_end),
+        ("wake_rated", [(0, 1.0)], [], max(wake_end, WAKE_END)),
         ("wake_bleed", [(0, BLEED_ONLY)], [], wake_end + LATE_WINDOWS * bench.WINDOW),
         ("load_stop", [(0, 1.0), (event, 1.0), (event + 1e-9, held)], [event], event + after),
         ("restart", [(0, 1.0), (event, 1.0), (event + 1e-9, held), (restart, held), (restart + 1e-9, 1.0)],
          [event, restart], restart + after),
         ("start_after_ready", [(0, held), (event, held), (event + 1e-9, 1.0)], [event], event + after),
     ]
+
+
+def settled_wake(scenario, table, ready):
+    """A wake-up holds V_AES in band from READY's first rise to the end, READY does not fall again,
+    and READY with V_AES in band lasts to the end from at most the wake-up limit after PD."""
+    time = table["time"]
+    high = table["ready_level"] > 0.5
+    rail = table["rail"]
+    after = time >= ready
+    low, top = float(rail[after].min()), float(rail[after].max())
+    falls = int(np.count_nonzero(high[:-1] & ~high[1:] & (time[1:] > ready)))
+    good = high & (rail >= bench.VAES_BAND[0]) & (rail <= bench.VAES_BAND[1])
+    bad = np.nonzero(~good)[0]
+    settled = None if not good[-1] else (float(time[bad[-1] + 1]) if bad.size else float(time[0]))
+    scenario.figure(f"V_AES {low:.3f} to {top:.3f} V from READY on, READY falls {falls}")
+    scenario.figure("in band for good " + (f"{(settled - bench.T_PD) * 1e6:.2f} us after PD" if settled else "never"))
+    scenario.check("V_AES in band from READY", bench.VAES_BAND[0] <= low and top <= bench.VAES_BAND[1])
+    scenario.check("READY stays", falls == 0)
+    scenario.check("in band for good in time", settled is not None and settled - bench.T_PD <= bench.WAKE_LIMIT)
 
 
 def evaluate(name, table, steps):
@@ -41,7 +69,12 @@ def evaluate(name, table, steps):
     scenario.figure("ALARM " + (f"at {alarm * 1e6:.2f} us" if alarm else "never"))
     scenario.check("READY in time", ready is not None and ready - bench.T_PD <= bench.WAKE_LIMIT)
     scenario.check("no ALARM", alarm is None)
-    bench.band_while_ready(scenario, table, steps)
+    if steps:
+        bench.band_while_ready(scenario, table, steps)
+    elif ready is not None:
+        settled_wake(scenario, table, ready)
+    else:
+        scenario.check("V_AES in band from READY", False)
     if steps:
         after = bench.span(table, steps[0], bench.ends_at(table))
         scenario.figure(f"V_AES {table['rail'][after].min():.3f} to {table['rail'][after].max():.3f} V "
@@ -60,22 +93,25 @@ def main():
     failures = 0
     checks = 0
     for supply in SUPPLIES:
-        for name, activity, steps, end in cases():
-            label = f"{name}_{supply:.2f}".replace(".", "v")
-            def deck(max_step, name=name, supply=supply, end=end, activity=activity):
-                return bench.cosim_deck(parameters, f"{name} at {supply:.2f} V", end, [(0, supply)], vref,
-                                        load_points=activity, max_step=max_step)
-            try:
-                table, seconds, note = bench.simulate_steps(run, label, deck, end)
-            except (bench.BenchError, model.BenchError) as error:
-                errors.append(str(error))
-                continue
-            if note:
-                print(f"# {note}")
-            scenario = evaluate(name, table, steps)
-            checks += len(scenario.checks)
-            failures += scenario.failures()
-            print(f"grid {corner} VDD {supply:.2f} V " + scenario.line() + f"; CPU {seconds:.1f} s")
+        for phase in CLOCK_PHASES:
+            for name, activity, steps, end in cases():
+                label = f"{name}_{supply:.2f}_{phase * 1e9:.0f}ns".replace(".", "v")
+                def deck(max_step, name=name, supply=supply, end=end, activity=activity, phase=phase):
+                    return bench.cosim_deck(parameters, f"{name} at {supply:.2f} V, CLK from {phase * 1e9:.2f} ns",
+                                            end, [(0, supply)], vref, load_points=activity, max_step=max_step,
+                                            clock_phase=phase)
+                try:
+                    table, seconds, note = bench.simulate_steps(run, label, deck, end)
+                except (bench.BenchError, model.BenchError) as error:
+                    errors.append(str(error))
+                    continue
+                if note:
+                    print(f"# {note}")
+                scenario = evaluate(name, table, steps)
+                checks += len(scenario.checks)
+                failures += scenario.failures()
+                print(f"grid {corner} VDD {supply:.2f} V CLK {phase * 1e9:.2f} ns " + scenario.line()
+                      + f"; CPU {seconds:.1f} s")
 
     return bench.finish("loop_grid", errors, [("checks", checks), ("failures", failures)])
 

@@ -15,11 +15,11 @@ through d_cosim. Every analog leaf is drawn, and every whole-macro bench simulat
 netlists, with the kit cells around them extracted from the kit's own layout (see Layout). ngspice integrates with the trapezoidal rule at
 reltol 1e-3 with steps of at most 0.5 ns (doc/numerics.rst).
 
-The records of the loop (loop_grid, supply_end_*, wake_1v32_tt, load_step_*, load_stop_ss_cold,
-start_after_ready_tt and vdd_step_*) were run on this cut's controller. The others in doc/records
-(crossed corners, numerics and xtrtol checks, the mismatch sweep and wake_0v95_ss_cold) were made
-before the loop's rework and were not run again; they bear on the analog blocks rather than on the
-loop, except wake_0v95_ss_cold, whose search has changed since.
+The records of the loop (loop_grid, clk_phase_*, supply_end_*, wake_1v32_tt, load_step_*,
+load_stop_ss_cold, start_after_ready_tt, wake_0v95_ss_cold and vdd_step_*) were run on this cut's
+controller with every leaf extracted. The others in doc/records (crossed corners, numerics and
+xtrtol checks and the mismatch sweep) were made before the loop's rework and were not run again;
+they bear on the analog blocks rather than on the loop.
 
 Ports
 -----
@@ -67,7 +67,7 @@ The accelerator is the macro's rated load, and the loop sizes the slices for wha
 activity may start, stop or change at any time. A step in the load moves the rail before the counts
 can show it: V_AES rises towards VDD within a window of a stop, and falls within a window of a
 start. From the next window's counts the controller re-acquires. READY falls at the end of the
-window whose count error passes 5 counts, the code jumps 16 half slices towards the need and the
+window whose count error passes 4 counts, the code jumps 16 half slices towards the need and the
 search runs again, and READY rises once the counts put V_AES back in band and steady. The table
 gives the excursion from the load_step bench at ss_cold, the corner that the loop grid finds
 deepest (CI rows ``vaes_min_step`` to ``alarm_quiet_step``; extracted slice array and sensing
@@ -105,8 +105,8 @@ load_step_ff_hot.txt, extracted slice array and sensing core, the other leaves t
 restart, so the burst takes V_AES down to 0.42 V (0.38 V at ff_hot), and READY is back, in band,
 eight windows after the restart at both, as at ss_cold. ``make load_stop`` stops the clock part for six windows at ss_cold
 (doc/records/load_stop_ss_cold.txt): V_AES reaches 1.06 V and the attenuation of the data current
-falls to 31 dB in the window after the stop, the search takes the code from 50 down to 10, and after
-the restart V_AES falls to 0.55 V and is back at 0.70 to 0.77 V four windows later. ``make
+falls to 31 dB in the window after the stop, the search takes the code from 50 down to 14, and after
+the restart V_AES falls to 0.59 V and is back at 0.70 to 0.80 V three windows later. ``make
 start_after_ready`` wakes the macro at tt with the clock part held back
 (doc/records/start_after_ready_tt.txt): the loop rests near code 6 with V_AES at 0.61 V, below the
 band, so READY stays low; the clock part then starts at 7.3 us, V_AES falls to 0.50 V, and the
@@ -136,13 +136,18 @@ request until then, so that flops powering up at random cannot set ALARM. The bi
 settle within about 0.6 us and the controller counts windows of 16 CLK cycles. Window 0 turns every
 unit slice on to charge V_AES. Windows 1 to 5 search the unit count by successive approximation,
 bits 16 down to 1. Each search window counts in two halves, and a bit is kept while the predicted
-resting count, the second half's bleed count n_b plus a quarter of its change from the first half,
-is at most the reference count n_r. The half slice then rounds the result. From window 6 the code
-tracks on whole-window counts with half of the change from the last window added, one slice per
-window while n_b and n_r differ by more than four counts and half a slice while they differ by
-more than two, and never a whole slice against the last step. Window 6 decides the headroom check
-on its own. READY rises at the end of a tracking window only if no check has failed and n_b is
-within four counts of n_r and steady, and it falls when they differ by more than five. A count
+resting count, the second half's bleed count n_b plus three eighths of its change from the first
+half, is at most the reference count n_r. The last decision also rounds the code to the nearest
+half slice by the size of that predicted error. From window 6 the code tracks on whole-window
+counts with a quarter of the change from the last window added, one slice per window while n_b and
+n_r differ by more than four counts and half a slice while they differ by more than two, and never
+a whole slice against the last step. Window 6 counts in two halves as well, and its whole-window
+counts are their sums. Window 6 decides the headroom check on its own. READY rises at the end of a
+tracking window only if no check has failed, n_b is within three counts of n_r and the rail is
+steady: within three counts of the last window's n_b, or in window 6 with the level that its
+halves point to within three counts of n_r too. READY falls when n_b and n_r differ by more than
+four counts. Where n_r is below 44, as at ss_cold, a count is a smaller step of V_AES and both
+bounds are a count wider. A count
 error beyond 8 in two tracking windows, or beyond 24 in one, starts a re-acquisition: the code
 jumps 16 half slices towards the error and the search runs again from there, with READY low until
 it ends in band. doc/loop.rst derives these rules from the plant. CLK must run at wake-up, or
@@ -175,9 +180,17 @@ extracted slice array and sensing core) and redraws the plot with scripts/plot_w
 shown was drawn before the loop's rework and was not redrawn. PD falls at 0.2 us. In window 0
 every unit slice is on and V_AES overshoots to about 1.1 V, which is why the headroom check waits
 for window 6. In the plot the former search tries 16, 8, 12, 14 and 13 units and ends on 12 (code
-24). On this cut the regulate bench at tt tries the same units, keeps 12, rounds with the half slice
-to code 25, and READY rises 7.1 us after PD falls with V_AES at 0.727 to 0.775 V (CI run). The pin
-current stays flat while the load draws its 20 MHz pulses.
+24). On this cut the regulate bench at tt tries the same units and keeps 12, the last decision
+leaves the code at 24, and READY rises 7.1 us after PD falls. From there to the end of the run at
+12.5 us V_AES stays at 0.707 to 0.756 V and READY does not fall (CI run). The pin current stays
+flat while the load draws its 20 MHz pulses.
+
+The wake-up does not depend on CLK's phase against PD and the load. ``make clk_phase`` runs the
+same bench with CLK's first edge half a cycle (31.25 ns) later at each corner and at tt with 1.32 V
+(doc/records/clk_phase_*.txt, extracted): READY rises at 7.08 us at all four, V_AES stays at 0.703
+to 0.768 V from READY on, and READY does not fall. The rated-load wake-up at the other supply ends
+(``make supply_ends``) is on time at tt with 1.14 V and at ff_hot with 1.14 and 1.20 V, and late at
+ss_cold with 1.20 and 1.32 V (signoff/pending ``supply_ends``).
 
 Results
 -------
@@ -246,6 +259,13 @@ ff_hot. At the top, two samples at ss_cold reach 0.801 and 0.804 V at code 54, b
 error there is +3.2 to +3.4 counts, beyond the deadband, so the loop would step down from that code;
 the samples whose count error lies inside the deadband reach at most 0.784 V. A sweep that finds
 each sample's own highest resting code is still to be built (signoff/pending).
+
+While READY is high the counts bound V_AES as well. READY rises only with the count error within
+three counts and falls beyond four (four and five at ss_cold), so with READY high and the loop
+steady V_AES lies within three counts and half the load ripple of the target: 31 mV and 23 mV at
+ff_hot, down to 0.683 V from its 0.737 V target. The regulate bench holds the whole wake-up to the
+band from READY's first rise to 12.5 us at every corner (rows ``vaes_min``, ``vaes_max`` and
+``ready_falls``), with the search's last step and the first tracking steps inside that span.
 
 Slice saturation
 ----------------
@@ -560,7 +580,10 @@ Controller
    * - window
      - 16 CLK cycles; counts from the end of cycle 12 of one window to cycle 12 of the next
    * - search windows
-     - 1 to 5, counting cycles 5 to 12 after five cycles of settling
+     - 1 to 5, counting cycles 5 to 12 after five cycles of settling; the first tracking window
+       after a search counts the same two halves and adds them
+   * - READY band
+     - in at 3 counts or less, out beyond 4; 4 and 5 where n_r is below 44
    * - tracking deadband
      - 2 counts
    * - n_r floor

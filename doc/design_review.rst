@@ -265,7 +265,7 @@ of the whole macro settled at tt and ss_cold, and a second reading of the revise
    * - R28
      - A load started after READY left V_AES at 0.49 to 0.57 V for five windows with READY high.
      - high
-     - The same re-acquisition; READY falls when the count error passes 5 counts, during a search and
+     - The same re-acquisition; READY falls when the count error passes 4 counts, during a search and
        on a whole-slice tracking step.
      - load_step bench (the restart); ``make start_after_ready``; loop grid case
        ``start_after_ready``; controller case ``reacquire_step``.
@@ -292,16 +292,16 @@ of the whole macro settled at tt and ss_cold, and a second reading of the revise
      - A slope gain tuned to the slowest rail reads the fastest rail's steps too far, because the load
        is a conductance too.
      - high
-     - The search's gain is a quarter, below its value at the fastest rail (0.38 at ff_hot under
-       load, from the fitted model). A first version at a half passed the loop model but ended half
-       a slice high on transistors at ff_hot (doc/failures.rst).
+     - The search's gain is three eighths, just below its value at the fastest rail (0.38 at ff_hot
+       under load, from the fitted model), and tracking's a quarter. A first version at a half passed
+       the loop model but ended half a slice high on transistors at ff_hot (doc/failures.rst).
      - regulate rows at ff_hot; loop grid at rated load and with the bleed alone at every corner;
        doc/loop.rst.
    * - R34
      - Keeping a unit while n_b is at most n_r ends the search up to a slice low just before READY.
      - high
-     - The half slice rounds the search's result, and READY needs the counts within 4 of each other
-       and steady.
+     - The search's last decision rounds to the nearest half slice, and READY needs the counts
+       within 3 of each other and steady.
      - regulate rows ``vaes_min``, ``vaes_max`` and ``wakeup`` at every corner; loop grid.
    * - R35
      - A power-good with an absolute threshold could hold hs_ctrl in reset during a deep VDD step and
@@ -323,3 +323,9 @@ of the whole macro settled at tt and ss_cold, and a second reading of the revise
      - No re-acquisition starts at code 65, and a search that saturates at 65 with n_b below n_r
        counts towards the capacity alarm.
      - controller cases ``overload_top``, ``slow_vdd_reacquire`` and ``vdd_step_in_search``.
+   * - R38
+     - At ff_hot tracking took its own step's settling as error and stepped a whole slice too far
+       after READY: 0.677 V.
+     - high
+     - Quarter trend, READY band 3, window 6 in halves, search rounded to half slice.
+     - regulate to 12.5 us; ``ready_falls``.

@@ -450,3 +450,24 @@ Correlation run that hung with the trapezoidal rule
   interpolated samples, which stop growing when the time does. The correlation run now integrates
   with Gear: on the former fit it gives a peak correlation of 0.09372 against 0.09377 with the
   trapezoidal rule.
+
+Tracking stepped a whole slice too far at ff_hot after READY
+  The regulate bench ended 1.2 us after READY's first chance and read V_AES over windows 6 and 7
+  only, so it passed at ff_hot. Run to 12.5 us, the same stimulus showed READY rising at 7.11 us on
+  code 15, a whole slice down to code 13 one window later, V_AES down to 0.677 V with READY high,
+  one READY fall, and V_AES in band for good only 10.12 us after PD. Tracking added half the bleed
+  count's change from the last window to its error, and a window after a code step still holds part
+  of that step, so the change it read was mostly the step settling (error +3, change +4, a whole
+  slice at 10 against a bound of 8). READY's band of 4 counts, 41 mV at ff_hot, was also too wide
+  for the 57 mV below the target less half the 45 mV load ripple, and READY rose in the first
+  tracking window without any check that the rail had stopped moving after the search. Tracking now
+  adds a quarter of the change, READY's band is 3 counts in and 4 out, and the first tracking
+  window counts in halves, so that READY there also needs the level that the halves point to at
+  the window's end in band. With that band alone, the loop grid on the model ended the rated-load
+  wake-up at ff_hot with 1.14 and 1.32 V a half slice outside it, so READY came late, and the
+  search's last decision, which always added the half slice, could land 3 counts off at ff_hot. The
+  search's gain went from a quarter to three eighths, just below its value at the fastest rail, and
+  its last decision now rounds to the nearest half slice. The regulate bench is now the row that
+  shows this: it runs to 12.5 us, judges V_AES from READY's first rise to the end, takes the
+  wake-up as the time from which READY and V_AES in band last, and counts READY's falls
+  (``ready_falls``).

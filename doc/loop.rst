@@ -98,10 +98,11 @@ A search window counts in two halves of eight cycles, from cycle 13 of the windo
 and from cycle 5 to cycle 13, so each decision knows the rail's level and its slope. For an
 exponential rail the resting count is n_2 + g (n_2 - n_1), with g = 1 / (exp(T/tau) - 1) for
 half-window spacing T. Over the table g runs from 0.38 (ff_hot, rated) to 1.53 (ss_cold, bleed
-only). We use g = 0.25, below the fastest value, so the prediction never reads a step further than
-the rail will go (R33). At the slow end it falls short, and the rounding half slice and tracking
-make that up. In integers the search keeps a unit when 5 n_2 - 4 r_2 - n_1 is at most zero, r_2
-being the reference count of the second half.
+only). We use g = 3/8, just below the fastest value, so the prediction never reads a step further
+than the rail will go (R33). At the slow end it falls short, and the last decision's rounding and
+tracking make that up. In integers the search keeps a unit when 11 n_2 - 8 r_2 - 3 n_1 is at most
+zero, r_2 being the reference count of the second half. A smaller gain lets the first decisions
+drop units on the rail that is still falling from window 0.
 
 The first version of this search used g = 0.5 and moved the code up or down from 28 by 14, 8, 4, 2
 and 1 half slices. On the loop model it met every rated-load wake-up, but on transistors it took the
@@ -114,19 +115,26 @@ The search
 Window 0 runs every slice to charge V_AES. The search then tries 16, 8, 4, 2 and 1 units in windows
 1 to 5 and keeps each while the predicted count is at most the reference count. Keeping a unit
 while the rail is short of the target gives the largest code that falls short, up to a slice low
-(R34), so the result is rounded with the half slice: the code at the end of window 5 is twice the
-units plus one. Window 6 is the first tracking window, decided on full-window counts, and READY can
-rise at its end (7.1 us after PD falls).
+(R34), so the last decision also rounds to the nearest half slice. At the last trial, code 2u, the
+predicted error in the eight-fold half-window scale of the search picks the code: 2u + 1 at -6 or
+less, 2u up to +6, 2u - 1 up to +18 and 2u - 2 above. A step of 12 there is three counts of a
+whole window, about a half slice at ff_hot under load, so the result lands inside READY's band
+where the search's decisions were right. Window 6 is the first tracking window and READY can rise
+at its end (7.1 us after PD falls).
 
 Tracking
 --------
 
-Tracking counts whole windows. Its error is the bleed count less the reference count plus half the
-change of the bleed count from the last window, the same prediction at a 1 us spacing, where g is
-0.1 at the fastest tau and 0.6 at the slowest. Beyond the deadband of 2 counts it takes a half
-slice, beyond twice the deadband a whole slice, except that a whole slice is never taken against
-the direction of the last step. That rule stops the limit cycle of whole slices (codes 3, 5, 3, 5)
-that the loop model showed at 1.32 V with the bleed alone, where a half slice is about 6 counts.
+Tracking counts whole windows. Its error is the bleed count less the reference count plus a
+quarter of the change of the bleed count from the last window, the same prediction at a 1 us
+spacing. A code step lands about 3 cycles before a tracking window's count closes, so the window
+after a step holds only part of it (about half at ff_hot), and the next window's change is mostly
+that step settling, not a trend of the rail. A larger share reads it as error, and at ff_hot it
+takes a whole slice where a half slice is due (doc/failures.rst). Beyond the deadband of 2 counts
+tracking takes a half slice, beyond twice the deadband a whole slice, except that a whole slice is
+never taken against the direction of the last step. That rule stops the limit cycle of whole
+slices (codes 3, 5, 3, 5) that the loop model showed at 1.32 V with the bleed alone, where a half
+slice is about 6 counts. The re-acquisition bound below still adds half the change.
 
 Re-acquisition
 --------------
@@ -144,14 +152,25 @@ saturates at 65 with the bleed count below the reference count counts towards th
 READY
 -----
 
-READY rises at the end of a tracking window from window 6 on when the count error is at most 4
-counts, the count moved by at most 3 counts from the last window (or the window is the first after
-a search), every check has been decided and no alarm is pending. It falls when the error exceeds 5
-counts, when a search starts and when tracking takes a whole slice. Four counts are 29 to 41 mV,
-which with half the load ripple (23 mV) stays inside the 60 mV half band except at ff_hot, where the
-loop rests within 2 counts. READY cannot warn of a step that has not happened: a burst from idle
-pulls V_AES down within its first window, and READY falls at the end of the window that counts it
-(R36).
+READY rises at the end of a tracking window from window 6 on when the count error is at most 3
+counts and the rail is steady, every check has been decided and no alarm is pending. It falls when
+the error exceeds 4 counts, when a search starts and when tracking takes a whole slice. Three
+counts are 23 mV at tt and 31 mV at ff_hot, which with half the load ripple (23 mV at ff_hot) stays
+inside the 57 mV below the target there, where four counts (41 mV) would not. A count is worth
+less where the rings run slower, 7.3 mV at ss_cold, so where the reference count is below 44 (39
+to 40 at ss_cold, 47 to 48 at tt, 52 at ff_hot) the band is a count wider, 4 in and 5 out; four
+counts and half the ripple there are 57 mV against the 60 mV below the target.
+
+Steady means that the count moved by at most 3 counts from the last window. The first tracking
+window after a search has no last whole window, and its count opens 3 cycles before the search's
+last step, so it counts in two halves as a search window does, and its whole-window count is their
+sum. There the level that the halves point to at the window's end, the whole-window error plus the
+second half's count less the first half's, must also be within 3 counts. A rail that still falls
+or rises after the search therefore holds READY back for a window, while a rail that is settling
+towards the target inside the band does not.
+
+READY cannot warn of a step that has not happened: a burst from idle pulls V_AES down within its
+first window, and READY falls at the end of the window that counts it (R36).
 
 The alarm checks go on through a search. The target-headroom check runs every window, and the
 headroom check is held off while a search runs or the code stepped down, as long as the divider
@@ -168,38 +187,46 @@ The grid on the model
 ---------------------
 
 ``make loop_grid`` runs hs_ctrl in Icarus around the Verilog-A model, fitted at tt, ss_cold and
-ff_hot from the extracted blocks as the controller bench fits it, over VDD 1.14, 1.20 and 1.32 V
-and five load cases: wake-up at rated load, wake-up with the bleed alone, a stop of the clock part
-(four fifths of the load) after READY, a stop and a restart ten windows later, and a start after
-READY from the data part alone. Each case holds V_AES to its band at every instant with READY high
-(except the two windows after a load step, which READY cannot know of yet), READY within 8 us of PD
-falling, READY back within 12 us of each load step, and no ALARM. doc/records/loop_grid.txt has
-every case, and the table sums it up (model, this cut): 20 of the 45 cases pass every check.
+ff_hot from the extracted blocks as the controller bench fits it, over VDD 1.14, 1.20 and 1.32 V,
+with CLK's first edge at the bench's phase and half a cycle (31.25 ns) later, and five load cases:
+wake-up at rated load, wake-up with the bleed alone, a stop of the clock part (four fifths of the
+load) after READY, a stop and a restart ten windows later, and a start after READY from the data
+part alone. A wake-up case holds V_AES to its band from READY's first rise to the end of the run,
+asks that READY not fall again, and that READY with V_AES in band last from at most 8 us after PD;
+the load-step cases hold V_AES to the band at every instant with READY high (except the two windows
+after a load step, which READY cannot know of yet) and ask for READY back within 12 us of each
+step. Every case asks for READY within 8 us of PD falling and no ALARM. doc/records/loop_grid.txt
+has every case, and the table sums it up (model, this cut): 52 of the 90 cases pass every check.
 
 .. list-table:: Loop grid on the model
    :header-rows: 1
 
    * - Check
      - Result
-   * - V_AES in band while READY is high
-     - met in the 43 cases where READY rose; the two wake-ups with the bleed alone at 1.32 V, at
-       ss_cold and ff_hot, raise no READY within 16 us
+   * - V_AES in band once READY has risen, no READY fall after a wake-up
+     - met in every case where READY rose; five light-load wake-ups raise no READY within the run
    * - READY within 8 us, rated load
-     - 7.1 us at tt (1.14 and 1.20 V) and at ff_hot; late on the model at tt 1.32 V (9.1 us) and at
-       ss_cold (8.1 to 10.1 us), which also fails the load-step cases that start from that wake-up
+     - 7.08 to 7.11 us in 14 of 18 cases; late at ss_cold with 1.14 V at the bench's phase
+       (8.11 us), at ff_hot with 1.20 V half a cycle later (9.08 us) and at ff_hot with 1.32 V (9.11
+       and 11.08 us), which also fails the load-step cases that start from those wake-ups
    * - READY within 8 us, light load (bleed alone, or the data part alone)
-     - 7.1 us in 6 of 18 cases, 8.1 to 17.1 us in 10, not within 16 us in 2
+     - 7.08 to 7.11 us in 14 of 36 cases, 8.08 to 18.08 us in 17, not within the run in 5
    * - READY back within 12 us of a load step
-     - 7.1 to 11.1 us, except the stop at ss_cold (1.20 and 1.32 V) and ff_hot (1.14 V) when the
-       restart comes first (17 to 18 us, READY back after the restart)
+     - 0.1 to 11.1 us, except the stop at ff_hot with 1.14 V and the restart at ss_cold with 1.32
+       V, where READY comes back only after the restart (17.1 to 20.1 us), and the ff_hot cases at
+       1.20 V half a cycle later, whose wake-up is late
    * - no ALARM
      - met in every case
 
 The model and the transistors part ways on the rated-load wake-up. The model has no bias start-up
-and charges V_AES in window 0 faster than the transistors do, so its first decisions see a rail
-higher and still falling. On transistors the regulate bench reaches READY at 7.1 us with V_AES in
-band at every corner and at tt with 1.32 V (CI rows), and ``make supply_ends`` records the other
-supply ends (doc/records/supply_end_*.txt), where the model is late. The light-load wake-ups are
-slow on both: with the bleed alone tau is up to 1 us, and window 0, which runs every slice, lifts
-V_AES to 1.0 to 1.2 V, so the rail is still settling when READY is due. They stand in
-signoff/pending with these figures.
+and charges V_AES in window 0 faster than the transistors do: at ff_hot with 1.32 V it lifts V_AES
+to 1.27 V (1.20 V on transistors), so its first decisions see a rail higher and still falling.
+There the search's last decision moves the code by two half slices, and their settling keeps the
+first tracking window's count 5 above the reference, beyond READY's band. On transistors the regulate
+bench raises READY at 7.11 us with V_AES in band at every corner and at tt with 1.32 V (CI rows),
+and at 7.08 us half a cycle later (``make clk_phase``). ``make supply_ends`` records the other
+supply ends on transistors (doc/records/supply_end_*.txt): on time at tt with 1.14 V, at ss_cold
+with 1.32 V and at ff_hot with 1.14 and 1.20 V, and late at ss_cold with 1.20 V (8.11 us), where
+the search ends two half slices low. The light-load wake-ups are slow on both: with the bleed alone
+tau is up to 1 us, and window 0, which runs every slice, lifts V_AES to 1.0 to 1.2 V, so the rail is
+still settling when READY is due. They stand in signoff/pending with these figures.

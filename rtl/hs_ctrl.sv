@@ -5,7 +5,9 @@
 // five-window search that decides on where the rail is going (a search
 // window counts in two halves, so its slope is known), then track, and search
 // again from the present code when a load step leaves a large count error.
-// READY is high only while the counts put V_AES in band. The count
+// The first tracking window after a search counts in halves too, so that READY
+// sees whether the rail still follows the search's last step. READY is high
+// only while the counts put V_AES in band. The count
 // comparisons decide the alarm request for the always-on flop. The reset comes
 // from hs_alarm on VDD, which holds it until VDDA is up and releases it on a
 // CLK rising edge, so it needs no synchronizer here. Each ring clocks one flop
@@ -67,8 +69,9 @@ module hs_ctrl_window #(
   parameter int DEADBAND = 2,
   parameter int REF_FLOOR = 16,
   parameter int REF_CEILING = 127,
-  parameter int BAND_IN = 4,
-  parameter int BAND_OUT = 5,
+  parameter int BAND_IN = 3,
+  parameter int BAND_OUT = 4,
+  parameter int REF_SLOW = 44,
   parameter int SLOPE_MAX = 3,
   parameter int REACQUIRE = 8
 ) (
@@ -102,17 +105,19 @@ module hs_ctrl_window #(
 
   // Window timing
   // A search window counts in two halves, [13, 5) and [5, 13) in cycles, so
-  // that the rail's slope is known; a tracking window counts all sixteen.
+  // that the rail's slope is known, and so does the first tracking window
+  // after a search; any other tracking window counts all sixteen.
   logic [3:0] cycle;
   logic [2:0] window;
   logic       searching;
+  logic       fresh;
   logic       half_phase;
   logic       toggle;
   logic       read;
   logic       read_half;
   logic       clear_slot;
 
-  assign half_phase = (window == 3'd0) || searching;
+  assign half_phase = (window == 3'd0) || searching || fresh;
   assign toggle     = (cycle == 4'd12) || (half_phase && cycle == 4'd4);
   assign clear_slot = (cycle == 4'd10) || (half_phase && cycle == 4'd2);
   assign read       = (cycle == 4'd15);
@@ -171,18 +176,30 @@ module hs_ctrl_window #(
   assign reference = (ack[1] == sel) ? {1'b0, sel ? count_r0 : count_r1} : 11'd0;
   assign divider   = (ack[2] == sel) ? {1'b0, sel ? count_d0 : count_d1} : 11'd0;
 
-  // Bleed count of the first half of a search window
-  logic [9:0] n_first;
+  // Counts of the first half of a window that counts in halves
+  logic [9:0] n_first, r_first, d_first;
   logic       first_ok;
 
   always_ff @(posedge half_clk or negedge rst_n)
     if (!rst_n) begin
       n_first  <= 10'd0;
+      r_first  <= 10'd0;
+      d_first  <= 10'd0;
       first_ok <= 1'b0;
     end else begin
       n_first  <= bleed[9:0];
+      r_first  <= reference[9:0];
+      d_first  <= divider[9:0];
       first_ok <= bleed_ok;
     end
+
+  // Counts of the window. The first tracking window adds its two halves, so
+  // that tracking and the checks see whole windows from window 6 on.
+  logic [10:0] b_count, r_count, d_count;
+
+  assign b_count = bleed + (fresh ? 11'(n_first) : 11'd0);
+  assign r_count = reference + (fresh ? 11'(r_first) : 11'd0);
+  assign d_count = divider + (fresh ? 11'(d_first) : 11'd0);
 
   // Watchdog
   // A stopped or much slowed CLK stops the selects, so the active bleed
@@ -197,11 +214,11 @@ module hs_ctrl_window #(
   logic floor_low, ceiling_high, saturated, target_low, capacity_low, headroom_low;
   logic at_top;
 
-  // Half windows count eight cycles, so the floor and the ceiling are halved there. The
+  // Search windows count eight cycles, so the floor and the ceiling are halved there. The
   // reference ring runs at 35 to 62 MHz over the corners, so a count above the ceiling means a CLK
   // slowed by about three and a half times or more, which the watchdog would not see.
-  assign floor_low    = half_phase ? (reference < 11'(REF_FLOOR / 2)) : (reference < 11'(REF_FLOOR));
-  assign ceiling_high = half_phase ? (reference > 11'(REF_CEILING / 2)) : (reference > 11'(REF_CEILING));
+  assign floor_low    = (half_phase && !fresh) ? (reference < 11'(REF_FLOOR / 2)) : (r_count < 11'(REF_FLOOR));
+  assign ceiling_high = (half_phase && !fresh) ? (reference > 11'(REF_CEILING / 2)) : (r_count > 11'(REF_CEILING));
   assign saturated = bleed[9] || reference[9] || divider[9];
 
   assign at_top = (code == CODE_TOP);
@@ -209,13 +226,13 @@ module hs_ctrl_window #(
   logic stepped_down;
   logic target_prev, capacity_prev, headroom_prev;
 
-  assign target_low   = (divider < reference);
-  assign capacity_low = at_top && (bleed < reference);
+  assign target_low   = (d_count < r_count);
+  assign capacity_low = at_top && (b_count < r_count);
 
   // A load that stops lifts V_AES above VDIV for several windows while we step
   // down or search, so the headroom check waits then while the target itself
   // has headroom.
-  assign headroom_low = (bleed > divider) && !(divider > reference && (stepped_down || searching));
+  assign headroom_low = (b_count > d_count) && !(d_count > r_count && (stepped_down || searching));
 
   // V_AES has settled by window 6, so that window alone decides headroom and
   // READY cannot rise ahead of it. Tracking then asks for two windows in a row.
@@ -227,21 +244,24 @@ module hs_ctrl_window #(
               || (window == 3'd7) && headroom_low && headroom_prev;
 
   // Errors in counts, signed
-  // The search judges where the rail is going: the second half's level plus a
-  // quarter of the change from the first half, scaled by four to stay in
-  // integers. A quarter is below the value for the fastest rail (0.38 at
-  // ff_hot under load), so the prediction never reads a step too far.
-  // Tracking adds half the change from the last window to its error the same
-  // way, as damping. A count that read as zero gives no trend.
-  logic signed [13:0] error, trend, error_2x, search_4x;
-  logic               fresh, last_ok;
+  // The search judges where the rail is going: the second half's level plus
+  // three eighths of the change from the first half, scaled by eight to stay
+  // in integers. Three eighths is just below the value for the fastest rail
+  // (0.38 at ff_hot under load), so the prediction never reads a step too far.
+  // Tracking adds a quarter of the change from the last window to its error
+  // the same way. A window after a step still holds part of it, so a larger
+  // share reads the step's own settling as error and steps a whole slice too
+  // far at ff_hot. The re-acquisition bound keeps half the change. A count
+  // that read as zero gives no trend.
+  logic signed [13:0] error, trend, error_2x, error_4x, half_change, search_8x;
+  logic               last_ok;
 
-  assign error     = $signed({3'b000, bleed}) - $signed({3'b000, reference});
-  assign trend     = (fresh || !last_ok || !bleed_ok) ? 14'sd0 : $signed({3'b000, bleed}) - $signed({4'b0000, n_b});
-  assign error_2x  = 14'sd2 * error + trend;
-  assign search_4x = (first_ok && bleed_ok)
-                   ? 14'sd5 * $signed({3'b000, bleed}) - 14'sd4 * $signed({3'b000, reference}) - $signed({4'b0000, n_first})
-                   : 14'sd4 * error;
+  assign error       = $signed({3'b000, b_count}) - $signed({3'b000, r_count});
+  assign trend       = (fresh || !last_ok || !bleed_ok) ? 14'sd0 : $signed({3'b000, bleed}) - $signed({4'b0000, n_b});
+  assign error_2x    = (error <<< 1) + trend;
+  assign error_4x    = (error <<< 2) + trend;
+  assign half_change = $signed({4'b0000, bleed[9:0]}) - $signed({4'b0000, n_first});
+  assign search_8x   = (error <<< 3) + ((first_ok && bleed_ok) ? half_change + (half_change <<< 1) : 14'sd0);
 
   function automatic logic signed [13:0] magnitude(input logic signed [13:0] value);
     return (value < 0) ? -value : value;
@@ -267,15 +287,16 @@ module hs_ctrl_window #(
   endfunction
 
   // Tracking: a whole slice beyond twice the deadband, unless the last step
-  // taken went the other way, and half a slice beyond the deadband
+  // taken went the other way, and half a slice beyond the deadband, both on
+  // the error with a quarter of the trend
   logic [1:0] last_step;
   logic       step_up, step_down, slice_up, slice_down;
   logic       big_error, big_prev, reacquire, in_band, out_band, steady, whole_step;
 
-  assign step_up    = (error_2x < -14'sd2 * DEADBAND) && (code != CODE_TOP);
-  assign step_down  = (error_2x > 14'sd2 * DEADBAND) && (code != 7'd0);
-  assign slice_up   = (error_2x < -14'sd4 * DEADBAND) && (code < CODE_TOP - 7'd1) && (last_step != 2'b10);
-  assign slice_down = (error_2x > 14'sd4 * DEADBAND) && (code > 7'd1) && (last_step != 2'b01);
+  assign step_up    = (error_4x < -14'sd4 * DEADBAND) && (code != CODE_TOP);
+  assign step_down  = (error_4x > 14'sd4 * DEADBAND) && (code != 7'd0);
+  assign slice_up   = (error_4x < -14'sd8 * DEADBAND) && (code < CODE_TOP - 7'd1) && (last_step != 2'b10);
+  assign slice_down = (error_4x > 14'sd8 * DEADBAND) && (code > 7'd1) && (last_step != 2'b01);
 
   // A count error beyond the bound in two tracking windows, level and trend
   // alike, with the rail not already moving back, starts a new search from the
@@ -297,20 +318,35 @@ module hs_ctrl_window #(
   assign search_restart = searching && reacquiring && (step_index >= 3'd2)
                         && (magnitude(error) > REACQUIRE + REACQUIRE / 2) && !returning && (code != CODE_TOP);
 
-  assign steady   = fresh || (magnitude(trend) <= SLOPE_MAX);
-  assign in_band  = (magnitude(error) <= BAND_IN) && steady;
-  assign out_band = (magnitude(error) > BAND_OUT);
+  // READY's band is three counts, 31 mV at ff_hot, which with half the load
+  // ripple keeps V_AES in band. A count is worth less where the rings run
+  // slower, 7.3 mV at ss_cold, so below REF_SLOW reference counts the band is
+  // one count wider. In the first tracking window the rail may still follow
+  // the search's last step, so the level that its halves point to, the
+  // whole-window error plus the change from the first half to the second,
+  // must be in band as well.
+  logic signed [13:0] error_end, band_in, band_out;
+
+  assign band_in   = (r_count < 11'(REF_SLOW)) ? 14'(BAND_IN + 1) : 14'(BAND_IN);
+  assign band_out  = (r_count < 11'(REF_SLOW)) ? 14'(BAND_OUT + 1) : 14'(BAND_OUT);
+  assign error_end = error + half_change;
+  assign steady    = fresh ? (magnitude(error_end) <= band_in) : (magnitude(trend) <= SLOPE_MAX);
+  assign in_band   = (magnitude(error) <= band_in) && steady;
+  assign out_band  = (magnitude(error) > band_out);
 
   // A whole-slice step means the rail is far from its target, so READY falls.
   assign whole_step = step_up ? slice_up : (step_down && slice_down);
 
   // Wake-up search: successive approximation of the units from 16 down to 1,
-  // a unit kept while the rail is going to at most the target. The half slice
-  // then rounds the result, so that it is never a whole slice short.
+  // a unit kept while the rail is going to at most the target. The last
+  // decision also rounds to the nearest half slice: the code stays, or moves
+  // one half slice up, or one or two down, by the predicted error at the last
+  // trial in steps of 12, about a half slice at ff_hot in the eight-fold
+  // half-window scale, so that the result lands inside READY's band.
   logic [5:0] trial_units, kept_units;
 
   assign trial_units = 6'd16 >> step_index;
-  assign kept_units  = (search_4x <= 0) ? code[6:1] : (code[6:1] & ~trial_units);
+  assign kept_units  = (search_8x <= 0) ? code[6:1] : (code[6:1] & ~trial_units);
 
   // Next code
   logic [6:0] code_next;
@@ -322,9 +358,13 @@ module hs_ctrl_window #(
     else if (search_restart)
       code_next = moved(code, error < 0, REACQUIRE_JUMP);
     else if (searching && !reacquiring)
-      code_next = (step_index == 3'd4) ? {kept_units, 1'b1} : {kept_units | (trial_units >> 1), 1'b0};
+      code_next = (step_index != 3'd4) ? {kept_units | (trial_units >> 1), 1'b0}
+                : (search_8x <= -14'sd6) ? code + 7'd1
+                : (search_8x <= 14'sd6)  ? code
+                : (search_8x <= 14'sd18) ? code - 7'd1
+                : code - 7'd2;
     else if (searching)
-      code_next = moved(code, search_4x <= 0, step);
+      code_next = moved(code, search_8x <= 0, step);
     else if (reacquire)
       code_next = moved(code, error < 0, REACQUIRE_JUMP);
     else if (step_up)
@@ -373,10 +413,10 @@ module hs_ctrl_window #(
       capacity_prev <= (window >= 3'd5) && capacity_low;
       headroom_prev <= (window >= 3'd6) && headroom_low;
       alarm_q       <= alarm_q || fault;
-      n_b <= bleed[9:0];
+      n_b <= b_count[9:0];
       last_ok <= bleed_ok;
-      n_r <= reference[9:0];
-      n_d <= divider[9:0];
+      n_r <= r_count[9:0];
+      n_d <= d_count[9:0];
 
       // search and tracking state
       if (window == 3'd0 || reacquire || search_restart) begin

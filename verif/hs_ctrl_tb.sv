@@ -139,7 +139,7 @@ module hs_ctrl_tb;
   // Loop reference. The state before a window is sampled from the controller
   // and stepped with the counts of that window, so that both the next code
   // and the next state can be compared.
-  localparam int DEADBAND = 2, REACQUIRE = 8, REACQUIRE_JUMP = 16, CODE_TOP = 65;
+  localparam int DEADBAND = 2, REACQUIRE = 8, REACQUIRE_JUMP = 16, CODE_TOP = 65, BAND_IN = 3, BAND_OUT = 4;
   localparam int TRACKED = 0, SEARCHED = 1, RESTARTED = 2;
 
   int       ref_code, ref_n_b, ref_index;
@@ -182,7 +182,7 @@ module hs_ctrl_tb;
   // held flags mark a window where the trend kept a large error from a
   // restart, or where the last step kept a whole slice to a half.
   function automatic int step_loop();
-    int error, error_2x, search_4x, trend;
+    int error, error_2x, error_4x, search_8x, trend;
     bit big, whole, returning;
 
     error = int'(n_b) - int'(n_r);
@@ -198,9 +198,9 @@ module hs_ctrl_tb;
       ref_index = 0;
       step_loop = RESTARTED;
     end else if (ref_searching) begin
-      search_4x = dut.u_window.first_ok ? 5 * int'(n_b) - 4 * int'(n_r) - int'(dut.u_window.n_first)
-                                        : 4 * error;
-      ref_code = moved(ref_code, search_4x <= 0, search_step(ref_index));
+      search_8x = dut.u_window.first_ok ? 11 * int'(n_b) - 8 * int'(n_r) - 3 * int'(dut.u_window.n_first)
+                                        : 8 * error;
+      ref_code = moved(ref_code, search_8x <= 0, search_step(ref_index));
       if (ref_index == 4) begin
         ref_searching = 1'b0;
         ref_fresh     = 1'b1;
@@ -210,6 +210,7 @@ module hs_ctrl_tb;
     end else begin
       trend = ref_fresh ? 0 : int'(n_b) - ref_n_b;
       error_2x = 2 * error + trend;
+      error_4x = 4 * error + trend;
       returning = (error < 0) ? (trend > 0) : (trend < 0);
       big = (magnitude(error) > REACQUIRE) && (magnitude(error_2x) > 2 * REACQUIRE) && !returning;
       if (big && (ref_big_prev || magnitude(error) > 3 * REACQUIRE) && ref_code != CODE_TOP) begin
@@ -224,13 +225,13 @@ module hs_ctrl_tb;
       end else begin
         ref_trend_held = (magnitude(error) > REACQUIRE) && (ref_big_prev || magnitude(error) > 3 * REACQUIRE)
                       && ref_code != CODE_TOP;
-        if (error_2x < -2 * DEADBAND && ref_code != CODE_TOP) begin
-          whole = (error_2x < -4 * DEADBAND) && (ref_code < CODE_TOP - 1);
+        if (error_4x < -4 * DEADBAND && ref_code != CODE_TOP) begin
+          whole = (error_4x < -8 * DEADBAND) && (ref_code < CODE_TOP - 1);
           ref_reversal_held = whole && ref_last_step == 2'b10;
           ref_code += (whole && !ref_reversal_held) ? 2 : 1;
           ref_last_step = 2'b01;
-        end else if (error_2x > 2 * DEADBAND && ref_code != 0) begin
-          whole = (error_2x > 4 * DEADBAND) && (ref_code > 1);
+        end else if (error_4x > 4 * DEADBAND && ref_code != 0) begin
+          whole = (error_4x > 8 * DEADBAND) && (ref_code > 1);
           ref_reversal_held = whole && ref_last_step == 2'b01;
           ref_code -= (whole && !ref_reversal_held) ? 2 : 1;
           ref_last_step = 2'b10;
@@ -321,7 +322,7 @@ module hs_ctrl_tb;
         ok &= (sar_code >= target - 2) && (sar_code <= target + 2) && !ready;
       end
       if (w == 7) ok &= ready;
-      if (ready && magnitude(int'(n_b) - int'(n_r)) > 5) ready_out++;
+      if (ready && magnitude(int'(n_b) - int'(n_r)) > BAND_OUT) ready_out++;
     end
     ok &= !alarm && (alarm_window < 0) && (code >= target - 3) && (code <= target + 3) && (ready_out == 0);
     $sformat(text, {"target %0d, SAR code %0d, code at window 20 %0d, ready %0b, alarm %0b, ",
@@ -603,9 +604,11 @@ module hs_ctrl_tb;
         if (restarted()) restarts++;
         if (ready && !was_ready) begin
           if (settle < 0) settle = w;
-          if (magnitude(error) > 4 || (!was_fresh && magnitude(int'(n_b) - last_n_b) > 3)) rose_out++;
+          if (magnitude(error) > BAND_IN
+              || (was_fresh && magnitude(error + int'(n_b) - 2 * int'(dut.u_window.n_first)) > BAND_IN)
+              || (!was_fresh && magnitude(int'(n_b) - last_n_b) > 3)) rose_out++;
         end
-        if ((w > 2 && ready && magnitude(error) > 5) || (ready && was_searching)) ready_out++;
+        if ((w > 2 && ready && magnitude(error) > BAND_OUT) || (ready && was_searching)) ready_out++;
       end
       ok &= fell && (restarts >= 1) && (settle > 0) && (rose_out == 0) && (ready_out == 0) && ready
          && (magnitude(int'(code) - target) <= 2);
@@ -640,7 +643,7 @@ module hs_ctrl_tb;
       wait_windows_done(start + w);
       if (restarted()) restarts++;
       if (settle < 0 && ready) settle = w;
-      if ((w > 2 && ready && magnitude(int'(n_b) - int'(n_r)) > 5) || (ready && was_searching)) ready_out++;
+      if ((w > 2 && ready && magnitude(int'(n_b) - int'(n_r)) > BAND_OUT) || (ready && was_searching)) ready_out++;
     end
     ok &= (restarts >= 1) && (settle > 0) && (settle <= 12) && (ready_out == 0) && ready && !alarm
        && (alarm_window < 0) && (magnitude(int'(code) - target) <= 2);
@@ -723,7 +726,7 @@ module hs_ctrl_tb;
       wait_windows_done(start + w);
       if (restarted()) restarts++;
       if (top < 0 && code == CODE_TOP) top = w;
-      if (ready && (alarm || magnitude(int'(n_b) - int'(n_r)) > 5)) ready_out++;
+      if (ready && (alarm || magnitude(int'(n_b) - int'(n_r)) > BAND_OUT)) ready_out++;
     end
     ok &= alarm && (alarm_window >= 0) && (top > 0) && (code == CODE_TOP) && !ready && (ready_out == 0);
     $sformat(text, {"code 65 after %0d windows, alarm after %0d windows, %0d restarts, ",

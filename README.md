@@ -87,12 +87,17 @@ transistors. Rows that are not met stand in [signoff/pending](signoff/pending) w
 | `recovery_step` (project) | windows from a load step to a whole window with READY high and V_AES in band | ≤ 12 | 8 | CI run, load_step, ss_cold | extracted |
 | `alarm_quiet_step` (project) | alarms through the load steps | 0 | 0 | CI run, load_step, ss_cold | extracted |
 
-The loop itself is checked on the fitted model over VDD 1.14 to 1.32 V and five load cases by
-`make loop_grid` (doc/records/loop_grid.txt, doc/loop.rst): V_AES stays in band whenever READY is
-high in every case where READY rises, while READY comes late in most light-load wake-ups and, on the
-model only, in the rated-load wake-ups at ss_cold and at tt with 1.32 V (signoff/pending
-`loop_grid`). `make supply_ends` confirms those rated-load wake-ups on transistors (extracted slice array and sensing core, the other leaves then schematics): READY at
-7.11 us with V_AES at 0.704 to 0.795 V (doc/records/supply_end_*.txt).
+The loop itself is checked on the fitted model over VDD 1.14 to 1.32 V, two CLK phases and five
+load cases by `make loop_grid` (doc/records/loop_grid.txt, doc/loop.rst): V_AES stays in band from
+READY's first rise in every case where READY rises, while READY comes late in most light-load
+wake-ups and, on the model only, in four of the eighteen rated-load wake-ups (signoff/pending
+`loop_grid`). On transistors, `make clk_phase` runs the rated-load wake-up with CLK's first edge
+half a cycle later at each corner and at tt with 1.32 V: READY at 7.08 us, V_AES at 0.703 to 0.768
+V from READY on, no READY fall (doc/records/clk_phase_*.txt). `make supply_ends` runs it at the
+other supply ends: on time at tt with 1.14 V, ss_cold with 1.32 V and ff_hot with 1.14 and 1.20 V,
+and late at ss_cold with 1.20 V (8.11 us, signoff/pending `supply_ends`), with V_AES at 0.708 to
+0.771 V from READY on and no READY fall in all five (doc/records/supply_end_*.txt). All of these
+records simulate every leaf extracted.
 
 "Extracted" means the whole macro with every analog leaf extracted, and the kit cells between the
 controller and the analog blocks (enable inverters, buffers and the power-good gate) extracted from
@@ -134,7 +139,7 @@ every finger as a device of its own and the whole-macro benches ran several time
 | `make verif_gates` | the controller's Icarus cases on the synthesized netlist |
 | `make plots` | checks or installs matplotlib and numpy, reruns the wake-up at tt, the trip bench of signoff/hs_sense.toml, the model bench and the attenuation sweep at tt, and redraws doc/wakeup_tt.png, doc/trip_tt.png, doc/knee_model_tt.png, doc/attenuation_ac_tt.png and the seven layout pictures |
 | `make loop_grid` | the controller around the fitted model at tt, ss_cold and ff_hot, over VDD 1.14, 1.20 and 1.32 V and five load cases (wake-up at rated load and with the bleed alone, load stop, restart, start after READY), recorded in doc/records/loop_grid.txt; a few CPU-minutes |
-| `make records` | the recorded runs outside CI, each also a target of its own, kept in doc/records/: `xtrtol_check`, `numerics_check` (the integration settings against a reference), `vaes_mismatch_sweep`, `load_stop`, `load_step` (tt and ff_hot), `start_after_ready`, `wake_0v95`, `wake_1v32`, `supply_ends` (rated-load wake-ups at the other supply ends), `vdd_step_deep` (VDD stepped to 0.75 and 0.65 V), `powerdown_controller` (power-down with hs_ctrl on transistors, against the header bound of the powerdown row), `loop_grid` and `crossed` (the short benches at crossed corners) |
+| `make records` | the recorded runs outside CI, each also a target of its own, kept in doc/records/: `xtrtol_check`, `numerics_check` (the integration settings against a reference), `vaes_mismatch_sweep`, `load_stop`, `load_step` (tt and ff_hot), `start_after_ready`, `wake_0v95`, `wake_1v32`, `supply_ends` (rated-load wake-ups at the other supply ends), `vdd_step_deep` (VDD stepped to 0.75 and 0.65 V), `clk_phase` (rated-load wake-ups with CLK half a cycle later), `powerdown_controller` (power-down with hs_ctrl on transistors, against the header bound of the powerdown row), `loop_grid` and `crossed` (the short benches at crossed corners) |
 
 `.ci/run` installs what the build uses (pytest into build/pydeps where the Python has none) and calls `make check`.
 
