@@ -17,8 +17,8 @@ BLEED_ONLY = 0.0
 STOP_WINDOWS = 10
 SETTLE = bench.TRACK_WINDOWS * bench.WINDOW
 # The bleed-only wake-up runs longer, so that a late READY still gets a figure. Four windows keep it
-# near 15 us, because runs of 19.2 us with the bleed alone stalled on the model's implicit equations
-# at 16.3 to 16.8 us, with either integration method and at steps down to 0.25 ns.
+# near 15 us, because longer runs with the bleed alone stalled on the model's implicit equations
+# between 14.3 and 20.3 us, with either integration method and at steps down to 0.25 ns.
 LATE_WINDOWS = 4
 # the rated-load wake-up runs at least this long, as the regulate bench does, so that READY and V_AES
 # are seen for several windows of tracking

@@ -87,8 +87,8 @@ windows later, while the loop is still searching.
      - low from the end of the step's window
    * - clock part starts again (a burst onto the lifted rail)
      - down to 0.56 V (0.42 V at tt and 0.38 V at ff_hot, from the records below)
-     - 7
-     - back in the eighth window after the step, with V_AES at 0.729 to 0.779 V
+     - 5
+     - back in the eighth window after the step, with V_AES at 0.707 to 0.750 V
 
 READY never stays high with V_AES out of band beyond the window of a step and the one after it,
 and no ALARM is raised at a legal supply. Protection is reduced while V_AES is above its band, for
@@ -522,26 +522,28 @@ with the figures of the CI run:
        run (bleed 45.4, reference 47.8, divider 67.4 MHz) through the kit buffer that drives them in
        hs_core, with one select and one clear a window
    * - hs_ctrl's CLK part
-     - 17.0 uA
+     - 24.4 uA
      - the rest of hs_ctrl synthesized on its own, over window 0 after reset, through a kit buffer
        as its clock tree
    * - total
-     - 102.9 uA
+     - 110.3 uA
      - limit 120 uA
 
 Each ring part draws about 0.14 pC a ring cycle, most of it in the first counter stage and the
-select flop's clock. The CLK part draws about 0.5 pC in an ordinary cycle, 1.3 to 1.5 pC in the
-cycles that turn the select or see its acknowledge, and 4.9 pC in the read cycle, when the gated
+select flop's clock. The CLK part draws about 0.4 pC in an ordinary cycle, more in the cycles that
+turn the select or see its acknowledge, and 5.2 pC in the read cycle, when the gated
 registers take their new values. Window 0 turns the select twice, reads the first half of its
 count and moves the code from 64 to 32 at its read, so it draws more than a tracking window, and
-the figures above are on the high side. The controller draws 40.5 uA against its 40 uA budget:
-the loop's search, re-acquisition and READY logic took the CLK part from 14.8 to 17.0 uA, and the
-row stands in signoff/pending. The CLK part's deck starts from 0 V on every node under reset,
+the figures above are on the high side. The controller draws 47.9 uA against its 40 uA budget, and
+the row stands in signoff/pending. The loop's search, re-acquisition and READY logic took the CLK
+part from 14.8 to 17.0 uA, and the sums of the first tracking window's halves, READY's band and the
+search's rounding to 24.4 uA: that arithmetic works on the counts as they are selected and
+cleared, so it switches several times a window and not only at the read. The CLK part's deck starts from 0 V on every node under reset,
 because its operating point no longer converged within the bench's time.
 
 What the controller draws once a window makes lines at every multiple of 1 MHz, 20 MHz among them,
 which the attenuation benches do not see because d_cosim draws nothing. The charge beyond the
-ordinary cycles, 11.2 pC, bounds that line at 22.3 uA, against the plan's 0.5 uA. That needs under 0.25 pC a window, less than a tenth of
+ordinary cycles, 18.4 pC, bounds that line at 36.9 uA, against the plan's 0.5 uA. That needs under 0.25 pC a window, less than a tenth of
 what the read cycle alone takes, so the row is not met. The line is the same in every window and
 does not follow the accelerator's data. The ring parts' counting sits at the ring rates and their
 halves, not at 20 MHz, except where a ring runs near 40 MHz (the slow corners), whose first
@@ -565,9 +567,9 @@ Budgets missed
 - The drawn rings run at 49.6 MHz at 0.74 V (tt) against the 60 to 100 MHz budget, because the
   common-centroid crossing adds 3 to 4 fF to nand and OUT besides the long-gate devices' own poly.
   At ss_hot the reference ring runs at 35 MHz, 3 MHz above the acknowledge's need.
-- hs_ctrl draws about 7.9 pC once a window beyond its ordinary cycles, against the 0.25 pC
-  budget, so the bound on its line at 20 MHz is 15.7 uA against 0.5 uA (row ``ctrl_line``, see
-  Overhead).
+- hs_ctrl draws about 18.4 pC once a window beyond its ordinary cycles, against the 0.25 pC
+  budget, so the bound on its line at 20 MHz is 36.9 uA against 0.5 uA (row ``ctrl_line``, see
+  Overhead), and 47.9 uA in all against its 40 uA (row ``ctrl_current``).
 
 Controller
 ----------
@@ -623,17 +625,17 @@ corner carry a 5 % derate. The figures come from the ctrl_flow bench of the CI r
    * - Result
      - Value
    * - core
-     - 29,638 um2, about 172 x 172 um
+     - 53,568 um2, about 231 x 231 um
    * - cells
-     - 15,765 um2, 53 % of the core
+     - 26,155 um2, 49 % of the core
    * - routing
      - 0 DRC and 0 antenna violations
    * - setup slack
-     - 4.47 ns slow, 4.78 ns fast (ring clocks)
+     - 4.48 ns slow, 4.78 ns fast (ring clocks)
    * - hold slack
-     - 0.252 ns slow, 0.105 ns fast
+     - 0.247 ns slow, 0.103 ns fast
    * - power, flow estimate
-     - 190 uW slow, 296 uW fast
+     - 195 uW slow, 302 uW fast
 
 The power figure is the flow's vectorless report with every ring clock at 100 MHz, and about three
 quarters of it is the four clock trees. It is not the controller's supply current, which is judged
@@ -651,11 +653,11 @@ scenarios and what the CI run gave:
    * - Scenario
      - Result
    * - wake-up at 1.20 V
-     - READY 7.11 us after PD, no ALARM, V_AES 0.696 to 0.770 V after READY
+     - READY 7.11 us after PD, no ALARM, V_AES 0.714 to 0.755 V after READY
    * - tracking after READY
-     - code 24 to 26 over three windows
+     - code 25 over three windows
    * - wake-ups at 1.14 and 1.32 V
-     - READY at 7.11 us and no ALARM at both; at 1.32 V V_AES falls to 0.625 V after READY (known miss)
+     - READY at 7.11 us and no ALARM at both, V_AES 0.705 to 0.757 V after READY
    * - VDD step to 0.85 V
      - ALARM 2.11 us after the step
    * - VDD falling 20 mV a window
@@ -663,11 +665,12 @@ scenarios and what the CI run gave:
    * - VREF lost
      - ALARM 1.11 us after
    * - CLK slowed to a quarter, CLK stopped
-     - ALARM 4.26 us and 11.35 us after
+     - ALARM 4.26 us and 10.74 us after
    * - PD pulses while alarmed
      - ALARM held, READY low
-   * - load clock stopped for six windows
-     - no ALARM, code 24 down to 14, V_AES up to 1.02 V while stopped
+   * - load clock stopped for ten windows
+     - no ALARM, code 25 before the stop and 10 at the restart, V_AES up to 1.04 V while stopped and down to 0.38 V after
+       the restart, 0.713 to 0.772 V with READY high, READY back 8.1 us after each step
 
 Model
 -----

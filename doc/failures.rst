@@ -461,7 +461,9 @@ Tracking stepped a whole slice too far at ff_hot after READY
   slice at 10 against a bound of 8). READY's band of 4 counts, 41 mV at ff_hot, was also too wide
   for the 57 mV below the target less half the 45 mV load ripple, and READY rose in the first
   tracking window without any check that the rail had stopped moving after the search. Tracking now
-  adds a quarter of the change, READY's band is 3 counts in and 4 out, and the first tracking
+  adds a quarter of the change, READY's band is 3 counts in and 4 out (4 and 5 where the reference
+  count is below 44, as at ss_cold, after the band of 3 there delayed the wake-up with 1.32 V to
+  9.11 us), and the first tracking
   window counts in halves, so that READY there also needs the level that the halves point to at
   the window's end in band. With that band alone, the loop grid on the model ended the rated-load
   wake-up at ff_hot with 1.14 and 1.32 V a half slice outside it, so READY came late, and the
@@ -470,4 +472,16 @@ Tracking stepped a whole slice too far at ff_hot after READY
   its last decision now rounds to the nearest half slice. The regulate bench is now the row that
   shows this: it runs to 12.5 us, judges V_AES from READY's first rise to the end, takes the
   wake-up as the time from which READY and V_AES in band last, and counts READY's falls
-  (``ready_falls``).
+  (``ready_falls``). The arithmetic that this added to the controller (the sums of the halves,
+  READY's wider band at ss_cold and the search's rounding) took hs_ctrl from 11,210 to 14,128
+  transistors and its CLK part from 17.0 to 24.4 uA, because it works on the counts as they are
+  selected and cleared; the controller's 47.9 uA against 40 uA stands in signoff/pending.
+
+Loop grid runs that stalled on the model
+  With both CLK phases in the loop grid, three wake-ups with the bleed alone, run to 19.2 and
+  20.7 us, stopped advancing between 14.3 and 20.3 us: ngspice reported a time step too small on
+  the model's implicit equations, or took steps that no longer moved the time until the bench's
+  time-point limit, with the trapezoidal rule and with Gear, at maximum steps of 0.5, 0.4, 0.3 and
+  0.25 ns. The former grid, at one phase with the former controller, ran 19.2 us through. The
+  bleed-only wake-up now runs to 15.2 us, which still gives a late READY its figure, and every case
+  of the grid runs through at the bench's own steps.
