@@ -245,8 +245,8 @@ of the whole macro settled at tt and ss_cold, and a second reading of the revise
        ended on code 14 where 17 is needed and V_AES sat at 0.62 V with READY high.
      - high
      - Search windows count in two halves and decide on the predicted resting count, the second
-       half plus a quarter of the change from the first. The last unit is rounded by the half
-       slice, tracking starts in window 6, and READY rises only with the counts in band
+       half plus three eighths of the change from the first. The last decision rounds to the
+       nearest half slice, tracking starts in window 6, and READY rises only with the counts in band
        (doc/loop.rst).
      - project rows ``vaes_min_1v32``, ``vaes_max_1v32``, ``wakeup_1v32``, ``alarm_quiet_1v32`` and
        ``attenuation_1v32`` (regulate at tt and 1.32 V); ``make loop_grid`` (doc/records/loop_grid.txt);
