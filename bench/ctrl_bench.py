@@ -287,7 +287,8 @@ class Scenario:
 
 
 def wake_checks(scenario, table):
-    """READY within the wake-up limit with no ALARM, V_AES in band from READY on."""
+    """READY within the wake-up limit with no ALARM, V_AES in band from READY on, READY not falling
+    again, and READY with V_AES in band lasting to the end from at most the wake-up limit."""
     ready = first_rise(table, "ready_level", T_PD)
     alarm = first_rise(table, "alarm_level", T_PD)
     scenario.figure("READY " + (f"{(ready - T_PD) * 1e6:.2f} us after PD" if ready else "never"))
@@ -297,10 +298,19 @@ def wake_checks(scenario, table):
     if ready is None:
         scenario.check("V_AES in band", False)
         return None
+    time, rail = table["time"], table["rail"]
+    high = table["ready_level"] > 0.5
     keep = span(table, ready, ends_at(table))
-    low, high = float(table["rail"][keep].min()), float(table["rail"][keep].max())
-    scenario.figure(f"V_AES {low:.3f} to {high:.3f} V after READY")
-    scenario.check("V_AES in band", VAES_BAND[0] <= low and high <= VAES_BAND[1])
+    low, top = float(rail[keep].min()), float(rail[keep].max())
+    falls = int(np.count_nonzero(high[:-1] & ~high[1:] & (time[1:] > ready)))
+    good = high & (rail >= VAES_BAND[0]) & (rail <= VAES_BAND[1])
+    bad = np.nonzero(~good)[0]
+    settled = None if not good[-1] else (float(time[bad[-1] + 1]) if bad.size else float(time[0]))
+    scenario.figure(f"V_AES {low:.3f} to {top:.3f} V after READY, READY falls {falls}")
+    scenario.figure("in band for good " + (f"{(settled - T_PD) * 1e6:.2f} us after PD" if settled else "never"))
+    scenario.check("V_AES in band", VAES_BAND[0] <= low and top <= VAES_BAND[1])
+    scenario.check("READY stays", falls == 0)
+    scenario.check("in band for good in time", settled is not None and settled - T_PD <= WAKE_LIMIT)
     return ready
 
 

@@ -4,8 +4,6 @@
 import os
 import sys
 
-import numpy as np
-
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import ctrl_bench as bench  # noqa: E402
 import model  # noqa: E402
@@ -42,43 +40,21 @@ def cases():
     ]
 
 
-def settled_wake(scenario, table, ready):
-    """A wake-up holds V_AES in band from READY's first rise to the end, READY does not fall again,
-    and READY with V_AES in band lasts to the end from at most the wake-up limit after PD."""
-    time = table["time"]
-    high = table["ready_level"] > 0.5
-    rail = table["rail"]
-    after = time >= ready
-    low, top = float(rail[after].min()), float(rail[after].max())
-    falls = int(np.count_nonzero(high[:-1] & ~high[1:] & (time[1:] > ready)))
-    good = high & (rail >= bench.VAES_BAND[0]) & (rail <= bench.VAES_BAND[1])
-    bad = np.nonzero(~good)[0]
-    settled = None if not good[-1] else (float(time[bad[-1] + 1]) if bad.size else float(time[0]))
-    scenario.figure(f"V_AES {low:.3f} to {top:.3f} V from READY on, READY falls {falls}")
-    scenario.figure("in band for good " + (f"{(settled - bench.T_PD) * 1e6:.2f} us after PD" if settled else "never"))
-    scenario.check("V_AES in band from READY", bench.VAES_BAND[0] <= low and top <= bench.VAES_BAND[1])
-    scenario.check("READY stays", falls == 0)
-    scenario.check("in band for good in time", settled is not None and settled - bench.T_PD <= bench.WAKE_LIMIT)
-
-
 def evaluate(name, table, steps):
     scenario = bench.Scenario(name)
+    if not steps:
+        bench.wake_checks(scenario, table)
+        return scenario
     ready = bench.first_rise(table, "ready_level", bench.T_PD)
     alarm = bench.first_rise(table, "alarm_level", bench.T_PD)
     scenario.figure("READY " + (f"{(ready - bench.T_PD) * 1e6:.2f} us after PD" if ready else "never"))
     scenario.figure("ALARM " + (f"at {alarm * 1e6:.2f} us" if alarm else "never"))
     scenario.check("READY in time", ready is not None and ready - bench.T_PD <= bench.WAKE_LIMIT)
     scenario.check("no ALARM", alarm is None)
-    if steps:
-        bench.band_while_ready(scenario, table, steps)
-    elif ready is not None:
-        settled_wake(scenario, table, ready)
-    else:
-        scenario.check("V_AES in band from READY", False)
-    if steps:
-        after = bench.span(table, steps[0], bench.ends_at(table))
-        scenario.figure(f"V_AES {table['rail'][after].min():.3f} to {table['rail'][after].max():.3f} V "
-                        "after the first step")
+    bench.band_while_ready(scenario, table, steps)
+    after = bench.span(table, steps[0], bench.ends_at(table))
+    scenario.figure(f"V_AES {table['rail'][after].min():.3f} to {table['rail'][after].max():.3f} V "
+                    "after the first step")
     return scenario
 
 

@@ -326,9 +326,11 @@ module hs_ctrl_window #(
   // whole-window error plus the change from the first half to the second,
   // must be in band as well.
   logic signed [13:0] error_end, band_in, band_out;
+  logic               slow_rings;
 
-  assign band_in   = (r_count < 11'(REF_SLOW)) ? 14'(BAND_IN + 1) : 14'(BAND_IN);
-  assign band_out  = (r_count < 11'(REF_SLOW)) ? 14'(BAND_OUT + 1) : 14'(BAND_OUT);
+  assign slow_rings = (r_count < 11'(REF_SLOW));
+  assign band_in    = slow_rings ? 14'(BAND_IN + 1) : 14'(BAND_IN);
+  assign band_out   = slow_rings ? 14'(BAND_OUT + 1) : 14'(BAND_OUT);
   assign error_end = error + half_change;
   assign steady    = fresh ? (magnitude(error_end) <= band_in) : (magnitude(trend) <= SLOPE_MAX);
   assign in_band   = (magnitude(error) <= band_in) && steady;
