@@ -522,28 +522,28 @@ with the figures of the CI run:
        run (bleed 45.4, reference 47.8, divider 67.4 MHz) through the kit buffer that drives them in
        hs_core, with one select and one clear a window
    * - hs_ctrl's CLK part
-     - 24.4 uA
+     - 26.1 uA
      - the rest of hs_ctrl synthesized on its own, over window 0 after reset, through a kit buffer
        as its clock tree
    * - total
-     - 110.3 uA
+     - 112.0 uA
      - limit 120 uA
 
 Each ring part draws about 0.14 pC a ring cycle, most of it in the first counter stage and the
 select flop's clock. The CLK part draws about 0.4 pC in an ordinary cycle, more in the cycles that
-turn the select or see its acknowledge, and 5.2 pC in the read cycle, when the gated
+turn the select or see its acknowledge, and 5.0 pC in the read cycle, when the gated
 registers take their new values. Window 0 turns the select twice, reads the first half of its
 count and moves the code from 64 to 32 at its read, so it draws more than a tracking window, and
-the figures above are on the high side. The controller draws 47.9 uA against its 40 uA budget, and
+the figures above are on the high side. The controller draws 49.6 uA against its 40 uA budget, and
 the row stands in signoff/pending. The loop's search, re-acquisition and READY logic took the CLK
 part from 14.8 to 17.0 uA, and the sums of the first tracking window's halves, READY's band and the
-search's rounding to 24.4 uA: that arithmetic works on the counts as they are selected and
+search's rounding to 26.1 uA: that arithmetic works on the counts as they are selected and
 cleared, so it switches several times a window and not only at the read. The CLK part's deck starts from 0 V on every node under reset,
 because its operating point no longer converged within the bench's time.
 
 What the controller draws once a window makes lines at every multiple of 1 MHz, 20 MHz among them,
 which the attenuation benches do not see because d_cosim draws nothing. The charge beyond the
-ordinary cycles, 18.4 pC, bounds that line at 36.9 uA, against the plan's 0.5 uA. That needs under 0.25 pC a window, less than a tenth of
+ordinary cycles, 20.1 pC, bounds that line at 40.3 uA, against the plan's 0.5 uA. That needs under 0.25 pC a window, less than a tenth of
 what the read cycle alone takes, so the row is not met. The line is the same in every window and
 does not follow the accelerator's data. The ring parts' counting sits at the ring rates and their
 halves, not at 20 MHz, except where a ring runs near 40 MHz (the slow corners), whose first
@@ -567,9 +567,9 @@ Budgets missed
 - The drawn rings run at 49.6 MHz at 0.74 V (tt) against the 60 to 100 MHz budget, because the
   common-centroid crossing adds 3 to 4 fF to nand and OUT besides the long-gate devices' own poly.
   At ss_hot the reference ring runs at 35 MHz, 3 MHz above the acknowledge's need.
-- hs_ctrl draws about 18.4 pC once a window beyond its ordinary cycles, against the 0.25 pC
-  budget, so the bound on its line at 20 MHz is 36.9 uA against 0.5 uA (row ``ctrl_line``, see
-  Overhead), and 47.9 uA in all against its 40 uA (row ``ctrl_current``).
+- hs_ctrl draws about 20.1 pC once a window beyond its ordinary cycles, against the 0.25 pC
+  budget, so the bound on its line at 20 MHz is 40.3 uA against 0.5 uA (row ``ctrl_line``, see
+  Overhead), and 49.6 uA in all against its 40 uA (row ``ctrl_current``).
 
 Controller
 ----------
@@ -625,17 +625,17 @@ corner carry a 5 % derate. The figures come from the ctrl_flow bench of the CI r
    * - Result
      - Value
    * - core
-     - 53,568 um2, about 231 x 231 um
+     - 53,900 um2, about 232 x 232 um
    * - cells
-     - 26,155 um2, 49 % of the core
+     - 26,583 um2, 49 % of the core
    * - routing
      - 0 DRC and 0 antenna violations
    * - setup slack
-     - 4.48 ns slow, 4.78 ns fast (ring clocks)
+     - 4.49 ns slow, 4.79 ns fast (ring clocks)
    * - hold slack
-     - 0.247 ns slow, 0.103 ns fast
+     - 0.249 ns slow, 0.104 ns fast
    * - power, flow estimate
-     - 195 uW slow, 302 uW fast
+     - 193 uW slow, 300 uW fast
 
 The power figure is the flow's vectorless report with every ring clock at 100 MHz, and about three
 quarters of it is the four clock trees. It is not the controller's supply current, which is judged

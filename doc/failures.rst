@@ -474,8 +474,8 @@ Tracking stepped a whole slice too far at ff_hot after READY
   wake-up as the time from which READY and V_AES in band last, and counts READY's falls
   (``ready_falls``). The arithmetic that this added to the controller (the sums of the halves,
   READY's wider band at ss_cold and the search's rounding) took hs_ctrl from 11,210 to 14,028
-  transistors and its CLK part from 17.0 to 24.4 uA, because it works on the counts as they are
-  selected and cleared; the controller's 47.9 uA against 40 uA stands in signoff/pending.
+  transistors and its CLK part from 17.0 to 26.1 uA, because it works on the counts as they are
+  selected and cleared; the controller's 49.6 uA against 40 uA stands in signoff/pending.
 
 Loop grid runs that stalled on the model
   With both CLK phases in the loop grid, three wake-ups with the bleed alone, run to 19.2 and

@@ -63,7 +63,7 @@ transistors. Rows that are not met stand in [signoff/pending](signoff/pending) w
 | `bias_top_startup` | VBP settled after PD falls | ≤ 1000 ns | 429 ns (ss_cold) | CI run, bias, 3 corners | extracted |
 | `bias_casc_startup` | VBC settled after PD falls | ≤ 1000 ns | 592 ns (ss_cold) | CI run, bias, 3 corners | extracted |
 | `powerdown` | VDD current in power-down, ff_hot | ≤ 5 uA | 1.040 uA (1.032 uA with hs_ctrl on transistors, make powerdown_controller) | CI run, powerdown, ff_hot | extracted, VDDA held at 0 V (header bound) |
-| `overhead` | VDD current other than the slices', tt | ≤ 120 uA | 110.3 uA: macro 62.4, hs_ctrl's ring parts 23.5, its CLK part 24.4 | CI run, overhead, tt | extracted; hs_ctrl as kit-cell transistors by clock domain |
+| `overhead` | VDD current other than the slices', tt | ≤ 120 uA | 112.0 uA: macro 62.4, hs_ctrl's ring parts 23.5, its CLK part 26.1 | CI run, overhead, tt | extracted; hs_ctrl as kit-cell transistors by clock domain |
 | `vaes_min_edges` (project) | lowest V_AES at the lowest resting code | ≥ 0.68 V | 0.695 V (ff_hot, code 14) | CI run, edges, ff_hot side 0 | extracted |
 | `vaes_max_edges` (project) | highest V_AES at the highest resting code | ≤ 0.80 V | 0.788 V (ss_cold, code 54) | CI run, edges, ss_cold side 1 | extracted |
 | `attenuation_edges` (project) | attenuation at the lowest resting code | ≥ 34 dB | 51.5 dB (ff_hot, code 14) | CI run, edges, ff_hot side 0 | extracted |
@@ -72,13 +72,13 @@ transistors. Rows that are not met stand in [signoff/pending](signoff/pending) w
 | `model_agreement` | model's attenuation against the extracted macro's, tt | ≤ 2 dB | 0.85 dB (model 66.2 dB, extracted 65.3 dB) | CI run, model, tt | model fitted to the extracted macro |
 | `model_attenuation` (project) | the model's own attenuation at 20 MHz, tt | ≥ 34 dB | 66.2 dB | CI run, model, tt | model |
 | `correlation_stretch` | peak correlation with 1 uA rms noise, over the unprotected load's | ≤ 0.1 | 0.094 (0.094 against 1.000) | CI run, correlation, tt | model, 10,000 patterns |
-| `ctrl_bench` | failures of the controller bench around the model | 0 | 0 failed of 32 checks, no known miss | CI run, ctrl_bench | RTL in Icarus, model plant |
+| `ctrl_bench` | failures of the controller bench around the model | 0 | 0 failed of 38 checks, no known miss | CI run, ctrl_bench | RTL in Icarus, model plant |
 | `ctrl_reset` | unknown output bits of hs_ctrl and hs_alarm after reset | 0 | 0 (RTL 0, gates 0) | CI run, ctrl_reset | RTL, and the synthesized netlist on the kit's Verilog cells |
 | `flow_violations` | routing and antenna violations of the controller's flow | 0 | 0 | CI run, ctrl_flow | ORFS on hs_ctrl |
-| `flow_setup_slow`, `flow_hold_slow` | controller slack, slow corner, 5 % derate | ≥ 0 ns | setup 4.48 ns, hold 0.247 ns | CI run, ctrl_flow | ORFS on hs_ctrl |
-| `flow_setup_fast`, `flow_hold_fast` | controller slack, fast corner, 5 % derate | ≥ 0 ns | setup 4.78 ns, hold 0.103 ns | CI run, ctrl_flow | ORFS on hs_ctrl |
-| `ctrl_current` (project) | hs_ctrl's current at rated load, tt | ≤ 40 uA | missed: 47.9 uA, in signoff/pending | CI run, overhead, tt | kit-cell transistors by clock domain |
-| `ctrl_line` (project) | hs_ctrl's 20 MHz line from its charge once a window, tt | ≤ 0.5 uA | missed: 36.9 uA (18.4 pC a window), in signoff/pending | CI run, overhead, tt | kit-cell transistors |
+| `flow_setup_slow`, `flow_hold_slow` | controller slack, slow corner, 5 % derate | ≥ 0 ns | setup 4.49 ns, hold 0.249 ns | CI run, ctrl_flow | ORFS on hs_ctrl |
+| `flow_setup_fast`, `flow_hold_fast` | controller slack, fast corner, 5 % derate | ≥ 0 ns | setup 4.79 ns, hold 0.104 ns | CI run, ctrl_flow | ORFS on hs_ctrl |
+| `ctrl_current` (project) | hs_ctrl's current at rated load, tt | ≤ 40 uA | missed: 49.6 uA, in signoff/pending | CI run, overhead, tt | kit-cell transistors by clock domain |
+| `ctrl_line` (project) | hs_ctrl's 20 MHz line from its charge once a window, tt | ≤ 0.5 uA | missed: 40.3 uA (20.1 pC a window), in signoff/pending | CI run, overhead, tt | kit-cell transistors |
 | `slice_saturation` (project) | smaller of Vds - Vdsat of MT and MC, unit slice on both bias generators, V_AES 0.68 and 0.80 V | ≥ 0 mV | 22.4 mV (MC, ff_hot, 0.80 V); MT 27.8 mV (ss_cold, 0.80 V) | CI run, saturation, 3 corners x 2 | extracted bias generators, slice schematic |
 | `vaes_min_1v32`, `vaes_max_1v32` (project) | V_AES from READY's first rise to 12.5 us, rated load, tt, VDD 1.32 V | 0.68 to 0.80 V | 0.706 to 0.754 V | CI run, regulate at tt and 1.32 V | extracted |
 | `wakeup_1v32`, `ready_falls_1v32` (project) | the same wake-up, and READY's falls after its first rise | ≤ 8 us, 0 | 7.11 us, 0 | CI run, regulate at tt and 1.32 V | extracted |
@@ -146,44 +146,44 @@ every finger as a device of its own and the whole-macro benches ran several time
 
 ## Simulation cost
 
-The table gives each bench's CPU time in the clean-clone CI run of this cut (`.ci/run` with
-../shared beside it and an empty HOME, on this machine's 8 cores), from ngspice's own analysis time
-or the command bench's cpu_s, as `make check` prints it at the end. The run took 29.0 minutes and
-135.1 CPU-minutes of simulation, with nothing beside it. This machine ran about twice as fast as
-in the runs of the cut before (42.3 and 36.6 minutes, 205 and 181 CPU-minutes): the knee bench,
-unchanged, took 13.9 CPU-minutes against 26.9 there, and the trip bench of hs_sense.toml 4.8
+The table gives each bench's CPU time in the clean-clone CI run of this cut (`.ci/run` with a copy
+of ../shared beside it, an empty HOME and CI=true, on this machine's 8 cores), from ngspice's own
+analysis time or the command bench's cpu_s, as `make check` prints it at the end. The run took 27.2
+minutes and 136.8 CPU-minutes of simulation, with nothing beside it. This machine ran about twice
+as fast as in the runs of the cut before (42.3 and 36.6 minutes, 205 and 181 CPU-minutes): the knee
+bench, unchanged, took 15.9 CPU-minutes against 26.9 there, and the trip bench of hs_sense.toml 4.5
 against 8.8, where the host that set the allowances took 4.7. The figures move that much from run
 to run here.
 
 | Bench | Runs per CI | Simulated | CPU-minutes | Allowance |
 |---|---|---|---|---|
-| regulate, at the three corners and at tt with 1.32 V | 3 + 1 | 12.5 us from PD falling | 41.7 | 20 + 7 |
-| load_step | 1 | settled, stop, restart, 14 us at ss_cold | 10.2 | 8 |
-| knee | 9 | settled from 0.95 V to ALARM, about 2.1 us | 13.9 | 16 |
-| step | 3 | settled, to ALARM, about 3.1 us | 7.0 | 8 |
-| detector | 31 | 2.2 us, reduced circuit | 4.6 | 6 |
-| trip, in haulshield.toml and hs_sense.toml | 30 + 30 | search of 4 runs of 0.44 us each | 5.1 + 4.8 | 8 |
-| edges | 2 | settled, 1.1 us, the two worst cases | 2.8 | 10 with the next four |
+| regulate, at the three corners and at tt with 1.32 V | 3 + 1 | 12.5 us from PD falling | 44.4 | 20 + 7 |
+| load_step | 1 | settled, stop, restart, 14 us at ss_cold | 9.1 | 8 |
+| knee | 9 | settled from 0.95 V to ALARM, about 2.1 us | 15.9 | 16 |
+| step | 3 | settled, to ALARM, about 3.1 us | 6.9 | 8 |
+| detector | 31 | 2.2 us, reduced circuit | 7.4 | 6 |
+| trip, in haulshield.toml and hs_sense.toml | 30 + 30 | search of 4 runs of 0.44 us each | 5.4 + 4.5 | 8 |
+| edges | 2 | settled, 1.1 us, the two worst cases | 2.6 | 10 with the next four |
 | powerdown | 1 | 0.4 us from a supply ramp, VDDA held at 0 V | 0.2 | (edges) |
 | bias | 3 | 3 us, biases and slices | 0.5 | (edges) |
-| powerup | 3 | 0.5 us, alarm path on transistors | 0.9 | (edges) |
+| powerup | 3 | 0.5 us, alarm path on transistors | 1.0 | (edges) |
 | saturation | 6 | operating point of a unit slice and both bias generators | under 0.1 | (edges) |
-| overhead | 1 | macro settled 1.1 us; hs_ctrl's ring parts 0.45 us and CLK part 1.1 us on transistors | 25.1 (macro 0.8, ring parts 6.4, CLK part 17.9) | 10 |
+| overhead | 1 | macro settled 1.1 us; hs_ctrl's ring parts 0.45 us and CLK part 1.1 us on transistors | 22.5 (macro 0.9, ring parts 6.0, CLK part 15.5) | 10 |
 | slices, in hs_slices.toml | 6 | operating point and one AC point | under 0.1 | 1 |
-| the later drawn leaves' configurations: bias twice, detector over the level shifters, powerdown, slices with the drawn capacitor | 3 + 3 + 18 + 1 + 6 | as above | 0.6 + 0.6 + 4.0 + 0.2 + under 0.1 | 8 |
-| model, correlation, ctrl_bench, ctrl_flow | 1 each | fit decks and model runs; ORFS on hs_ctrl on two threads | 4.1 + 0.7 + 0.7 + 7.4 | 11 |
-| total | | | 135.1 | 121 |
+| the later drawn leaves' configurations: bias twice, detector over the level shifters, powerdown, slices with the drawn capacitor | 3 + 3 + 18 + 1 + 6 | as above | 0.3 + 0.3 + 3.1 + 0.1 + under 0.1 | 8 |
+| model, correlation, ctrl_bench, ctrl_flow | 1 each | fit decks and model runs; ORFS on hs_ctrl on two threads | 4.0 + 0.6 + 0.5 + 7.4 | 11 |
+| total | | | 136.8 | 121 |
 
-The planted faults' reruns are not in the total: they took 62 s on the wall for haulshield.toml's
-two (bias_casc_low on the saturation row and ctrl_target_filter on the controller bench), 16 s for
+The planted faults' reruns are not in the total: they took 38 s on the wall for haulshield.toml's
+two (bias_casc_low on the saturation row and ctrl_target_filter on the controller bench), 11 s for
 bias_top_decap, 5 s for slices_cascode_well and 5 s for vaes_cap_multiplier. Extracting the V_AES
 capacitor array takes about 7 s of the build.
 
 The benches are over the 120 CPU-minutes that CI must stay near, though within the 30 minutes on 8
-cores in this run, and regulate, load_step, trip, overhead and the model group are over their
-allowances as this machine measures them; signoff/pending lists this as `ci_cost`. The regulate
-bench runs 12.5 us, half again as long as before, so that a READY that falls or a rail that leaves
-the band after tracking takes over is seen. The load_step bench needs 14 us because the
+cores in this run, and regulate, load_step, detector, trip, overhead and the model group are over
+their allowances as this machine measures them; signoff/pending lists this as `ci_cost`. The
+regulate bench runs 12.5 us, half again as long as before, so that a READY that falls or a rail
+that leaves the band after tracking takes over is seen. The load_step bench needs 14 us because the
 re-acquisition after the restart takes eight windows, and the CLK part of the overhead bench grew
 with the controller (doc/failures.rst). The powerdown row costs 0.2 CPU-minutes, against 10.2 with
 hs_ctrl on transistors, and the faults rerun short benches rather than the model.
