@@ -10,7 +10,7 @@ LEAVES := $(patsubst xschem/%.sch,%,$(wildcard xschem/*.sch))
 NETLISTS := $(patsubst %,$(BUILD)/xschem/%.spice,$(LEAVES))
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists layouts words sim check plots plot_deps records xtrtol_check numerics_check vaes_mismatch_sweep load_stop load_step start_after_ready wake_0v95 wake_1v32 crossed loop_grid vdd_step_deep supply_ends clk_phase powerdown_controller clean
+.PHONY: all netlists layouts words sim check plots plot_deps records xtrtol_check numerics_check vaes_mismatch_sweep load_stop load_step start_after_ready wake_0v95 wake_1v32 crossed loop_grid vdd_step_deep supply_ends clk_phase clk_late powerdown_controller clean
 
 all: netlists ctrl words layouts
 
@@ -212,6 +212,11 @@ clk_phase: $(addprefix clk_phase_,$(CLK_PHASES))
 clk_phase_%: all
 	$(call record,$@,regulate,$(word 1,$(subst _1v, ,$*)),--at vdd=1.$(word 2,$(subst _1v, ,$*)) --at t_clk=31.25n)
 
+# The same four wake-ups with CLK's first edge three quarters of a cycle (47 ns) late
+clk_late: $(addprefix clk_late_,$(CLK_PHASES))
+clk_late_%: all
+	$(call record,$@,regulate,$(word 1,$(subst _1v, ,$*)),--at vdd=1.$(word 2,$(subst _1v, ,$*)) --at t_clk=47n)
+
 # V_AES at the deadband edges over ten mismatch samples, top at ss_cold and bottom at ff_hot
 vaes_mismatch_sweep: all
 	$(call record,vaes_mismatch_sweep,edges_mismatch,ss_cold$(comma)ff_hot)
@@ -234,7 +239,7 @@ crossed: all
 	    echo "# exit $$?"; } > $(RECORDS)/crossed_$${bench}_$$corner.txt; \
 	  head -3 $(RECORDS)/crossed_$${bench}_$$corner.txt; done; done
 
-records: xtrtol_check numerics_check vaes_mismatch_sweep load_stop load_step start_after_ready wake_0v95 wake_1v32 crossed loop_grid vdd_step_deep supply_ends clk_phase powerdown_controller
+records: xtrtol_check numerics_check vaes_mismatch_sweep load_stop load_step start_after_ready wake_0v95 wake_1v32 crossed loop_grid vdd_step_deep supply_ends clk_phase clk_late powerdown_controller
 
 clean:
 	rm -rf $(BUILD)

@@ -15,11 +15,11 @@ through d_cosim. Every analog leaf is drawn, and every whole-macro bench simulat
 netlists, with the kit cells around them extracted from the kit's own layout (see Layout). ngspice integrates with the trapezoidal rule at
 reltol 1e-3 with steps of at most 0.5 ns (doc/numerics.rst).
 
-The records of the loop (loop_grid, clk_phase_*, supply_end_*, wake_1v32_tt, load_step_*,
-load_stop_ss_cold, start_after_ready_tt, wake_0v95_ss_cold and vdd_step_*) were run on this cut's
-controller with every leaf extracted. The others in doc/records (crossed corners, numerics and
-xtrtol checks and the mismatch sweep) were made before the loop's rework and were not run again;
-they bear on the analog blocks rather than on the loop.
+The records of the loop (loop_grid, clk_phase_*, clk_late_*, supply_end_*, wake_1v32_tt,
+load_step_*, load_stop_ss_cold, start_after_ready_tt, wake_0v95_ss_cold and vdd_step_*) were run
+on this cut's controller with every leaf extracted. The others in doc/records (crossed corners,
+numerics and xtrtol checks and the mismatch sweep) were made before the loop's rework and were not
+run again; they bear on the analog blocks rather than on the loop.
 
 Ports
 -----
@@ -153,6 +153,9 @@ jumps 16 half slices towards the error and the search runs again from there, wit
 it ends in band. doc/loop.rst derives these rules from the plant. CLK must run at wake-up, or
 hs_ctrl stays in reset and READY stays low.
 
+Keep PD high until VDD is within 1.14 to 1.32 V, or pulse RST_N once it is, because a wake-up while
+VDD is still below the range sets ALARM and only RST_N clears it.
+
 The bleed ring and its bank run on V_AES. They are both the loop's sensor and a fast local load
 that damps V_AES between code steps. The reference ring runs on VREF and the divider ring on an
 rppd divider at 0.745 VDD. All three counted rings are one cell, so their comparison follows corner,
@@ -185,12 +188,18 @@ leaves the code at 24, and READY rises 7.1 us after PD falls. From there to the 
 12.5 us V_AES stays at 0.707 to 0.756 V and READY does not fall (CI run). The pin current stays
 flat while the load draws its 20 MHz pulses.
 
-The wake-up does not depend on CLK's phase against PD and the load. ``make clk_phase`` runs the
-same bench with CLK's first edge half a cycle (31.25 ns) later at each corner and at tt with 1.32 V
-(doc/records/clk_phase_*.txt, extracted): READY rises at 7.08 us at all four, V_AES stays at 0.703
-to 0.768 V from READY on, and READY does not fall. The rated-load wake-up at the other supply ends
-(``make supply_ends``) is on time at tt with 1.14 V and at ff_hot with 1.14 and 1.20 V, and late at
-ss_cold with 1.20 and 1.32 V (signoff/pending ``supply_ends``).
+The wake-up is on time at the bench's CLK phase, but not at every phase of CLK against PD and the
+load. ``make clk_phase`` runs the same bench with CLK's first edge half a cycle (31.25 ns) later at
+each corner and at tt with 1.32 V (doc/records/clk_phase_*.txt, extracted): READY rises at 7.08 us
+at all four, V_AES stays at 0.703 to 0.768 V from READY on, and READY does not fall. ``make
+clk_late`` runs the same four with CLK's first edge 47 ns later (doc/records/clk_late_*.txt,
+extracted): READY rises at 7.10 us at ss_cold with 1.14 V and ff_hot with 1.32 V, but at 8.10 us at
+tt with 1.20 V, where the search ends a half slice high, and at 10.10 us at tt with 1.32 V, where
+the search drops its second (8-unit) bit while V_AES still falls from window 0's overshoot. V_AES
+stays at 0.703 to 0.783 V from READY on and READY does not fall in all four (signoff/pending
+``clk_late``). The rated-load wake-up at the other supply ends (``make supply_ends``, at the
+bench's CLK phase) is on time at tt with 1.14 V, at ss_cold with 1.32 V and at ff_hot with 1.14 and
+1.20 V, and late at ss_cold with 1.20 V (8.11 us, signoff/pending ``supply_ends``).
 
 Results
 -------
@@ -198,6 +207,10 @@ Results
 The README's results table holds every row of the specification and of the project, with its
 limit, figure, run and whether the figure comes from the extracted layout or the schematic. The
 figures below come from the same clean-clone CI run.
+
+Every attenuation figure runs the controller as RTL in d_cosim, which draws nothing, so its own
+current is left out. The attenuation of the whole macro with its controller's current is not shown;
+its 20 MHz line alone is 40.3 uA by the bound of row ``ctrl_line`` (Overhead).
 
 V_AES budget
 ------------

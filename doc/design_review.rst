@@ -250,7 +250,9 @@ of the whole macro settled at tt and ss_cold, and a second reading of the revise
        (doc/loop.rst).
      - project rows ``vaes_min_1v32``, ``vaes_max_1v32``, ``wakeup_1v32``, ``alarm_quiet_1v32`` and
        ``attenuation_1v32`` (regulate at tt and 1.32 V); ``make loop_grid`` (doc/records/loop_grid.txt);
-       ``make wake_1v32``.
+       ``make wake_1v32``; ``make clk_phase`` and ``make clk_late`` (CLK's first edge 31.25 and 47
+       ns later), where at 47 ns the search at tt and 1.32 V still drops its second bit and READY
+       comes at 10.10 us (signoff/pending ``clk_late``).
    * - R27
      - After a load stop at ss_cold, tracking stepped down on a lagging rail, overshot and left V_AES
        at 0.656 V, and the controller bench's load-stop case passed without checking the band.

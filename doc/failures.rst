@@ -485,3 +485,15 @@ Loop grid runs that stalled on the model
   0.25 ns. The former grid, at one phase with the former controller, ran 19.2 us through. The
   bleed-only wake-up now runs to 15.2 us, which still gives a late READY its figure, and every case
   of the grid runs through at the bench's own steps.
+
+Wake-up at tt late with CLK's first edge 47 ns later
+  ``make clk_late`` (doc/records/clk_late_*.txt, extracted) runs the rated-load wake-up with CLK's
+  first edge 47 ns later than the regulate bench, about three quarters of a cycle. At tt with
+  1.32 V the search reads a predicted error of +1.25 counts at the end of window 2, on a rail still
+  falling from window 0's overshoot, and drops its second (8-unit) bit, where with CLK 31.25 ns
+  later it reads -1.5 counts and keeps it; V_AES sinks to 0.52 V, the bleed count reads 0 or 1 for
+  three half windows, and READY rises at 10.10 us. At tt with 1.20 V the search ends a half slice
+  high, the first tracking window reads 4 counts above the reference, beyond READY's band, and
+  READY rises a window late at 8.10 us. ss_cold with 1.14 V and ff_hot with 1.32 V wake at 7.10 us
+  at the same phase. The loop grid on the model runs two CLK phases (0 and 31.25 ns) and did not
+  show it. It is open (signoff/pending, clk_late).

@@ -224,9 +224,15 @@ to 1.27 V (1.20 V on transistors), so its first decisions see a rail higher and 
 There the search's last decision moves the code by two half slices, and their settling keeps the
 first tracking window's count 5 above the reference, beyond READY's band. On transistors the regulate
 bench raises READY at 7.11 us with V_AES in band at every corner and at tt with 1.32 V (CI rows),
-and at 7.08 us half a cycle later (``make clk_phase``). ``make supply_ends`` records the other
-supply ends on transistors (doc/records/supply_end_*.txt): on time at tt with 1.14 V, at ss_cold
-with 1.32 V and at ff_hot with 1.14 and 1.20 V, and late at ss_cold with 1.20 V (8.11 us), where
-the search ends two half slices low. The light-load wake-ups are slow on both: with the bleed alone
+and at 7.08 us half a cycle later (``make clk_phase``). With CLK's first edge 47 ns later (``make
+clk_late``, doc/records/clk_late_*.txt) it is on time at ss_cold with 1.14 V and ff_hot with 1.32 V,
+and late at tt: 8.10 us with 1.20 V, where the search ends a half slice high and the first tracking
+window is 4 counts high, and 10.10 us with 1.32 V, where the search drops its second bit at the end
+of window 2 on a rail still falling from window 0 and V_AES sinks to 0.52 V. The search's decisions
+at the end of window 2 are that close: at 31.25 ns the same case reads a predicted error of -1.5
+counts and keeps the bit, at 47 ns +1.25 and drops it. ``make supply_ends`` records the other
+supply ends on transistors at the bench's CLK phase (doc/records/supply_end_*.txt): on time at tt
+with 1.14 V, at ss_cold with 1.32 V and at ff_hot with 1.14 and 1.20 V, and late at ss_cold with
+1.20 V (8.11 us), where the search ends two half slices low. The light-load wake-ups are slow on both: with the bleed alone
 tau is up to 1 us, and window 0, which runs every slice, lifts V_AES to 1.0 to 1.2 V, so the rail is
 still settling when READY is due. They stand in signoff/pending with these figures.

@@ -39,14 +39,14 @@ transistors. Rows that are not met stand in [signoff/pending](signoff/pending) w
 
 | Row | What | Limit | Figure | Run | From |
 |---|---|---|---|---|---|
-| `function_tt` | attenuation at 20 MHz, whole macro, tt | ≥ 34 dB | 62.4 dB | CI run, regulate, tt | extracted |
-| `function` | attenuation at 20 MHz, whole macro, every corner | ≥ 34 dB | 52.2 dB (ff_hot); 62.4 tt, 72.8 ss_cold | CI run, regulate, 3 corners | extracted |
-| `attenuation` | attenuation, extracted | ≥ 34 dB | 52.2 dB (ff_hot) | CI run, regulate, 3 corners | extracted |
-| `attenuation_stretch` | attenuation, stretch | ≥ 46 dB | 52.2 dB (ff_hot) | CI run, regulate, 3 corners | extracted |
+| `function_tt` | attenuation at 20 MHz, whole macro, tt, controller as RTL, its own current left out | ≥ 34 dB | 62.4 dB | CI run, regulate, tt | extracted |
+| `function` | attenuation at 20 MHz, whole macro, every corner, controller as RTL, its own current left out | ≥ 34 dB | 52.2 dB (ff_hot); 62.4 tt, 72.8 ss_cold | CI run, regulate, 3 corners | extracted |
+| `attenuation` | attenuation, extracted, controller as RTL, its own current left out | ≥ 34 dB | 52.2 dB (ff_hot) | CI run, regulate, 3 corners | extracted |
+| `attenuation_stretch` | attenuation, stretch, controller as RTL, its own current left out | ≥ 46 dB | 52.2 dB (ff_hot) | CI run, regulate, 3 corners | extracted |
 | `vaes_min` | lowest V_AES from READY's first rise to 12.5 us | ≥ 0.68 V | 0.703 V (ff_hot) | CI run, regulate, 3 corners | extracted |
 | `vaes_max` | highest V_AES from READY's first rise to 12.5 us | ≤ 0.80 V | 0.760 V (ss_cold) | CI run, regulate, 3 corners | extracted |
 | `loop_stability` | code peak to peak from READY's first rise to 12.5 us | ≤ 2 slices | 0.5 slice | CI run, regulate, 3 corners | extracted |
-| `wakeup` | PD falling to READY with every check decided, READY and V_AES in band from then to 12.5 us | ≤ 8 us | 7.11 us | CI run, regulate, 3 corners | extracted |
+| `wakeup` | PD falling to READY with every check decided, READY and V_AES in band from then to 12.5 us | ≤ 8 us | 7.11 us at the bench's CLK phase; fails 8 us at tt when CLK starts 47 ns later (8.10 us, `make clk_late`, signoff/pending `clk_late`) | CI run, regulate, 3 corners | extracted |
 | `ready_falls` (project) | READY falls after its first rise, wake-up at rated load | 0 | 0 | CI run, regulate, 3 corners | extracted |
 | `alarm_quiet_loaded` | alarms at rated load | 0 | 0 | CI run, regulate, 3 corners | extracted |
 | `alarm_quiet` | alarm at 1.14 and 1.32 V, V_AES 0.80 V | 0 | 0 in 30 runs | CI run, detector, 3 corners x 2 supplies x 5 samples | extracted |
@@ -81,24 +81,35 @@ transistors. Rows that are not met stand in [signoff/pending](signoff/pending) w
 | `ctrl_line` (project) | hs_ctrl's 20 MHz line from its charge once a window, tt | ≤ 0.5 uA | missed: 40.3 uA (20.1 pC a window), in signoff/pending | CI run, overhead, tt | kit-cell transistors |
 | `slice_saturation` (project) | smaller of Vds - Vdsat of MT and MC, unit slice on both bias generators, V_AES 0.68 and 0.80 V | ≥ 0 mV | 22.4 mV (MC, ff_hot, 0.80 V); MT 27.8 mV (ss_cold, 0.80 V) | CI run, saturation, 3 corners x 2 | extracted bias generators, slice schematic |
 | `vaes_min_1v32`, `vaes_max_1v32` (project) | V_AES from READY's first rise to 12.5 us, rated load, tt, VDD 1.32 V | 0.68 to 0.80 V | 0.706 to 0.754 V | CI run, regulate at tt and 1.32 V | extracted |
-| `wakeup_1v32`, `ready_falls_1v32` (project) | the same wake-up, and READY's falls after its first rise | ≤ 8 us, 0 | 7.11 us, 0 | CI run, regulate at tt and 1.32 V | extracted |
+| `wakeup_1v32`, `ready_falls_1v32` (project) | the same wake-up, and READY's falls after its first rise | ≤ 8 us, 0 | 7.11 us at the bench's CLK phase; fails 8 us when CLK starts 47 ns later (10.10 us, `make clk_late`), because the search drops its second bit; 0 | CI run, regulate at tt and 1.32 V | extracted |
 | `alarm_quiet_1v32`, `attenuation_1v32` (project) | alarms and attenuation there | 0, ≥ 34 dB | 0, 64.6 dB | CI run, regulate at tt and 1.32 V | extracted |
 | `vaes_min_step`, `vaes_max_step` (project) | V_AES with READY high through a load stop and restart | 0.68 to 0.80 V | 0.707 to 0.750 V | CI run, load_step, ss_cold | extracted |
 | `ready_out_step` (project) | windows with READY high and V_AES out of band, beyond the two after each step | 0 | 0 | CI run, load_step, ss_cold | extracted |
 | `recovery_step` (project) | windows from a load step to a whole window with READY high and V_AES in band | ≤ 12 | 8 | CI run, load_step, ss_cold | extracted |
 | `alarm_quiet_step` (project) | alarms through the load steps | 0 | 0 | CI run, load_step, ss_cold | extracted |
 
+The attenuation of the whole macro with its controller's current is not shown; its 20 MHz line
+alone is 40.3 uA by the bound of row `ctrl_line`.
+
 The loop itself is checked on the fitted model over VDD 1.14 to 1.32 V, two CLK phases and five
 load cases by `make loop_grid` (doc/records/loop_grid.txt, doc/loop.rst): V_AES stays in band from
 READY's first rise in every case where READY rises, while READY comes late in most light-load
 wake-ups and, on the model only, in four of the eighteen rated-load wake-ups (signoff/pending
-`loop_grid`). On transistors, `make clk_phase` runs the rated-load wake-up with CLK's first edge
-half a cycle later at each corner and at tt with 1.32 V: READY at 7.08 us, V_AES at 0.703 to 0.768
-V from READY on, no READY fall (doc/records/clk_phase_*.txt). `make supply_ends` runs it at the
-other supply ends: on time at tt with 1.14 V, ss_cold with 1.32 V and ff_hot with 1.14 and 1.20 V,
-and late at ss_cold with 1.20 V (8.11 us, signoff/pending `supply_ends`), with V_AES at 0.708 to
-0.771 V from READY on and no READY fall in all five (doc/records/supply_end_*.txt). All of these
-records simulate every leaf extracted.
+`loop_grid`). On transistors the rated-load wake-up is on time at the bench's CLK phase, but not at
+every other: at tt it is late with CLK's first edge 47 ns later. `make clk_phase` runs it with CLK's
+first edge half a cycle (31.25 ns) later at each corner and at tt with 1.32 V: READY at 7.08 us,
+V_AES at 0.703 to 0.768 V from READY on, no READY fall (doc/records/clk_phase_*.txt). `make
+clk_late` runs the same four with CLK's first edge 47 ns later, about three quarters of a cycle: on
+time at ss_cold with 1.14 V and ff_hot with 1.32 V (7.10 us), late at tt with 1.20 V (8.10 us),
+where the search ends a half slice high, and at tt with 1.32 V (10.10 us), where the search drops
+its second (8-unit) bit at the end of window 2 while V_AES still falls from window 0's overshoot;
+V_AES stays at 0.703 to 0.783 V from READY on and READY does not fall in all four
+(doc/records/clk_late_*.txt, signoff/pending `clk_late`). `make supply_ends` runs it at the other
+supply ends, at the bench's CLK phase only: on time on transistors at the bench's CLK phase at tt
+with 1.14 V, ss_cold with 1.32 V and ff_hot with 1.14 and 1.20 V, and late at ss_cold with 1.20 V
+(8.11 us, signoff/pending `supply_ends`), with V_AES at 0.708 to 0.771 V from READY on and no READY
+fall in all five (doc/records/supply_end_*.txt). Other CLK phases were not run at these supplies.
+All of these records simulate every leaf extracted.
 
 "Extracted" means the whole macro with every analog leaf extracted, and the kit cells between the
 controller and the analog blocks (enable inverters, buffers and the power-good gate) extracted from
@@ -140,7 +151,7 @@ every finger as a device of its own and the whole-macro benches ran several time
 | `make verif_gates` | the controller's Icarus cases on the synthesized netlist |
 | `make plots` | checks or installs matplotlib and numpy, reruns the wake-up at tt, the trip bench of signoff/hs_sense.toml, the model bench and the attenuation sweep at tt, and redraws doc/wakeup_tt.png, doc/trip_tt.png, doc/knee_model_tt.png, doc/attenuation_ac_tt.png and the seven layout pictures |
 | `make loop_grid` | the controller around the fitted model at tt, ss_cold and ff_hot, over VDD 1.14, 1.20 and 1.32 V and five load cases (wake-up at rated load and with the bleed alone, load stop, restart, start after READY), recorded in doc/records/loop_grid.txt; a few CPU-minutes |
-| `make records` | the recorded runs outside CI, each also a target of its own, kept in doc/records/: `xtrtol_check`, `numerics_check` (the integration settings against a reference), `vaes_mismatch_sweep`, `load_stop`, `load_step` (tt and ff_hot), `start_after_ready`, `wake_0v95`, `wake_1v32`, `supply_ends` (rated-load wake-ups at the other supply ends), `vdd_step_deep` (VDD stepped to 0.75 and 0.65 V), `clk_phase` (rated-load wake-ups with CLK half a cycle later), `powerdown_controller` (power-down with hs_ctrl on transistors, against the header bound of the powerdown row), `loop_grid` and `crossed` (the short benches at crossed corners) |
+| `make records` | the recorded runs outside CI, each also a target of its own, kept in doc/records/: `xtrtol_check`, `numerics_check` (the integration settings against a reference), `vaes_mismatch_sweep`, `load_stop`, `load_step` (tt and ff_hot), `start_after_ready`, `wake_0v95`, `wake_1v32`, `supply_ends` (rated-load wake-ups at the other supply ends), `vdd_step_deep` (VDD stepped to 0.75 and 0.65 V), `clk_phase` (rated-load wake-ups with CLK half a cycle later), `clk_late` (the same with CLK 47 ns later), `powerdown_controller` (power-down with hs_ctrl on transistors, against the header bound of the powerdown row), `loop_grid` and `crossed` (the short benches at crossed corners) |
 
 `.ci/run` installs what the build uses (pytest into build/pydeps where the Python has none) and calls `make check`.
 
