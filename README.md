@@ -164,7 +164,8 @@ minutes and 136.8 CPU-minutes of simulation, with nothing beside it. This machin
 as fast as in the runs of the cut before (42.3 and 36.6 minutes, 205 and 181 CPU-minutes): the knee
 bench, unchanged, took 15.9 CPU-minutes against 26.9 there, and the trip bench of hs_sense.toml 4.5
 against 8.8, where the host that set the allowances took 4.7. The figures move that much from run
-to run here.
+to run here. A second clean-clone run of the same design, with documents and a record target
+changed alone, took 25.9 minutes and 126.6 CPU-minutes, regulate 39.2 and overhead 21.5 of them.
 
 | Bench | Runs per CI | Simulated | CPU-minutes | Allowance |
 |---|---|---|---|---|
