@@ -198,24 +198,28 @@ wake_1v32: all
 powerdown_controller: all
 	$(call record,powerdown_controller_ff_hot,powerdown_controller,ff_hot)
 
+# $(call wake_record[,--at NAME=VALUE]): the regulate bench as the record $@, whose stem CORNER_1vNN
+# names the corner and VDD (1.NN V)
+wake_record = $(call record,$@,regulate,$(word 1,$(subst _1v, ,$*)),$(strip --at vdd=1.$(word 2,$(subst _1v, ,$*)) $(1)))
+
 # Rated-load wake-up at the other supply ends of each corner, the rest of the model grid's
 # wake-ups on transistors
 SUPPLY_ENDS := tt_1v14 ss_cold_1v20 ss_cold_1v32 ff_hot_1v14 ff_hot_1v20
 supply_ends: $(addprefix supply_end_,$(SUPPLY_ENDS))
 supply_end_%: all
-	$(call record,$@,regulate,$(word 1,$(subst _1v, ,$*)),--at vdd=1.$(word 2,$(subst _1v, ,$*)))
+	$(call wake_record)
 
 # The rated-load wake-up with CLK's first edge half a cycle (31.25 ns) later than in CI, at each
 # corner's own supply and at tt with 1.32 V
 CLK_PHASES := tt_1v20 ss_cold_1v14 ff_hot_1v32 tt_1v32
 clk_phase: $(addprefix clk_phase_,$(CLK_PHASES))
 clk_phase_%: all
-	$(call record,$@,regulate,$(word 1,$(subst _1v, ,$*)),--at vdd=1.$(word 2,$(subst _1v, ,$*)) --at t_clk=31.25n)
+	$(call wake_record,--at t_clk=31.25n)
 
 # The same four wake-ups with CLK's first edge three quarters of a cycle (47 ns) late
 clk_late: $(addprefix clk_late_,$(CLK_PHASES))
 clk_late_%: all
-	$(call record,$@,regulate,$(word 1,$(subst _1v, ,$*)),--at vdd=1.$(word 2,$(subst _1v, ,$*)) --at t_clk=47n)
+	$(call wake_record,--at t_clk=47n)
 
 # V_AES at the deadband edges over ten mismatch samples, top at ss_cold and bottom at ff_hot
 vaes_mismatch_sweep: all
