@@ -194,10 +194,8 @@ each corner and at tt with 1.32 V (doc/records/clk_phase_*.txt, extracted): READ
 at all four, V_AES stays at 0.703 to 0.768 V from READY on, and READY does not fall. ``make
 clk_late`` runs the same four with CLK's first edge 47 ns later (doc/records/clk_late_*.txt,
 extracted): READY rises at 7.10 us at ss_cold with 1.14 V and ff_hot with 1.32 V, but at 8.10 us at
-tt with 1.20 V, where the search ends a half slice high, and at 10.10 us at tt with 1.32 V, where
-the search drops its second (8-unit) bit while V_AES still falls from window 0's overshoot. V_AES
-stays at 0.703 to 0.783 V from READY on and READY does not fall in all four (signoff/pending
-``clk_late``). The rated-load wake-up at the other supply ends (``make supply_ends``, at the
+tt with 1.20 V and at 10.10 us at tt with 1.32 V (doc/loop.rst gives the causes). V_AES stays at
+0.703 to 0.783 V from READY on and READY does not fall in all four (signoff/pending ``clk_late``). The rated-load wake-up at the other supply ends (``make supply_ends``, at the
 bench's CLK phase) is on time at tt with 1.14 V, at ss_cold with 1.32 V and at ff_hot with 1.14 and
 1.20 V, and late at ss_cold with 1.20 V (8.11 us, signoff/pending ``supply_ends``).
 

@@ -96,14 +96,12 @@ load cases by `make loop_grid` (doc/records/loop_grid.txt, doc/loop.rst): V_AES 
 READY's first rise in every case where READY rises, while READY comes late in most light-load
 wake-ups and, on the model only, in four of the eighteen rated-load wake-ups (signoff/pending
 `loop_grid`). On transistors the rated-load wake-up is on time at the bench's CLK phase, but not at
-every other: at tt it is late with CLK's first edge 47 ns later. `make clk_phase` runs it with CLK's
-first edge half a cycle (31.25 ns) later at each corner and at tt with 1.32 V: READY at 7.08 us,
-V_AES at 0.703 to 0.768 V from READY on, no READY fall (doc/records/clk_phase_*.txt). `make
-clk_late` runs the same four with CLK's first edge 47 ns later, about three quarters of a cycle: on
-time at ss_cold with 1.14 V and ff_hot with 1.32 V (7.10 us), late at tt with 1.20 V (8.10 us),
-where the search ends a half slice high, and at tt with 1.32 V (10.10 us), where the search drops
-its second (8-unit) bit at the end of window 2 while V_AES still falls from window 0's overshoot;
-V_AES stays at 0.703 to 0.783 V from READY on and READY does not fall in all four
+every other. `make clk_phase` runs it with CLK's first edge half a cycle (31.25 ns) later at each
+corner and at tt with 1.32 V: READY at 7.08 us, V_AES at 0.703 to 0.768 V from READY on, no READY
+fall (doc/records/clk_phase_*.txt). `make clk_late` runs the same four with CLK's first edge 47 ns
+later, about three quarters of a cycle: on time at ss_cold with 1.14 V and ff_hot with 1.32 V (7.10
+us), late at tt with 1.20 V (8.10 us) and 1.32 V (10.10 us), for the causes in doc/loop.rst; V_AES
+stays at 0.703 to 0.783 V from READY on and READY does not fall in all four
 (doc/records/clk_late_*.txt, signoff/pending `clk_late`). `make supply_ends` runs it at the other
 supply ends, at the bench's CLK phase only: on time on transistors at the bench's CLK phase at tt
 with 1.14 V, ss_cold with 1.32 V and ff_hot with 1.14 and 1.20 V, and late at ss_cold with 1.20 V
