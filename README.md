@@ -157,46 +157,45 @@ every finger as a device of its own and the whole-macro benches ran several time
 
 The table gives each bench's CPU time in the clean-clone CI run of this cut (`.ci/run` with a copy
 of ../shared beside it, an empty HOME and CI=true, on this machine's 8 cores), from ngspice's own
-analysis time or the command bench's cpu_s, as `make check` prints it at the end. The run took 27.2
-minutes and 136.8 CPU-minutes of simulation, with nothing beside it. This machine ran about twice
-as fast as in the runs of the cut before (42.3 and 36.6 minutes, 205 and 181 CPU-minutes): the knee
-bench, unchanged, took 15.9 CPU-minutes against 26.9 there, and the trip bench of hs_sense.toml 4.5
-against 8.8, where the host that set the allowances took 4.7. The figures move that much from run
-to run here. A second clean-clone run of the same design, with documents and a record target
-changed alone, took 25.9 minutes and 126.6 CPU-minutes, regulate 39.2 and overhead 21.5 of them.
+analysis time or the command bench's cpu_s, as `make check` prints it at the end. The run took 24.1
+minutes and 115.0 CPU-minutes of simulation, with nothing beside it. Two earlier clean-clone runs
+of the same circuits, benches and controller took 27.2 and 25.9 minutes and 136.8 and 126.6
+CPU-minutes (regulate 44.4 and 39.2, overhead 22.5 and 21.5, load_step 9.1 and 8.9): the figures
+move that much from run to run here.
 
 | Bench | Runs per CI | Simulated | CPU-minutes | Allowance |
 |---|---|---|---|---|
-| regulate, at the three corners and at tt with 1.32 V | 3 + 1 | 12.5 us from PD falling | 44.4 | 20 + 7 |
-| load_step | 1 | settled, stop, restart, 14 us at ss_cold | 9.1 | 8 |
-| knee | 9 | settled from 0.95 V to ALARM, about 2.1 us | 15.9 | 16 |
-| step | 3 | settled, to ALARM, about 3.1 us | 6.9 | 8 |
-| detector | 31 | 2.2 us, reduced circuit | 7.4 | 6 |
-| trip, in haulshield.toml and hs_sense.toml | 30 + 30 | search of 4 runs of 0.44 us each | 5.4 + 4.5 | 8 |
-| edges | 2 | settled, 1.1 us, the two worst cases | 2.6 | 10 with the next four |
+| regulate, at the three corners and at tt with 1.32 V | 3 + 1 | 12.5 us from PD falling | 35.7 | 20 + 7 |
+| load_step | 1 | settled, stop, restart, 14 us at ss_cold | 7.8 | 8 |
+| knee | 9 | settled from 0.95 V to ALARM, about 2.1 us | 12.0 | 16 |
+| step | 3 | settled, to ALARM, about 3.1 us | 7.8 | 8 |
+| detector | 31 | 2.2 us, reduced circuit | 5.3 | 6 |
+| trip, in haulshield.toml and hs_sense.toml | 30 + 30 | search of 4 runs of 0.44 us each | 4.0 + 3.6 | 8 |
+| edges | 2 | settled, 1.1 us, the two worst cases | 2.1 | 10 with the next four |
 | powerdown | 1 | 0.4 us from a supply ramp, VDDA held at 0 V | 0.2 | (edges) |
-| bias | 3 | 3 us, biases and slices | 0.5 | (edges) |
-| powerup | 3 | 0.5 us, alarm path on transistors | 1.0 | (edges) |
+| bias | 3 | 3 us, biases and slices | 0.6 | (edges) |
+| powerup | 3 | 0.5 us, alarm path on transistors | 0.7 | (edges) |
 | saturation | 6 | operating point of a unit slice and both bias generators | under 0.1 | (edges) |
-| overhead | 1 | macro settled 1.1 us; hs_ctrl's ring parts 0.45 us and CLK part 1.1 us on transistors | 22.5 (macro 0.9, ring parts 6.0, CLK part 15.5) | 10 |
+| overhead | 1 | macro settled 1.1 us; hs_ctrl's ring parts 0.45 us and CLK part 1.1 us on transistors | 20.8 (macro 1.0, ring parts 5.2, CLK part 14.5) | 10 |
 | slices, in hs_slices.toml | 6 | operating point and one AC point | under 0.1 | 1 |
-| the later drawn leaves' configurations: bias twice, detector over the level shifters, powerdown, slices with the drawn capacitor | 3 + 3 + 18 + 1 + 6 | as above | 0.3 + 0.3 + 3.1 + 0.1 + under 0.1 | 8 |
-| model, correlation, ctrl_bench, ctrl_flow | 1 each | fit decks and model runs; ORFS on hs_ctrl on two threads | 4.0 + 0.6 + 0.5 + 7.4 | 11 |
-| total | | | 136.8 | 121 |
+| the later drawn leaves' configurations: bias twice, detector over the level shifters, powerdown, slices with the drawn capacitor | 3 + 3 + 18 + 1 + 6 | as above | 0.3 + 0.3 + 2.8 + 0.1 + under 0.1 | 8 |
+| model, correlation, ctrl_bench, ctrl_flow | 1 each | fit decks and model runs; ORFS on hs_ctrl on two threads | 3.7 + 0.7 + 0.7 + 5.6 | 11 |
+| total | | | 115.0 | 121 |
 
-The planted faults' reruns are not in the total: they took 38 s on the wall for haulshield.toml's
+The planted faults' reruns are not in the total: they took 40 s on the wall for haulshield.toml's
 two (bias_casc_low on the saturation row and ctrl_target_filter on the controller bench), 11 s for
-bias_top_decap, 5 s for slices_cascode_well and 5 s for vaes_cap_multiplier. Extracting the V_AES
+bias_top_decap, 4 s for slices_cascode_well and 3 s for vaes_cap_multiplier. Extracting the V_AES
 capacitor array takes about 7 s of the build.
 
-The benches are over the 120 CPU-minutes that CI must stay near, though within the 30 minutes on 8
-cores in this run, and regulate, load_step, detector, trip, overhead and the model group are over
-their allowances as this machine measures them; signoff/pending lists this as `ci_cost`. The
-regulate bench runs 12.5 us, half again as long as before, so that a READY that falls or a rail
-that leaves the band after tracking takes over is seen. The load_step bench needs 14 us because the
-re-acquisition after the restart takes eight windows, and the CLK part of the overhead bench grew
-with the controller (doc/failures.rst). The powerdown row costs 0.2 CPU-minutes, against 10.2 with
-hs_ctrl on transistors, and the faults rerun short benches rather than the model.
+In this run the benches are within the 120 CPU-minutes that CI must stay near and the 30 minutes
+on 8 cores, but regulate and overhead are over their allowances, and the two earlier runs of the
+same design were over 120 CPU-minutes and load_step's 8; signoff/pending lists this as `ci_cost`,
+`overhead_cpu` and `load_step_cpu`. The regulate bench runs 12.5 us, half again as long as before,
+so that a READY that falls or a rail that leaves the band after tracking takes over is seen. The
+load_step bench needs 14 us because the re-acquisition after the restart takes eight windows, and
+the CLK part of the overhead bench grew with the controller (doc/failures.rst). The powerdown row
+costs 0.2 CPU-minutes, against 10.2 with hs_ctrl on transistors, and the faults rerun short benches
+rather than the model.
 
 ## Files
 
