@@ -10,7 +10,7 @@ LEAVES := $(patsubst xschem/%.sch,%,$(wildcard xschem/*.sch))
 NETLISTS := $(patsubst %,$(BUILD)/xschem/%.spice,$(LEAVES))
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists layouts words sim check plots plot_deps records xtrtol_check numerics_check vaes_mismatch_sweep load_stop load_step start_after_ready wake_0v95 wake_1v32 crossed loop_grid vdd_step_deep supply_ends clk_phase clk_late powerdown_controller clean
+.PHONY: all netlists layouts words sim check plots plot_deps records xtrtol_check numerics_check vaes_mismatch_sweep load_stop load_step start_after_ready wake_0v95 wake_1v32 crossed loop_grid vdd_step_deep supply_ends clk_phase clk_late clk_quarter powerdown_controller clean
 
 all: netlists ctrl words layouts
 
@@ -121,12 +121,15 @@ comma := ,
 RECORDS := doc/records
 SWEEPS := sweeps/sweeps.toml
 RECORD_RUNS := build/records
-# $(call record,NAME,BENCH,CORNER[,--at NAME=VALUE])
+# $(call record,NAME,BENCH,CORNER[,--at NAME=VALUE]); each run's window lines follow a '# run' line
+# that names its folder. A bench whose rows add other values of a parameter (the regulate rows add
+# CLK's first edge 47 ns later) runs at each unless the call pins it.
 define record
 	@mkdir -p $(RECORDS) $(RECORD_RUNS)/$(1)
 	{ echo "# make $@: signoff sim $(SWEEPS) $(2) --corner $(3) $(4)"; \
 	  signoff sim $(SWEEPS) $(2) --corner $(3) $(4) --out $(RECORD_RUNS)/$(1) 2>&1; echo "# exit $$?"; \
-	  grep -h -e '^window_' -e '^Total iterations' -e '^Total analysis time' $(RECORD_RUNS)/$(1)/spec/$(2)/*/run.log 2>/dev/null || true; } > $(RECORDS)/$(1).txt
+	  for log in $(RECORD_RUNS)/$(1)/spec/$(2)/*/run.log; do echo "# run $$(basename $$(dirname $$log))"; \
+	    grep -h -e '^window_' -e '^Total iterations' -e '^Total analysis time' $$log 2>/dev/null || true; done; } > $(RECORDS)/$(1).txt
 	@cat $(RECORDS)/$(1).txt
 	@! grep -q '^# exit [1-9]' $(RECORDS)/$(1).txt
 endef
@@ -165,7 +168,7 @@ load_step_tt load_step_ff_hot: load_step_%: all
 
 # Wake-up with the clock bank held back until READY (tt), and into a 0.95 V supply (ss_cold)
 start_after_ready: all
-	$(call record,start_after_ready_tt,wake_events,tt,--at load_on=7.345e-6)
+	$(call record,start_after_ready_tt,wake_events,tt,--at load_on=6.845e-6)
 wake_0v95: all
 	$(call record,wake_0v95_ss_cold,wake_events,ss_cold,--at vsup=0.95)
 
@@ -203,7 +206,7 @@ powerdown_controller: all
 wake_record = $(call record,$@,regulate,$(word 1,$(subst _1v, ,$*)),$(strip --at vdd=1.$(word 2,$(subst _1v, ,$*)) $(1)))
 
 # Rated-load wake-up at the other supply ends of each corner, the rest of the model grid's
-# wake-ups on transistors
+# wake-ups on transistors, at the bench's CLK phase and 47 ns later
 SUPPLY_ENDS := tt_1v14 ss_cold_1v20 ss_cold_1v32 ff_hot_1v14 ff_hot_1v20
 supply_ends: $(addprefix supply_end_,$(SUPPLY_ENDS))
 supply_end_%: all
@@ -220,6 +223,11 @@ clk_phase_%: all
 clk_late: $(addprefix clk_late_,$(CLK_PHASES))
 clk_late_%: all
 	$(call wake_record,--at t_clk=47n)
+
+# and a quarter of a cycle (15.6 ns) late
+clk_quarter: $(addprefix clk_quarter_,$(CLK_PHASES))
+clk_quarter_%: all
+	$(call wake_record,--at t_clk=15.6n)
 
 # V_AES at the deadband edges over ten mismatch samples, top at ss_cold and bottom at ff_hot
 vaes_mismatch_sweep: all
@@ -243,7 +251,7 @@ crossed: all
 	    echo "# exit $$?"; } > $(RECORDS)/crossed_$${bench}_$$corner.txt; \
 	  head -3 $(RECORDS)/crossed_$${bench}_$$corner.txt; done; done
 
-records: xtrtol_check numerics_check vaes_mismatch_sweep load_stop load_step start_after_ready wake_0v95 wake_1v32 crossed loop_grid vdd_step_deep supply_ends clk_phase clk_late powerdown_controller
+records: xtrtol_check numerics_check vaes_mismatch_sweep load_stop load_step start_after_ready wake_0v95 wake_1v32 crossed loop_grid vdd_step_deep supply_ends clk_phase clk_late clk_quarter powerdown_controller
 
 clean:
 	rm -rf $(BUILD)

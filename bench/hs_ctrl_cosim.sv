@@ -31,7 +31,8 @@ module hs_ctrl_cosim (
 
   // Settled start. With settle high when hs_alarm releases the controller's
   // reset, we put it straight into tracking (past window 6, READY high, no
-  // trend from the empty last count) at settle_code, one CLK falling edge after that release. Until then the slices
+  // trend from the empty last count, a whole first window) at settle_code, one
+  // CLK falling edge after that release. Until then the slices
   // see settle_code too, not the reset state with every unit on, which would
   // lift V_AES by tenths of a volt. The bench must start V_AES from .ic to
   // match the code.
@@ -48,6 +49,7 @@ module hs_ctrl_cosim (
     if (settle === 1'b1) begin
       @(negedge clk);
       u_ctrl.u_window.window = 3'd7;
+      u_ctrl.u_window.cycle  = 4'd0;
       u_ctrl.u_window.ready  = 1'b1;
       u_ctrl.u_window.fresh  = 1'b1;
       u_ctrl.u_window.code   = settle_code;

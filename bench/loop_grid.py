@@ -9,8 +9,9 @@ import ctrl_bench as bench  # noqa: E402
 import model  # noqa: E402
 
 SUPPLIES = (1.14, 1.20, 1.32)
-# CLK's first rising edge, at the bench's phase and half a cycle later
-CLOCK_PHASES = (0.0, 31.25e-9)
+# CLK's first rising edge, at the bench's phase and a quarter, a half and three quarters of a cycle
+# later
+CLOCK_PHASES = (0.0, 15.6e-9, 31.25e-9, 47e-9)
 BLEED_ONLY = 0.0
 STOP_WINDOWS = 10
 SETTLE = bench.TRACK_WINDOWS * bench.WINDOW

@@ -167,11 +167,13 @@ rusage time
 # CLK part
 # A kit buffer stands for the clock tree and draws from the part's own supply. Its input edges take
 # 0.5 ns, since with 0.2 ns edges a run stopped on the time step at the read edge. rst_n rises just
-# after the CLK edge at 62.5 ns, as hs_alarm releases it, and the sixteen cycles of window 0
-# follow, from the edge at 125 ns to the read edge at 1.0625 us. Each cycle's charge is taken from
-# 5 ns before its edge. Every ring acknowledges at once, and the counters hold counts of a wake-up
-# window, 40 to 46, which raise no alarm. Window 0 turns the select twice and its read sets code
-# 32, so it draws more than a tracking window.
+# after the CLK edge at 62.5 ns, as hs_alarm releases it, and sixteen cycles follow, from the edge
+# at 125 ns to the edge at 1.0625 us: the eight of window 0 and the first eight of window 1. Each
+# cycle's charge is taken from 5 ns before its edge. Every ring acknowledges at once, and the
+# counters hold counts of a wake-up window, 40 to 46, which raise no alarm. The sixteen cycles turn
+# the select twice, clear each ring's counters twice, read window 0 and the first half of window 1,
+# and set code 32, which is every event of a search window, so they draw more than a tracking
+# window.
 proc window_deck {vdda clk_period} {
     # Every ring acknowledges at once, so its ring_sel input is sel itself.
     set ports {clk rst_n sel sel sel}
@@ -215,7 +217,7 @@ proc window_deck {vdda clk_period} {
     append measures "let line_ua = 2*sqrt(line_c^2+line_s^2)/[expr {16 * $clk_period}]*1e6\n"
     append measures "meas tran v_code5 find v(code_5) at=[expr {18 * $clk_period}]\n"
 
-    return "overhead, the controller's CLK part over window 0
+    return "overhead, the controller's CLK part over the sixteen cycles after reset
 .include header.spice
 * Gear at 2 ns steps, see doc/numerics.rst
 .option method=gear
@@ -318,7 +320,8 @@ set names {}
 for {set cycle 0} {$cycle < 16} {incr cycle} { lappend names q$cycle }
 need $part window.sp [concat $names line_ua v_code5]
 
-# Window 0 ends by setting code 32, so a part that did not run leaves code bit 5 low.
+# Window 0 ends by setting code 32, in the eighth cycle, so a part that did not run leaves code bit
+# 5 low.
 if {[dict get $part v_code5] < 0.5 * $vdda} {
     puts stderr "overhead: the CLK part did not reach code 32 at the end of window 0"
     exit 1
@@ -333,8 +336,9 @@ foreach name {bleed ref div} period $periods {
     set ring_events [expr {$ring_events + $events}]
 }
 
-# CLK part, charges drawn from its supply. The median of the fifteen cycles that do not read
-# stands for an ordinary cycle. What the sixteen cycles draw beyond it comes once a window.
+# CLK part, charges drawn from its supply. The median of the first fifteen cycles, of which one
+# reads (window 0's read in the eighth), stands for an ordinary cycle. What the sixteen cycles draw
+# beyond it comes once a window.
 set charges {}
 foreach name $names { lappend charges [expr {-[dict get $part $name]}] }
 set clk_charge 0.0
@@ -352,7 +356,7 @@ set iovh_ua [expr {[dict get $macro iovh_macro_ua] + $ictrl_ua}]
 
 puts "# iovh_macro_ua: the macro less its slices and controller, transistors, settled at rated load"
 puts "# iring_ua: hs_ctrl's three ring parts, transistors, on the ring periods of the macro's run"
-puts "# iclk_ua: hs_ctrl's CLK part, transistors, window 0 after reset"
+puts "# iclk_ua: hs_ctrl's CLK part, transistors, the sixteen cycles after reset"
 puts "# every figure is from ngspice on transistors; none is a Liberty estimate"
 puts "iovh_macro_ua = [format %.2f [dict get $macro iovh_macro_ua]]"
 foreach name {bleed ref div} period $periods {
@@ -363,7 +367,7 @@ puts "iclk_ua = [format %.2f $iclk_ua]"
 puts "ictrl_ua = [format %.2f $ictrl_ua]"
 puts "iovh_ua = [format %.2f $iovh_ua]"
 puts "q_ordinary_pc = [format %.4f [expr {$ordinary * 1e12}]]"
-puts "q_read_pc = [format %.4f [expr {[lindex $charges 15] * 1e12}]]"
+puts "q_read_pc = [format %.4f [expr {[lindex $charges 7] * 1e12}]]"
 puts "q_ring_events_pc = [format %.4f [expr {$ring_events * 1e12}]]"
 puts "q_window_pc = [format %.4f [expr {$window_charge * 1e12}]]"
 puts "ctrl_line_ua = [format %.3f [expr {2 * $window_charge / $window * 1e6}]]"

@@ -11,7 +11,7 @@ Haulshield regulate: whole macro from PD falling to steady state at rated load
 
 * The run goes on five windows past READY's first chance, so that a READY that falls again or a
 * rail that leaves the band after tracking has taken over is seen.
-.param t_end=12.5u
+.param t_end=12u
 .csparam t_end={t_end}
 .csparam t_pd={t_pd}
 .csparam t_clk={t_clk}
@@ -25,11 +25,13 @@ save v(vaes) v(nlc) v(nls) v(npc) v(nps) v(ncode) v(nalarm) v(nready) i(Vmload) 
 tran 2n $&t_end 0 0.5n
 
 * hs_alarm releases the controller on the second CLK rising edge after VDDA is up, a few ns after
-* PD falls, and window 0 starts there (0.3125 us with the CLK of t_clk = 0).
+* PD falls, and window 0 starts there (0.3125 us with the CLK of t_clk = 0). Window 0 lasts eight
+* cycles, and window 1 starts at t_search.
 let t_start = t_clk + 62.5e-9*(ceil((t_pd+10e-9-t_clk)/62.5e-9)+1)
+let t_search = t_start + 0.5e-6
 
 * attenuation over 19 whole load periods inside window 7, where the code holds
-let a_from = t_start + 7.025e-6
+let a_from = t_search + 6.025e-6
 let a_to = a_from + 0.95e-6
 meas tran load_c integ v(nlc) from=$&a_from to=$&a_to
 meas tran load_s integ v(nls) from=$&a_from to=$&a_to
@@ -87,9 +89,9 @@ end
 let ready_falls = 0
 let ready_was = 0
 let window = 0
-while t_start + (window+1)*1e-6 lt t_end - 0.1e-6
-  let t_from = t_start + window*1e-6
-  let t_to = t_from + 1e-6
+let t_from = t_start
+let t_to = t_search
+while t_to lt t_end - 0.1e-6
   let t_read = t_to + 0.1e-6
   let t_code = t_to - 25e-9
   let win_low = 0
@@ -107,6 +109,8 @@ while t_start + (window+1)*1e-6 lt t_end - 0.1e-6
   let ready_was = ready_now
   echo window_$&window vaes_min $&win_low vaes_max $&win_high code $&win_code ready_after $&ready_now
   let window = window + 1
+  let t_from = t_to
+  let t_to = t_from + 1e-6
 end
 
 meas tran alarm_max max v(nalarm) from=60n to=$&t_end

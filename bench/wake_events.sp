@@ -1,6 +1,7 @@
 Haulshield wake-up events: the macro woken from PD with the load held back or the supply low
 * Run by make start_after_ready (the clock bank starts at READY) and make wake_0v95 (VDD at
-* 0.95 V throughout). PD falls at 0.2 us, so window k ends at 1.3125 us + k us.
+* 0.95 V throughout). PD falls at 0.2 us, so window 0, of eight cycles, ends at 0.8125 us and
+* window k at 0.8125 us + k us.
 
 .param vdd=1.2 vref=0.74 vsup=1.2 load_on=0
 .param vsup_start={vsup} vsup_end={vsup} t_ramp=1 t_ramp_end=2
@@ -17,12 +18,12 @@ set num_threads=1
 set xtrtol=7
 save v(vaes) v(ncode) v(nalarm) v(nready) v(nlc) v(nls) v(npc) v(nps)
 * steps of at most 0.5 ns, see doc/numerics.rst
-tran 2n 13.3125u 0 0.5n
+tran 2n 12.8125u 0 0.5n
 
 * one line of figures a window from window 5, less a load period at each end for the attenuation
 let window = 5
 while window <= 11
-  let t_from = 0.3125e-6 + window*1e-6
+  let t_from = -0.1875e-6 + window*1e-6
   let t_to = t_from + 1e-6
   let a_from = t_from + 25e-9
   let a_to = t_to - 25e-9
@@ -42,10 +43,10 @@ end
 
 * READY's and ALARM's low times after PD falls, so that one that never rises reads as the whole run
 let ready_low_v = 1-v(nready)
-meas tran ready_low integ ready_low_v from=200n to=13.3125u
+meas tran ready_low integ ready_low_v from=200n to=12.8125u
 let wake_us = ready_low*1e6
 let alarm_low_v = 1-v(nalarm)
-meas tran alarm_low integ alarm_low_v from=200n to=13.3125u
+meas tran alarm_low integ alarm_low_v from=200n to=12.8125u
 let alarm_us = alarm_low*1e6
 print wake_us alarm_us
 rusage totiter

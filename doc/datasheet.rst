@@ -15,9 +15,9 @@ through d_cosim. Every analog leaf is drawn, and every whole-macro bench simulat
 netlists, with the kit cells around them extracted from the kit's own layout (see Layout). ngspice integrates with the trapezoidal rule at
 reltol 1e-3 with steps of at most 0.5 ns (doc/numerics.rst).
 
-The records of the loop (loop_grid, clk_phase_*, clk_late_*, supply_end_*, wake_1v32_tt,
-load_step_*, load_stop_ss_cold, start_after_ready_tt, wake_0v95_ss_cold and vdd_step_*) were run
-on this cut's controller with every leaf extracted. The others in doc/records (crossed corners,
+The records of the loop (loop_grid, clk_quarter_*, clk_phase_*, clk_late_*, supply_end_*,
+wake_1v32_tt, load_step_*, load_stop_ss_cold, start_after_ready_tt, wake_0v95_ss_cold and
+vdd_step_*) were run on this cut's controller with every leaf extracted. The others in doc/records (crossed corners,
 numerics and xtrtol checks and the mismatch sweep) were made before the loop's rework and were not
 run again; they bear on the analog blocks rather than on the loop.
 
@@ -82,13 +82,13 @@ windows later, while the loop is still searching.
      - Windows out of band
      - READY
    * - clock part stops
-     - up to 1.06 V, the slices out of saturation (30 to 34 dB in ``make load_stop``)
+     - up to 1.05 V, the slices out of saturation (30 to 34 dB in ``make load_stop``)
      - 4, until the restart
      - low from the end of the step's window
    * - clock part starts again (a burst onto the lifted rail)
-     - down to 0.56 V (0.42 V at tt and 0.38 V at ff_hot, from the records below)
-     - 5
-     - back in the eighth window after the step, with V_AES at 0.707 to 0.750 V
+     - down to 0.61 V (0.52 V at tt and 0.64 V at ff_hot, from the records below)
+     - 6
+     - back in the eighth window after the step, with V_AES at 0.711 to 0.754 V
 
 READY never stays high with V_AES out of band beyond the window of a step and the one after it,
 and no ALARM is raised at a legal supply. Protection is reduced while V_AES is above its band, for
@@ -96,28 +96,31 @@ about as long as the stop lasts plus the re-acquisition (up to eight windows).
 
 READY cannot warn of a step that has not happened yet. An accelerator that waited for READY after
 idling still runs its first cycles of a burst out of band: with the data part alone the loop rests
-near a quarter of the rated code, and the burst pulls V_AES down to 0.38 to 0.56 V within its
-first window (loop grid case ``start_after_ready`` on the model, the restarts of the load_step runs
-on transistors). Only an accelerator that idles with dummy operations at rated activity stays in band throughout.
+near a quarter of the rated code, and the burst pulls V_AES down within its first window, to as
+little as 0.39 V on the model (loop grid case ``start_after_ready``) and to 0.50 to 0.64 V on
+transistors (``make start_after_ready`` and the restarts of the load_step runs). Only an accelerator that idles with dummy operations at rated activity stays in band throughout.
 
 ``make load_step`` records the same bench at tt and ff_hot (doc/records/load_step_tt.txt and
-load_step_ff_hot.txt, extracted slice array and sensing core, the other leaves then schematics). At tt the search during the stop reaches code 0 before the
-restart, so the burst takes V_AES down to 0.42 V (0.38 V at ff_hot), and READY is back, in band,
-eight windows after the restart at both, as at ss_cold. ``make load_stop`` stops the clock part for six windows at ss_cold
-(doc/records/load_stop_ss_cold.txt): V_AES reaches 1.06 V and the attenuation of the data current
-falls to 31 dB in the window after the stop, the search takes the code from 50 down to 14, and after
-the restart V_AES falls to 0.59 V and is back at 0.70 to 0.80 V three windows later. ``make
-start_after_ready`` wakes the macro at tt with the clock part held back
-(doc/records/start_after_ready_tt.txt): the loop rests near code 6 with V_AES at 0.61 V, below the
-band, so READY stays low; the clock part then starts at 7.3 us, V_AES falls to 0.50 V, and the
-re-acquisition brings it to 0.73 to 0.83 V by window 11, with READY still low when the run ends at
-13.3 us.
-
-
+load_step_ff_hot.txt, extracted). The search during the stop reaches code 8 at tt and code 5 at
+ff_hot before the restart, so the burst takes V_AES down to 0.52 V at tt (0.64 V at ff_hot), and
+READY is back, in band, eight windows after the restart at tt, as at ss_cold, and four at ff_hot,
+with V_AES at 0.703 to 0.776 V while READY is high outside the two windows after each step. ``make load_stop`` stops the clock part for six windows at ss_cold
+(doc/records/load_stop_ss_cold.txt): V_AES reaches 1.05 V and the attenuation of the data current
+falls to 33 dB in the window after the stop, and the search takes the code from 50 down to 12. After
+the restart V_AES falls to 0.58 V, and the re-acquisition, which reads the bleed ring's level
+shifter coming back on as a rising rail (its first half count 5, its second 16), steps down once on
+the way up, so V_AES is still at 0.64 to 0.71 V, below the band with READY low, when the run ends
+4.6 us after the restart; with the former controller it was back at 0.70 to 0.80 V three windows
+after the restart. ``make start_after_ready`` wakes the macro at tt with the clock part held back
+(doc/records/start_after_ready_tt.txt): the loop rests at code 9 to 10 with V_AES at 0.73 to 0.80 V
+and READY rises 6.61 us after PD. The clock part then starts at READY, V_AES falls to 0.50 V within
+that window, READY falls at its end, and the re-acquisition brings V_AES to 0.64 to 0.74 V by window
+11, with READY still low when the run ends at 12.8 us.
 
 Waking into a supply below the range raises ALARM rather than READY. ``make wake_0v95`` wakes the
-macro at ss_cold with VDD at 0.95 V (doc/records/wake_0v95_ss_cold.txt): ALARM is set by window 5,
-READY stays low, and the search ends on codes 62 to 65 with V_AES at 0.59 to 0.61 V.
+macro at ss_cold with VDD at 0.95 V (doc/records/wake_0v95_ss_cold.txt): ALARM is set 2.61 us after
+PD falls, at the end of window 2, READY stays low, and the code ends on 62 to 65 with V_AES at 0.59
+to 0.61 V.
 
 ALARM is shown down to a VDD of 0.65 V. ``make vdd_step_deep`` steps VDD from 1.20 V to 0.75 and
 0.65 V in 100 ns at ss_cold and ff_hot (doc/records/vdd_step_*.txt, extracted slice array and sensing core), and ALARM rises
@@ -134,24 +137,29 @@ After PD falls, the header powers VDDA and a kit gate on VDD senses it. hs_alarm
 supply, holds hs_ctrl in reset until two CLK edges after VDDA is up, and ignores hs_ctrl's alarm
 request until then, so that flops powering up at random cannot set ALARM. The bias generators
 settle within about 0.6 us and the controller counts windows of 16 CLK cycles. Window 0 turns every
-unit slice on to charge V_AES. Windows 1 to 5 search the unit count by successive approximation,
-bits 16 down to 1. Each search window counts in two halves, and a bit is kept while the predicted
-resting count, the second half's bleed count n_b plus three eighths of its change from the first
-half, is at most the reference count n_r. The last decision also rounds the code to the nearest
-half slice by the size of that predicted error. From window 6 the code tracks on whole-window
-counts with a quarter of the change from the last window added, one slice per window while n_b and
-n_r differ by more than four counts and half a slice while they differ by more than two, and never
-a whole slice against the last step. Window 6 counts in two halves as well, and its whole-window
-counts are their sums. Window 6 decides the headroom check on its own. READY rises at the end of a
-tracking window only if no check has failed, n_b is within three counts of n_r and the rail is
-steady: within three counts of the last window's n_b, or in window 6 with the level that its
-halves point to within three counts of n_r too. READY falls when n_b and n_r differ by more than
-four counts. Where n_r is below 44, as at ss_cold, a count is a smaller step of V_AES and both
-bounds are a count wider. A count
-error beyond 8 in two tracking windows, or beyond 24 in one, starts a re-acquisition: the code
-jumps 16 half slices towards the error and the search runs again from there, with READY low until
-it ends in band. doc/loop.rst derives these rules from the plant. CLK must run at wake-up, or
-hs_ctrl stays in reset and READY stays low.
+unit slice on for its eight cycles, half a window, to charge V_AES. Windows 1 to 5 search the unit
+count by successive approximation, bits 16 down to 1. Each search window counts in two halves, and
+a bit is kept while the predicted resting count, the second half's bleed count n_b plus three
+eighths of its change from the first half, is at most the reference count n_r. The last decision
+also rounds the code to the nearest half slice by the size of that predicted error. From window 6
+the code tracks on whole-window counts with a quarter of the change from the last window added, one
+slice per window while n_b and n_r differ by more than four counts and half a slice while they
+differ by more than two, and never a whole slice against the last step. The tracking windows after
+the search count in two halves as well, for as long as they step, with their whole-window counts
+the sums of the halves; they judge the level that the halves point to, and they and the window
+after them take half a slice at most. Window 6 decides the headroom check on its own. READY rises
+at the end of a tracking window only if no check has failed, n_b is within READY's band of n_r and
+the rail is steady: within three counts of the last window's n_b, or in a window that counts in
+halves with the level that its halves point to in the band too. READY falls when n_b and n_r leave
+the wider outer band. The band is 3 counts in and 4 out where n_r is 50 or more, as at ff_hot, and
+4 and 5 below, as at tt and ss_cold, where a count is a smaller step of V_AES: about 30 mV in and 38
+mV out at each corner. READY's first chances are the ends of windows 6 and 7, 6.6 and 7.6 us after
+PD falls. A count error beyond 8 in two tracking windows, or beyond 24 in one, starts a
+re-acquisition: the code jumps 16 half slices towards the error and the search runs again from
+there, with READY low until it ends in band. After a jump down, which follows a load that stopped,
+that search decides on the whole change of its halves, because a light load slows the rail.
+doc/loop.rst derives these rules from the plant. CLK must run at wake-up, or hs_ctrl stays in reset
+and READY stays low.
 
 Keep PD high until VDD is within 1.14 to 1.32 V, or pulse RST_N once it is, because a wake-up while
 VDD is still below the range sets ALARM and only RST_N clears it.
@@ -180,24 +188,50 @@ Wake-up
 
 ``make plots`` runs bench/wakeup_plot.sp (the regulate stimulus at tt, through signoff, so with the
 extracted slice array and sensing core) and redraws the plot with scripts/plot_wakeup.py; the plot
-shown was drawn before the loop's rework and was not redrawn. PD falls at 0.2 us. In window 0
-every unit slice is on and V_AES overshoots to about 1.1 V, which is why the headroom check waits
-for window 6. In the plot the former search tries 16, 8, 12, 14 and 13 units and ends on 12 (code
-24). On this cut the regulate bench at tt tries the same units and keeps 12, the last decision
-leaves the code at 24, and READY rises 7.1 us after PD falls. From there to the end of the run at
-12.5 us V_AES stays at 0.707 to 0.756 V and READY does not fall (CI run). The pin current stays
-flat while the load draws its 20 MHz pulses.
+shown was drawn before the loop's rework and was not redrawn. PD falls at 0.2 us. In the plot
+window 0 runs every unit slice for a whole window and V_AES overshoots to about 1.1 V, which is why
+the headroom check waits for window 6, and the former search tries 16, 8, 12, 14 and 13 units and
+ends on 12 (code 24). On this cut window 0 lasts half a window and lifts V_AES to 0.97 V at tt; the
+regulate bench there tries 16, 8, 12, 14 and 13 units, keeps 12, and the last decision rounds to
+code 25. READY rises at the end of window 6, 6.61 us after PD falls, as that window steps to 24, and
+window 7 steps back to 25. From there to the end of the run at 12 us V_AES stays at 0.703 to 0.767 V and READY does
+not fall (CI run). The pin current stays flat while the load draws its 20 MHz pulses.
 
-The wake-up is on time at the bench's CLK phase, but not at every phase of CLK against PD and the
-load. ``make clk_phase`` runs the same bench with CLK's first edge half a cycle (31.25 ns) later at
-each corner and at tt with 1.32 V (doc/records/clk_phase_*.txt, extracted): READY rises at 7.08 us
-at all four, V_AES stays at 0.703 to 0.768 V from READY on, and READY does not fall. ``make
-clk_late`` runs the same four with CLK's first edge 47 ns later (doc/records/clk_late_*.txt,
-extracted): READY rises at 7.10 us at ss_cold with 1.14 V and ff_hot with 1.32 V, but at 8.10 us at
-tt with 1.20 V and at 10.10 us at tt with 1.32 V (doc/loop.rst gives the causes). V_AES stays at
-0.703 to 0.783 V from READY on and READY does not fall in all four (signoff/pending ``clk_late``). The rated-load wake-up at the other supply ends (``make supply_ends``, at the
-bench's CLK phase) is on time at tt with 1.14 V, at ss_cold with 1.32 V and at ff_hot with 1.14 and
-1.20 V, and late at ss_cold with 1.20 V (8.11 us, signoff/pending ``supply_ends``).
+CLK's phase against PD and the load is free in use. READY's first chances are the ends of windows
+6 and 7, 6.6 and 7.6 us after PD, so a wake-up whose search ends a half slice off still meets 8 us
+once the first tracking window has stepped. The rated-load wake-up on transistors, every leaf
+extracted:
+
+.. list-table::
+   :header-rows: 1
+
+   * - CLK's first edge
+     - Runs
+     - READY from PD
+     - V_AES from READY on
+   * - the bench's phase
+     - CI: tt, ss_cold, ff_hot, tt with 1.32 V
+     - 6.61 us at all four
+     - 0.693 to 0.784 V
+   * - 15.6 ns later
+     - ``make clk_quarter``: the same four
+     - 6.57 us at all four
+     - 0.691 to 0.784 V
+   * - 31.25 ns later
+     - ``make clk_phase``: the same four
+     - 6.58 us at all four
+     - 0.702 to 0.766 V
+   * - 47 ns later
+     - CI (row ``wakeup_clk_late``) and ``make clk_late``: the same four
+     - 6.60 us at all four
+     - 0.705 to 0.777 V
+
+READY does not fall in any of them. ``make supply_ends`` runs the other supply ends of each corner
+(tt with 1.14 V, ss_cold with 1.20 and 1.32 V, ff_hot with 1.14 and 1.20 V) at the bench's phase
+and 47 ns later (doc/records/supply_end_*.txt): READY rises at 6.60 to 6.61 us in nine of the ten
+runs, and at its second chance, 7.61 us, at ss_cold with 1.32 V at the bench's phase, where the
+search ends a half slice low and window 6 steps. V_AES stays at 0.699 to 0.771 V from READY on and
+READY does not fall.
 
 Results
 -------
@@ -208,7 +242,7 @@ figures below come from the same clean-clone CI run.
 
 Every attenuation figure runs the controller as RTL in d_cosim, which draws nothing, so its own
 current is left out. The attenuation of the whole macro with its controller's current is not shown;
-its 20 MHz line alone is 40.3 uA by the bound of row ``ctrl_line`` (Overhead).
+its 20 MHz line alone is 37.9 uA by the bound of row ``ctrl_line`` (Overhead).
 
 V_AES budget
 ------------
@@ -272,11 +306,13 @@ the samples whose count error lies inside the deadband reach at most 0.784 V. A 
 each sample's own highest resting code is still to be built (signoff/pending).
 
 While READY is high the counts bound V_AES as well. READY rises only with the count error within
-three counts and falls beyond four (four and five at ss_cold), so with READY high and the loop
-steady V_AES lies within three counts and half the load ripple of the target: 31 mV and 23 mV at
-ff_hot, down to 0.683 V from its 0.737 V target. The regulate bench holds the whole wake-up to the
-band from READY's first rise to 12.5 us at every corner (rows ``vaes_min``, ``vaes_max`` and
-``ready_falls``), with the search's last step and the first tracking steps inside that span.
+three counts and falls beyond four at ff_hot, and within four and beyond five at tt and ss_cold,
+where a count is 7.7 and 7.3 mV, so with READY high and the loop steady V_AES lies within about
+30 mV and half the load ripple of the target: 31 mV and 23 mV at ff_hot, down to 0.683 V from its
+0.737 V target, and 31 mV and 23 mV at tt. The regulate bench holds the whole wake-up to the band
+from READY's first rise to 12 us at every corner, at tt with 1.32 V and at tt with CLK's first edge
+47 ns later (rows ``vaes_min``, ``vaes_max``, ``ready_falls`` and their ``_1v32`` and
+``_clk_late`` rows), with the search's last step and the first tracking steps inside that span.
 
 Slice saturation
 ----------------
@@ -530,31 +566,33 @@ with the figures of the CI run:
    * - hs_ctrl's ring parts
      - 23.5 uA
      - the three ring parts synthesized on their own, on pulse clocks at the periods of the macro's
-       run (bleed 45.4, reference 47.8, divider 67.4 MHz) through the kit buffer that drives them in
+       run (bleed 45.5, reference 47.8, divider 67.4 MHz) through the kit buffer that drives them in
        hs_core, with one select and one clear a window
    * - hs_ctrl's CLK part
-     - 26.1 uA
-     - the rest of hs_ctrl synthesized on its own, over window 0 after reset, through a kit buffer
-       as its clock tree
+     - 24.9 uA
+     - the rest of hs_ctrl synthesized on its own, over the sixteen cycles after reset, through a
+       kit buffer as its clock tree
    * - total
-     - 112.0 uA
+     - 110.9 uA
      - limit 120 uA
 
 Each ring part draws about 0.14 pC a ring cycle, most of it in the first counter stage and the
 select flop's clock. The CLK part draws about 0.4 pC in an ordinary cycle, more in the cycles that
 turn the select or see its acknowledge, and 5.0 pC in the read cycle, when the gated
-registers take their new values. Window 0 turns the select twice, reads the first half of its
-count and moves the code from 64 to 32 at its read, so it draws more than a tracking window, and
-the figures above are on the high side. The controller draws 49.6 uA against its 40 uA budget, and
-the row stands in signoff/pending. The loop's search, re-acquisition and READY logic took the CLK
-part from 14.8 to 17.0 uA, and the sums of the first tracking window's halves, READY's band and the
-search's rounding to 26.1 uA: that arithmetic works on the counts as they are selected and
-cleared, so it switches several times a window and not only at the read. The CLK part's deck starts from 0 V on every node under reset,
+registers take their new values. The sixteen cycles after reset, window 0's eight and the first
+eight of window 1, turn the select twice, read window 0 and the first half of window 1, and move the
+code from 64 to 32, which are all the events of a search window, so they draw more than a tracking
+window, and the figures above are on the high side. The controller draws 48.5 uA against its 40 uA
+budget, and the row stands in signoff/pending. The loop's search, re-acquisition and READY logic
+took the CLK part from 14.8 to 17.0 uA, and the arithmetic on the half-window counts (the sums of
+the halves, READY's band, the search's rounding and the fresh windows' projection) to about 25 uA:
+that arithmetic works on the counts as they are selected and cleared, so it switches several times
+a window and not only at the read. The CLK part's deck starts from 0 V on every node under reset,
 because its operating point no longer converged within the bench's time.
 
 What the controller draws once a window makes lines at every multiple of 1 MHz, 20 MHz among them,
 which the attenuation benches do not see because d_cosim draws nothing. The charge beyond the
-ordinary cycles, 20.1 pC, bounds that line at 40.3 uA, against the plan's 0.5 uA. That needs under 0.25 pC a window, less than a tenth of
+ordinary cycles, 18.9 pC, bounds that line at 37.9 uA, against the plan's 0.5 uA. That needs under 0.25 pC a window, less than a tenth of
 what the read cycle alone takes, so the row is not met. The line is the same in every window and
 does not follow the accelerator's data. The ring parts' counting sits at the ring rates and their
 halves, not at 20 MHz, except where a ring runs near 40 MHz (the slow corners), whose first
@@ -578,9 +616,9 @@ Budgets missed
 - The drawn rings run at 49.6 MHz at 0.74 V (tt) against the 60 to 100 MHz budget, because the
   common-centroid crossing adds 3 to 4 fF to nand and OUT besides the long-gate devices' own poly.
   At ss_hot the reference ring runs at 35 MHz, 3 MHz above the acknowledge's need.
-- hs_ctrl draws about 20.1 pC once a window beyond its ordinary cycles, against the 0.25 pC
-  budget, so the bound on its line at 20 MHz is 40.3 uA against 0.5 uA (row ``ctrl_line``, see
-  Overhead), and 49.6 uA in all against its 40 uA (row ``ctrl_current``).
+- hs_ctrl draws about 18.9 pC once a window beyond its ordinary cycles, against the 0.25 pC
+  budget, so the bound on its line at 20 MHz is 37.9 uA against 0.5 uA (row ``ctrl_line``, see
+  Overhead), and 48.5 uA in all against its 40 uA (row ``ctrl_current``).
 
 Controller
 ----------
@@ -591,12 +629,13 @@ Controller
    * - Parameter
      - Value
    * - window
-     - 16 CLK cycles; counts from the end of cycle 12 of one window to cycle 12 of the next
+     - 16 CLK cycles; counts from the end of cycle 12 of one window to cycle 12 of the next;
+       window 0 starts at cycle 8 after reset and so lasts 8 cycles
    * - search windows
-     - 1 to 5, counting cycles 5 to 12 after five cycles of settling; the first tracking window
-       after a search counts the same two halves and adds them
+     - 1 to 5, counting cycles 5 to 12 after five cycles of settling; the tracking windows after
+       a search count the same two halves and add them, up to the first that takes no step
    * - READY band
-     - in at 3 counts or less, out beyond 4; 4 and 5 where n_r is below 44
+     - in at 3 counts or less, out beyond 4; 4 and 5 where n_r is below 50
    * - tracking deadband
      - 2 counts
    * - n_r floor
@@ -664,24 +703,24 @@ scenarios and what the CI run gave:
    * - Scenario
      - Result
    * - wake-up at 1.20 V
-     - READY 7.11 us after PD, no ALARM, V_AES 0.714 to 0.755 V after READY
+     - READY 6.61 us after PD, no ALARM, V_AES 0.714 to 0.772 V after READY
    * - tracking after READY
-     - code 25 over three windows
+     - code 25 to 26 over three windows
    * - wake-ups at 1.14 and 1.32 V
-     - READY at 7.11 us and no ALARM at both, V_AES 0.705 to 0.757 V after READY
+     - READY at 6.61 us and no ALARM at both, V_AES 0.705 to 0.771 V after READY
    * - VDD step to 0.85 V
-     - ALARM 2.11 us after the step
+     - ALARM 2.61 us after the step
    * - VDD falling 20 mV a window
-     - ALARM at 0.938 V
+     - ALARM at 0.948 V
    * - VREF lost
-     - ALARM 1.11 us after
+     - ALARM 0.61 us after
    * - CLK slowed to a quarter, CLK stopped
-     - ALARM 4.26 us and 10.74 us after
+     - ALARM 6.26 us and 9.73 us after
    * - PD pulses while alarmed
      - ALARM held, READY low
    * - load clock stopped for ten windows
-     - no ALARM, code 25 before the stop and 10 at the restart, V_AES up to 1.04 V while stopped and down to 0.38 V after
-       the restart, 0.713 to 0.772 V with READY high, READY back 8.1 us after each step
+     - no ALARM, code 26 before the stop and 10 at the restart, V_AES up to 1.04 V while stopped and down to 0.45 V after
+       the restart, 0.708 to 0.770 V with READY high, READY back 7.6 us after each step
 
 Model
 -----

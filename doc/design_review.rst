@@ -250,9 +250,8 @@ of the whole macro settled at tt and ss_cold, and a second reading of the revise
        (doc/loop.rst).
      - project rows ``vaes_min_1v32``, ``vaes_max_1v32``, ``wakeup_1v32``, ``alarm_quiet_1v32`` and
        ``attenuation_1v32`` (regulate at tt and 1.32 V); ``make loop_grid`` (doc/records/loop_grid.txt);
-       ``make wake_1v32``; ``make clk_phase`` and ``make clk_late`` (CLK's first edge 31.25 and 47
-       ns later), where at 47 ns the search at tt and 1.32 V still drops its second bit and READY
-       comes at 10.10 us (signoff/pending ``clk_late``).
+       ``make wake_1v32``; ``make clk_quarter``, ``make clk_phase`` and ``make clk_late`` (CLK's
+       first edge 15.6, 31.25 and 47 ns later).
    * - R27
      - After a load stop at ss_cold, tracking stepped down on a lagging rail, overshot and left V_AES
        at 0.656 V, and the controller bench's load-stop case passed without checking the band.
@@ -303,7 +302,7 @@ of the whole macro settled at tt and ss_cold, and a second reading of the revise
      - Keeping a unit while n_b is at most n_r ends the search up to a slice low just before READY.
      - high
      - The search's last decision rounds to the nearest half slice, and READY needs the counts
-       within 3 of each other and steady.
+       within READY's band (3 counts, 4 below 50 reference counts) and steady.
      - regulate rows ``vaes_min``, ``vaes_max`` and ``wakeup`` at every corner; loop grid.
    * - R35
      - A power-good with an absolute threshold could hold hs_ctrl in reset during a deep VDD step and
@@ -330,4 +329,10 @@ of the whole macro settled at tt and ss_cold, and a second reading of the revise
        after READY: 0.677 V.
      - high
      - Quarter trend, READY band 3, window 6 in halves, search rounded to half slice.
-     - regulate to 12.5 us; ``ready_falls``.
+     - regulate to five windows past READY's first chance; ``ready_falls``.
+   * - R39
+     - The rated-load wake-up held 8 us only where the search's last decision landed in READY's
+       band: a half slice off, READY waited for 8.1 us (tt, CLK 47 ns later; ff_hot).
+     - high
+     - Window 0 halved, so windows 6 and 7 end by 7.6 us; fresh tracking windows.
+     - project rows ``wakeup_clk_late`` and the rest at 47 ns; ``make clk_quarter``, ``clk_late``.

@@ -470,7 +470,8 @@ Tracking stepped a whole slice too far at ff_hot after READY
   search's last decision, which always added the half slice, could land 3 counts off at ff_hot. The
   search's gain went from a quarter to three eighths, just below its value at the fastest rail, and
   its last decision now rounds to the nearest half slice. The regulate bench is now the row that
-  shows this: it runs to 12.5 us, judges V_AES from READY's first rise to the end, takes the
+  shows this: it runs five windows past READY's first chance, judges V_AES from READY's first rise
+  to the end, takes the
   wake-up as the time from which READY and V_AES in band last, and counts READY's falls
   (``ready_falls``). The arithmetic that this added to the controller (the sums of the halves,
   READY's wider band at ss_cold and the search's rounding) took hs_ctrl from 11,210 to 14,028
@@ -487,13 +488,49 @@ Loop grid runs that stalled on the model
   of the grid runs through at the bench's own steps.
 
 Wake-up at tt late with CLK's first edge 47 ns later
-  ``make clk_late`` (doc/records/clk_late_*.txt, extracted) runs the rated-load wake-up with CLK's
-  first edge 47 ns later than the regulate bench, about three quarters of a cycle. At tt with
-  1.32 V the search reads a predicted error of +1.25 counts at the end of window 2, on a rail still
-  falling from window 0's overshoot, and drops its second (8-unit) bit, where with CLK 31.25 ns
-  later it reads -1.5 counts and keeps it; V_AES sinks to 0.52 V, the bleed count reads 0 or 1 for
-  three half windows, and READY rises at 10.10 us. At tt with 1.20 V the search ends a half slice
-  high, the first tracking window reads 4 counts above the reference, beyond READY's band, and
-  READY rises a window late at 8.10 us. ss_cold with 1.14 V and ff_hot with 1.32 V wake at 7.10 us
-  at the same phase. The loop grid on the model runs two CLK phases (0 and 31.25 ns) and did not
-  show it. It is open (signoff/pending, clk_late).
+  ``make clk_late`` (extracted) ran the rated-load wake-up with CLK's first edge 47 ns later than
+  the regulate bench, about three quarters of a cycle. At tt with 1.32 V the search read a
+  predicted error of +1.25 counts at the end of window 2, on a rail still falling from window 0's
+  overshoot, and dropped its second (8-unit) bit, where with CLK 31.25 ns later it read -1.5 counts
+  and kept it; V_AES sank to 0.52 V and READY rose at 10.10 us. At tt with 1.20 V the search ended
+  a half slice high, the first tracking window read 4 counts above the reference, beyond READY's
+  band, and READY rose a window late at 8.10 us. The loop grid on the model ran two CLK phases (0
+  and 31.25 ns) and did not show it, and at ff_hot another ordinary stimulus took the same late
+  path (8.08 us). READY's first chance was the end of window 6, 7.1 us after PD, and its next, 8.1
+  us, was too late, so the row held only where the search's last decision landed inside READY's
+  band.
+
+  Window 0, which runs every unit, now lasts half a window, so that READY's first two chances, the
+  ends of windows 6 and 7, fall 6.6 and 7.6 us after PD, and window 0 lifts V_AES less. That
+  alone, on transistors, woke every corner on time with CLK 15.6 and 47 ns later, but at tt with
+  1.32 V at the bench's phase and 15.6 ns later the search ended a half slice low (code 16 where
+  17 is needed), READY rose at window 6 on a count still settling from the last step, and one
+  window later a whole-slice step took it down again (9.61 us, one READY fall); ss_cold with 1.32 V
+  took a whole slice too far in window 6 and woke at 9.61 us. The move of the windows also put the
+  controller bench's load stop on the model into the half of the CLK phases where the
+  re-acquisition stepped on down to code 0 on a slowly falling rail, and READY came back 17.6 us
+  after the stop. Three changes followed, each run on the model grid with four CLK phases and on
+  transistors at the failing cases:
+
+  - A re-acquisition that jumps down, after a load that stopped, decides on the whole change from
+    the first half to the second, because with a light load the rail's tau is 0.7 to 1 us. The
+    controller bench passed again.
+  - The tracking windows after the search count in halves for as long as they step, judge the
+    projected level (the whole-window error plus 1.75 times the change of the halves), and the
+    window after them has no trend. tt with 1.32 V at the bench's phase then stepped to code 17 in
+    window 6 and ss_cold with 1.32 V woke at 7.61 us, but 15.6 ns later the first tracking window
+    read 0 counts where the rail rested at -5 and the next took a whole slice.
+  - Those windows take half a slice at most, and READY's band is a count wider below 50 reference
+    counts, as at tt, where a count is 7.7 mV (4 in, 5 out, about 30 and 38 mV, as at ss_cold and
+    ff_hot). Every rated-load wake-up run on transistors then raised READY at its first or second
+    chance with no fall.
+
+  On transistors the rated-load wake-up then raised READY at 6.57 to 6.61 us at each corner and at
+  tt with 1.32 V with CLK 0, 15.6, 31.25 and 47 ns after the bench's phase, and at the other supply
+  ends at 6.60 to 6.61 us, or 7.61 us at ss_cold with 1.32 V, with no READY fall (make clk_quarter,
+  clk_phase, clk_late, supply_ends). The loop grid on the model, now over four phases, passes 152
+  of its 180 cases, and every rated-load wake-up in it. One record came out worse: in ``make
+  load_stop`` (ss_cold, six windows stopped) the search after the restart read the bleed ring's
+  level shifter coming back on as a rising rail (half counts 5 and 16) and stepped down once, so
+  V_AES was still at 0.64 to 0.71 V when the run ended, where the former controller was back in
+  band three windows after the restart. It is open (doc/datasheet.rst, Load contract).

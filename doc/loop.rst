@@ -86,9 +86,9 @@ Why the level alone is not enough
 A decision taken on the rail's level within a window of a code change sees part of that change and
 the tail of the one before. Counted from 0.25 to 0.75 us after a change, as the first search did,
 the average of e^(-t/tau) is 0.2 at the fastest tau and 0.5 at the slowest, so up to half of the
-previous step is still in the count. After window 0, which runs every slice and lifts V_AES to 1.0
-to 1.2 V, that tail is larger than any later bit, and the search dropped bits on a rail that was
-still falling. At tt and 1.32 V it ended on code 14 where 17 is needed, and READY rose with V_AES
+previous step is still in the count. After window 0, which then ran every slice for a whole window
+and lifted V_AES to 1.0 to 1.3 V, that tail was larger than any later bit, and the search dropped
+bits on a rail that was still falling. At tt and 1.32 V it ended on code 14 where 17 is needed, and READY rose with V_AES
 at 0.62 V (doc/records/wake_1v32_tt.txt, the record of that design).
 
 Where the rail is going
@@ -112,15 +112,19 @@ read a rail that triode had sped up too far and ended a half slice high (doc/fai
 The search
 ----------
 
-Window 0 runs every slice to charge V_AES. The search then tries 16, 8, 4, 2 and 1 units in windows
+Window 0 runs every slice for eight CLK cycles (0.5 us) to charge V_AES: the controller leaves
+reset at cycle 8 of its window count. A whole window there lifted V_AES to 1.1 to 1.3 V, and the
+first decisions read a rail still falling from it; half a window lifts it to 0.9 to 1.2 V on
+transistors. The search then tries 16, 8, 4, 2 and 1 units in windows
 1 to 5 and keeps each while the predicted count is at most the reference count. Keeping a unit
 while the rail is short of the target gives the largest code that falls short, up to a slice low
 (R34), so the last decision also rounds to the nearest half slice. At the last trial, code 2u, the
 predicted error in the eight-fold half-window scale of the search picks the code: 2u + 1 at -6 or
 less, 2u up to +6, 2u - 1 up to +18 and 2u - 2 above. A step of 12 there is three counts of a
 whole window, about a half slice at ff_hot under load, so the result lands inside READY's band
-where the search's decisions were right. Window 6 is the first tracking window and READY can rise
-at its end (7.1 us after PD falls).
+where the search's decisions were right. Window 6 is the first tracking window. READY can rise at
+its end, 6.6 us after PD falls, and at window 7's end, 7.6 us, so a search that ends a half slice
+off still wakes within 8 us once window 6 has stepped.
 
 Tracking
 --------
@@ -136,6 +140,17 @@ never taken against the direction of the last step. That rule stops the limit cy
 slices (codes 3, 5, 3, 5) that the loop model showed at 1.32 V with the bleed alone, where a half
 slice is about 6 counts. The re-acquisition bound below still adds half the change.
 
+The tracking windows that follow a search start with a count that still holds the search's last
+step: the step lands 2 cycles into their first half. They count in two halves, as a search window
+does, for as long as they step (fresh windows), and their whole-window count is the sum of the
+halves. A fresh window judges the level where the rail is going, with the search's gain of three
+eighths over the half-window spacing: the whole-window error plus 1.75 times the change from the
+first half to the second, 4 e + 7 (n_2 - n_1) in the four-fold scale of the deadband. The window
+after the last fresh one has no trend, because its change from the fresh window's sum is that
+settling too. Neither takes more than half a slice: the search leaves the code within about a half
+slice of the need, and at tt with 1.32 V the first whole window after the search read 5 counts low
+on a rail that rested 4 to 5 counts low, where a whole slice overshot (doc/failures.rst).
+
 Re-acquisition
 --------------
 
@@ -147,27 +162,33 @@ back, the controller jumps 16 half slices towards the error and searches again w
 window. No re-acquisition starts at code 65, where the capacity check decides, and a search that
 saturates at 65 with the bleed count below the reference count counts towards the capacity alarm
 (R37). The search reaches 43 half slices either way, which covers the largest step in the table
-(ss_cold, 23 slices).
+(ss_cold, 23 slices). A jump down follows a load that stopped, and with the bleed and a light load
+tau is 0.7 to 1 us, where g is 1.0 to 1.5, so the search that follows it decides on the whole change
+from the first half to the second (g = 1), the second half's error plus that change. With three
+eighths it read a falling rail as high, stepped on down to code 0 and took V_AES to 0.49 V on the
+model.
 
 READY
 -----
 
-READY rises at the end of a tracking window from window 6 on when the count error is at most 3
-counts and the rail is steady, every check has been decided and no alarm is pending. It falls when
-the error exceeds 4 counts, when a search starts and when tracking takes a whole slice. Three
-counts are 23 mV at tt and 31 mV at ff_hot, which with half the load ripple (23 mV at ff_hot) stays
-inside the 57 mV below the target there, where four counts (41 mV) would not. A count is worth
-less where the rings run slower, 7.3 mV at ss_cold, so where the reference count is below 44 (39
-to 40 at ss_cold, 47 to 48 at tt, 52 at ff_hot) the band is a count wider, 4 in and 5 out; four
-counts and half the ripple there are 57 mV against the 60 mV below the target.
+READY rises at the end of a tracking window from window 6 on when the count error is within READY's
+band and the rail is steady, every check has been decided and no alarm is pending. It falls when
+the error leaves the wider outer band, when a search starts and when tracking takes a whole slice.
+At ff_hot the band is 3 counts in and 4 out: three counts are 31 mV, which with half the load ripple
+(23 mV) stays inside the 57 mV below the target there, where four counts (41 mV) would not. A count
+is worth less where the rings run slower, 7.7 mV at tt and 7.3 mV at ss_cold, so where the
+reference count is below 50 (47 to 48 at tt, 39 to 40 at ss_cold, 52 at ff_hot) the band is a count
+wider, 4 in and 5 out: about 30 mV in and 38 mV out at every corner. Four counts and half the
+ripple are 54 mV at tt and 57 mV at ss_cold against the 60 mV below the target. With 3 counts at tt
+READY fell at 1.32 V when the first whole window after the search read 4 to 5 counts low on a rail
+that rested there, in band (doc/failures.rst).
 
-Steady means that the count moved by at most 3 counts from the last window. The first tracking
-window after a search has no last whole window, and its count opens 3 cycles before the search's
-last step, so it counts in two halves as a search window does, and its whole-window count is their
-sum. There the level that the halves point to at the window's end, the whole-window error plus the
-second half's count less the first half's, must also be within 3 counts. A rail that still falls
-or rises after the search therefore holds READY back for a window, while a rail that is settling
-towards the target inside the band does not.
+Steady means that the count moved by at most 3 counts from the last window. A fresh window has no
+last whole window, so there the level that its halves point to at the window's end, the
+whole-window error plus the second half's count less the first half's, must also be within the
+band. The window after the last fresh one has no trend and is taken as steady. A rail that still
+falls or rises after the search therefore holds READY back for a window, while a rail that is
+settling towards the target inside the band does not.
 
 READY cannot warn of a step that has not happened: a burst from idle pulls V_AES down within its
 first window, and READY falls at the end of the window that counts it (R36).
@@ -188,7 +209,7 @@ The grid on the model
 
 ``make loop_grid`` runs hs_ctrl in Icarus around the Verilog-A model, fitted at tt, ss_cold and
 ff_hot from the extracted blocks as the controller bench fits it, over VDD 1.14, 1.20 and 1.32 V,
-with CLK's first edge at the bench's phase and half a cycle (31.25 ns) later, and five load cases:
+with CLK's first edge at the bench's phase and 15.6, 31.25 and 47 ns later, and five load cases:
 wake-up at rated load, wake-up with the bleed alone, a stop of the clock part (four fifths of the
 load) after READY, a stop and a restart ten windows later, and a start after READY from the data
 part alone. A wake-up case holds V_AES to its band from READY's first rise to the end of the run,
@@ -196,7 +217,8 @@ asks that READY not fall again, and that READY with V_AES in band last from at m
 the load-step cases hold V_AES to the band at every instant with READY high (except the two windows
 after a load step, which READY cannot know of yet) and ask for READY back within 12 us of each
 step. Every case asks for READY within 8 us of PD falling and no ALARM. doc/records/loop_grid.txt
-has every case, and the table sums it up (model, this cut): 52 of the 90 cases pass every check.
+has every case, and the table sums it up (model, this cut): 152 of the 180 cases pass every check,
+and 77 of the 90 at the two phases that the grid ran before (against 52).
 
 .. list-table:: Loop grid on the model
    :header-rows: 1
@@ -204,35 +226,26 @@ has every case, and the table sums it up (model, this cut): 52 of the 90 cases p
    * - Check
      - Result
    * - V_AES in band once READY has risen, no READY fall after a wake-up
-     - met in every case where READY rose; five light-load wake-ups raise no READY within the run
+     - V_AES at 0.693 to 0.794 V from READY's first rise in every wake-up; one READY fall, with the
+       bleed alone at tt with 1.32 V and CLK 31.25 ns later
    * - READY within 8 us, rated load
-     - 7.08 to 7.11 us in 14 of 18 cases; late at ss_cold with 1.14 V at the bench's phase
-       (8.11 us), at ff_hot with 1.20 V half a cycle later (9.08 us) and at ff_hot with 1.32 V (9.11
-       and 11.08 us), which also fails the load-step cases that start from those wake-ups
+     - 6.57 to 6.61 us in 28 of 36 cases and 7.57 to 7.61 us in the other 8
    * - READY within 8 us, light load (bleed alone, or the data part alone)
-     - 7.08 to 7.11 us in 14 of 36 cases, 8.08 to 18.08 us in 17, not within the run in 5
+     - with the bleed alone 6.57 to 7.61 us in 19 of 36 cases, 8.57 to 8.61 us in 16 and 14.58 us in
+       one; with the data part alone late in 11 of 36 (13.57 to 15.61 us), which fails those
+       start-after-READY cases
    * - READY back within 12 us of a load step
-     - 0.1 to 11.1 us, except the stop at ff_hot with 1.14 V and the restart at ss_cold with 1.32
-       V, where READY comes back only after the restart (17.1 to 20.1 us), and the ff_hot cases at
-       1.20 V half a cycle later, whose wake-up is late
+     - 0.5 to 10.5 us in every case
    * - no ALARM
      - met in every case
 
-The model and the transistors part ways on the rated-load wake-up. The model has no bias start-up
-and charges V_AES in window 0 faster than the transistors do: at ff_hot with 1.32 V it lifts V_AES
-to 1.27 V (1.20 V on transistors), so its first decisions see a rail higher and still falling.
-There the search's last decision moves the code by two half slices, and their settling keeps the
-first tracking window's count 5 above the reference, beyond READY's band. On transistors the regulate
-bench raises READY at 7.11 us with V_AES in band at every corner and at tt with 1.32 V (CI rows),
-and at 7.08 us half a cycle later (``make clk_phase``). With CLK's first edge 47 ns later (``make
-clk_late``, doc/records/clk_late_*.txt) it is on time at ss_cold with 1.14 V and ff_hot with 1.32 V,
-and late at tt: 8.10 us with 1.20 V, where the search ends a half slice high and the first tracking
-window is 4 counts high, and 10.10 us with 1.32 V, where the search drops its second bit at the end
-of window 2 on a rail still falling from window 0 and V_AES sinks to 0.52 V. The search's decisions
-at the end of window 2 are that close: at 31.25 ns the same case reads a predicted error of -1.5
-counts and keeps the bit, at 47 ns +1.25 and drops it. ``make supply_ends`` records the other
-supply ends on transistors at the bench's CLK phase (doc/records/supply_end_*.txt): on time at tt
-with 1.14 V, at ss_cold with 1.32 V and at ff_hot with 1.14 and 1.20 V, and late at ss_cold with
-1.20 V (8.11 us), where the search ends two half slices low. The light-load wake-ups are slow on both: with the bleed alone
-tau is up to 1 us, and window 0, which runs every slice, lifts V_AES to 1.0 to 1.2 V, so the rail is
+The rated-load wake-up on transistors (doc/datasheet.rst, Wake-up) raises READY at its first chance,
+6.57 to 6.61 us after PD, at each corner and at tt with 1.32 V with CLK's first edge at the bench's
+phase and 15.6, 31.25 and 47 ns later (CI rows, ``make clk_quarter``, ``make clk_phase``, ``make
+clk_late``; doc/records/clk_*.txt), with V_AES at 0.691 to 0.784 V from READY on and no READY fall.
+``make supply_ends`` runs the other supply ends at the bench's phase and 47 ns later
+(doc/records/supply_end_*.txt): READY at 6.60 to 6.61 us in nine of the ten runs and at its second
+chance, 7.61 us, at ss_cold with 1.32 V at the bench's phase, where the search ends a half slice
+low and window 6 steps; V_AES is at 0.699 to 0.771 V from READY on and READY does not fall. The
+light-load wake-ups stay slow on the model: with the bleed alone tau is up to 1 us, and the rail is
 still settling when READY is due. They stand in signoff/pending with these figures.

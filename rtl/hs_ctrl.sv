@@ -1,13 +1,14 @@
 // Haulshield slice controller.
 // Each 1 us window (16 CLK cycles) the bleed, reference and divider rings are
 // counted by pairs of ripple counters that take turns, so no ring edge goes
-// uncounted. After reset we run one window with all units on and then a
+// uncounted. After reset we run every unit for half a window and then a
 // five-window search that decides on where the rail is going (a search
 // window counts in two halves, so its slope is known), then track, and search
 // again from the present code when a load step leaves a large count error.
-// The first tracking window after a search counts in halves too, so that READY
-// sees whether the rail still follows the search's last step. READY is high
-// only while the counts put V_AES in band. The count
+// The tracking windows after a search count in halves too, for as long as they
+// step, so that tracking and READY see where the rail is going after the
+// search's last step. READY is high only while the counts put V_AES in band.
+// The count
 // comparisons decide the alarm request for the always-on flop. The reset comes
 // from hs_alarm on VDD, which holds it until VDDA is up and releases it on a
 // CLK rising edge, so it needs no synchronizer here. Each ring clocks one flop
@@ -71,7 +72,7 @@ module hs_ctrl_window #(
   parameter int REF_CEILING = 127,
   parameter int BAND_IN = 3,
   parameter int BAND_OUT = 4,
-  parameter int REF_SLOW = 44,
+  parameter int REF_SLOW = 50,
   parameter int SLOPE_MAX = 3,
   parameter int REACQUIRE = 8
 ) (
@@ -104,9 +105,15 @@ module hs_ctrl_window #(
   localparam logic [6:0] REACQUIRE_JUMP = 7'd16;
 
   // Window timing
+  // Window 0 starts at cycle 8 after reset, so every unit charges V_AES for
+  // half a window. A whole window there lifted V_AES to 1.1 to 1.3 V, and the
+  // search's first decisions then read a rail still falling from it; the half
+  // window also brings READY's first two chances, the ends of windows 6 and 7,
+  // within 8 us of PD.
   // A search window counts in two halves, [13, 5) and [5, 13) in cycles, so
-  // that the rail's slope is known, and so does the first tracking window
-  // after a search; any other tracking window counts all sixteen.
+  // that the rail's slope is known, and so does a tracking window after a
+  // search up to the first that takes no step (fresh); any other tracking
+  // window counts all sixteen.
   logic [3:0] cycle;
   logic [2:0] window;
   logic       searching;
@@ -125,7 +132,7 @@ module hs_ctrl_window #(
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      cycle <= 4'd0;
+      cycle <= 4'd8;
       sel   <= 1'b0;
     end else begin
       cycle <= cycle + 4'd1;
@@ -193,8 +200,8 @@ module hs_ctrl_window #(
       first_ok <= bleed_ok;
     end
 
-  // Counts of the window. The first tracking window adds its two halves, so
-  // that tracking and the checks see whole windows from window 6 on.
+  // Counts of the window. A fresh window adds its two halves, so that tracking
+  // and the checks see whole windows from window 6 on.
   logic [10:0] b_count, r_count, d_count;
 
   assign b_count = bleed + (fresh ? 11'(n_first) : 11'd0);
@@ -253,22 +260,37 @@ module hs_ctrl_window #(
   // share reads the step's own settling as error and steps a whole slice too
   // far at ff_hot. The re-acquisition bound keeps half the change. A count
   // that read as zero gives no trend.
-  logic signed [13:0] error, trend, error_2x, error_4x, half_change, search_8x;
-  logic               last_ok;
+  // A fresh window judges where the rail is going as the search does: its
+  // whole-window error plus 1.75 times the change of its half counts (the
+  // second half's level, plus three eighths of the change over the half-window
+  // spacing), which is 4 error + 7 slope in the four-fold scale. Its count
+  // holds the settling of the step before it, so the window after it has no
+  // trend.
+  logic signed [13:0] error, trend, error_2x, error_4x, half_change, slope, search_8x, fresh_change;
+  logic               last_ok, was_fresh;
 
   assign error       = $signed({3'b000, b_count}) - $signed({3'b000, r_count});
-  assign trend       = (fresh || !last_ok || !bleed_ok) ? 14'sd0 : $signed({3'b000, bleed}) - $signed({4'b0000, n_b});
+  assign trend       = (fresh || was_fresh || !last_ok || !bleed_ok) ? 14'sd0
+                     : $signed({3'b000, bleed}) - $signed({4'b0000, n_b});
   assign error_2x    = (error <<< 1) + trend;
-  assign error_4x    = (error <<< 2) + trend;
+  assign error_4x    = (error <<< 2) + (fresh ? fresh_change : trend);
   assign half_change = $signed({4'b0000, bleed[9:0]}) - $signed({4'b0000, n_first});
-  assign search_8x   = (error <<< 3) + ((first_ok && bleed_ok) ? half_change + (half_change <<< 1) : 14'sd0);
+  assign slope       = (first_ok && bleed_ok) ? half_change : 14'sd0;
+  assign fresh_change = (slope <<< 3) - slope;
+  assign search_8x   = (error <<< 3) + slope + (slope <<< 1);
 
   function automatic logic signed [13:0] magnitude(input logic signed [13:0] value);
     return (value < 0) ? -value : value;
   endfunction
 
-  // Re-acquisition steps in half slices, after a jump of 16 towards the error
+  // Re-acquisition steps in half slices, after a jump of 16 towards the error.
+  // A jump down follows a load that stopped, and with the bleed and a light
+  // load the rail's tau is 0.7 to 1 us, where the gain of the change is 1.0 to
+  // 1.5, so three eighths read a falling rail as high and stepped on down to
+  // code 0. Such a search adds the whole change from the first half to the
+  // second (a gain of 1), which is still below the gain there.
   logic       reacquiring;
+  logic       lighter;
   logic [2:0] step_index;
   logic [6:0] step;
 
@@ -288,15 +310,21 @@ module hs_ctrl_window #(
 
   // Tracking: a whole slice beyond twice the deadband, unless the last step
   // taken went the other way, and half a slice beyond the deadband, both on
-  // the error with a quarter of the trend
+  // the error with a quarter of the trend. A fresh window and the one after it
+  // (settling) take half a slice at most: the search leaves the code within
+  // about a half slice of the need, and the count there still holds the last
+  // step's settling, which at tt with 1.32 V read 5 counts low a window after
+  // the search and took a whole slice where a half was due.
   logic [1:0] last_step;
-  logic       step_up, step_down, slice_up, slice_down;
+  logic       step_up, step_down, slice_up, slice_down, settling;
   logic       big_error, big_prev, reacquire, in_band, out_band, steady, whole_step;
+
+  assign settling   = fresh || was_fresh;
 
   assign step_up    = (error_4x < -14'sd4 * DEADBAND) && (code != CODE_TOP);
   assign step_down  = (error_4x > 14'sd4 * DEADBAND) && (code != 7'd0);
-  assign slice_up   = (error_4x < -14'sd8 * DEADBAND) && (code < CODE_TOP - 7'd1) && (last_step != 2'b10);
-  assign slice_down = (error_4x > 14'sd8 * DEADBAND) && (code > 7'd1) && (last_step != 2'b01);
+  assign slice_up   = (error_4x < -14'sd8 * DEADBAND) && (code < CODE_TOP - 7'd1) && (last_step != 2'b10) && !settling;
+  assign slice_down = (error_4x > 14'sd8 * DEADBAND) && (code > 7'd1) && (last_step != 2'b01) && !settling;
 
   // A count error beyond the bound in two tracking windows, level and trend
   // alike, with the rail not already moving back, starts a new search from the
@@ -320,11 +348,12 @@ module hs_ctrl_window #(
 
   // READY's band is three counts, 31 mV at ff_hot, which with half the load
   // ripple keeps V_AES in band. A count is worth less where the rings run
-  // slower, 7.3 mV at ss_cold, so below REF_SLOW reference counts the band is
-  // one count wider. In the first tracking window the rail may still follow
-  // the search's last step, so the level that its halves point to, the
-  // whole-window error plus the change from the first half to the second,
-  // must be in band as well.
+  // slower, 7.7 mV at tt and 7.3 mV at ss_cold, so below REF_SLOW reference
+  // counts (47 to 48 at tt, 39 to 40 at ss_cold, 52 at ff_hot) the band is one
+  // count wider, about 30 mV in and 38 mV out at each corner. In a fresh window
+  // the rail may still follow the step before it, so the level that its halves
+  // point to, the whole-window error plus the change from the first half to
+  // the second, must be in band as well.
   logic signed [13:0] error_end, band_in, band_out;
   logic               slow_rings;
 
@@ -366,7 +395,7 @@ module hs_ctrl_window #(
                 : (search_8x <= 14'sd18) ? code - 7'd1
                 : code - 7'd2;
     else if (searching)
-      code_next = moved(code, search_8x <= 0, step);
+      code_next = moved(code, lighter ? (error + slope <= 0) : (search_8x <= 0), step);
     else if (reacquire)
       code_next = moved(code, error < 0, REACQUIRE_JUMP);
     else if (step_up)
@@ -394,9 +423,11 @@ module hs_ctrl_window #(
       alarm_q       <= 1'b0;
       searching     <= 1'b0;
       reacquiring   <= 1'b0;
+      lighter       <= 1'b0;
       step_index    <= 3'd0;
       fresh         <= 1'b0;
       last_ok       <= 1'b0;
+      was_fresh     <= 1'b0;
       last_step     <= 2'b00;
       big_prev      <= 1'b0;
       stepped_down  <= 1'b0;
@@ -417,6 +448,7 @@ module hs_ctrl_window #(
       alarm_q       <= alarm_q || fault;
       n_b <= b_count[9:0];
       last_ok <= bleed_ok;
+      was_fresh <= fresh;
       n_r <= r_count[9:0];
       n_d <= d_count[9:0];
 
@@ -424,6 +456,7 @@ module hs_ctrl_window #(
       if (window == 3'd0 || reacquire || search_restart) begin
         searching   <= 1'b1;
         reacquiring <= reacquire || search_restart;
+        lighter     <= (reacquire || search_restart) && !(error < 0);
         step_index  <= 3'd0;
         fresh       <= 1'b0;
         big_prev    <= 1'b0;
@@ -435,7 +468,7 @@ module hs_ctrl_window #(
           fresh     <= 1'b1;
         end
       end else begin
-        fresh     <= 1'b0;
+        fresh     <= fresh && (step_up || step_down);
         big_prev  <= big_error;
         if (step_up || step_down) last_step <= step_up ? 2'b01 : 2'b10;
       end

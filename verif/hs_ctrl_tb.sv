@@ -140,15 +140,26 @@ module hs_ctrl_tb;
   // and stepped with the counts of that window, so that both the next code
   // and the next state can be compared.
   localparam int DEADBAND = 2, REACQUIRE = 8, REACQUIRE_JUMP = 16, CODE_TOP = 65, BAND_IN = 3, BAND_OUT = 4;
+  localparam int REF_SLOW = 50;
   localparam int TRACKED = 0, SEARCHED = 1, RESTARTED = 2;
 
   int       ref_code, ref_n_b, ref_index;
-  bit       ref_searching, ref_reacquiring, ref_fresh, ref_big_prev;
+  bit       ref_searching, ref_reacquiring, ref_lighter, ref_fresh, ref_was_fresh, ref_big_prev, ref_last_ok;
   bit [1:0] ref_last_step;
   bit       ref_trend_held, ref_reversal_held;
 
   function automatic int magnitude(input int value);
     return (value < 0) ? -value : value;
+  endfunction
+
+  // READY's band in counts, a count wider where the reference count is below
+  // REF_SLOW
+  function automatic int band_in(input int reference);
+    return (reference < REF_SLOW) ? BAND_IN + 1 : BAND_IN;
+  endfunction
+
+  function automatic int band_out(input int reference);
+    return (reference < REF_SLOW) ? BAND_OUT + 1 : BAND_OUT;
   endfunction
 
   function automatic int moved(input int value, input bit up, input int size);
@@ -173,7 +184,10 @@ module hs_ctrl_tb;
     ref_index       = dut.u_window.step_index;
     ref_searching   = dut.u_window.searching;
     ref_reacquiring = dut.u_window.reacquiring;
+    ref_lighter     = dut.u_window.lighter;
     ref_fresh       = dut.u_window.fresh;
+    ref_last_ok     = dut.u_window.last_ok;
+    ref_was_fresh   = dut.u_window.was_fresh;
     ref_big_prev    = dut.u_window.big_prev;
     ref_last_step   = dut.u_window.last_step;
   endtask
@@ -182,10 +196,11 @@ module hs_ctrl_tb;
   // held flags mark a window where the trend kept a large error from a
   // restart, or where the last step kept a whole slice to a half.
   function automatic int step_loop();
-    int error, error_2x, error_4x, search_8x, trend;
-    bit big, whole, returning;
+    int error, error_2x, error_4x, search_8x, trend, slope;
+    bit big, whole, returning, stepped;
 
     error = int'(n_b) - int'(n_r);
+    stepped = 1'b0;
     ref_trend_held = 1'b0;
     ref_reversal_held = 1'b0;
 
@@ -194,13 +209,14 @@ module hs_ctrl_tb;
 
     if (ref_searching && ref_reacquiring && ref_index >= 2 && magnitude(error) > REACQUIRE + REACQUIRE / 2
         && !returning && ref_code != CODE_TOP) begin
-      ref_code  = moved(ref_code, error < 0, REACQUIRE_JUMP);
-      ref_index = 0;
+      ref_code    = moved(ref_code, error < 0, REACQUIRE_JUMP);
+      ref_lighter = !(error < 0);
+      ref_index   = 0;
       step_loop = RESTARTED;
     end else if (ref_searching) begin
-      search_8x = dut.u_window.first_ok ? 11 * int'(n_b) - 8 * int'(n_r) - 3 * int'(dut.u_window.n_first)
-                                        : 8 * error;
-      ref_code = moved(ref_code, search_8x <= 0, search_step(ref_index));
+      slope = dut.u_window.first_ok ? int'(n_b) - int'(dut.u_window.n_first) : 0;
+      search_8x = 8 * error + 3 * slope;
+      ref_code = moved(ref_code, ref_lighter ? (error + slope <= 0) : (search_8x <= 0), search_step(ref_index));
       if (ref_index == 4) begin
         ref_searching = 1'b0;
         ref_fresh     = 1'b1;
@@ -208,15 +224,20 @@ module hs_ctrl_tb;
       ref_index = (ref_index + 1) % 8;
       step_loop = SEARCHED;
     end else begin
-      trend = ref_fresh ? 0 : int'(n_b) - ref_n_b;
+      // A fresh window's n_b is the sum of its halves, and its slope is the
+      // second half less the first; the window after it has no trend, and
+      // neither takes a whole slice.
+      trend = (ref_fresh || ref_was_fresh || !ref_last_ok) ? 0 : int'(n_b) - ref_n_b;
+      slope = dut.u_window.first_ok ? int'(n_b) - 2 * int'(dut.u_window.n_first) : 0;
       error_2x = 2 * error + trend;
-      error_4x = 4 * error + trend;
+      error_4x = 4 * error + (ref_fresh ? 7 * slope : trend);
       returning = (error < 0) ? (trend > 0) : (trend < 0);
       big = (magnitude(error) > REACQUIRE) && (magnitude(error_2x) > 2 * REACQUIRE) && !returning;
       if (big && (ref_big_prev || magnitude(error) > 3 * REACQUIRE) && ref_code != CODE_TOP) begin
         ref_code        = moved(ref_code, error < 0, REACQUIRE_JUMP);
         ref_searching   = 1'b1;
         ref_reacquiring = 1'b1;
+        ref_lighter     = !(error < 0);
         ref_index       = 0;
         ref_fresh       = 1'b0;
         ref_big_prev    = 1'b0;
@@ -226,17 +247,19 @@ module hs_ctrl_tb;
         ref_trend_held = (magnitude(error) > REACQUIRE) && (ref_big_prev || magnitude(error) > 3 * REACQUIRE)
                       && ref_code != CODE_TOP;
         if (error_4x < -4 * DEADBAND && ref_code != CODE_TOP) begin
-          whole = (error_4x < -8 * DEADBAND) && (ref_code < CODE_TOP - 1);
+          whole = (error_4x < -8 * DEADBAND) && (ref_code < CODE_TOP - 1) && !ref_fresh && !ref_was_fresh;
           ref_reversal_held = whole && ref_last_step == 2'b10;
           ref_code += (whole && !ref_reversal_held) ? 2 : 1;
           ref_last_step = 2'b01;
+          stepped = 1'b1;
         end else if (error_4x > 4 * DEADBAND && ref_code != 0) begin
-          whole = (error_4x > 8 * DEADBAND) && (ref_code > 1);
+          whole = (error_4x > 8 * DEADBAND) && (ref_code > 1) && !ref_fresh && !ref_was_fresh;
           ref_reversal_held = whole && ref_last_step == 2'b01;
           ref_code -= (whole && !ref_reversal_held) ? 2 : 1;
           ref_last_step = 2'b10;
+          stepped = 1'b1;
         end
-        ref_fresh    = 1'b0;
+        ref_fresh    = ref_fresh && stepped;
         ref_big_prev = big;
         step_loop = TRACKED;
       end
@@ -245,7 +268,8 @@ module hs_ctrl_tb;
 
   function automatic bit loop_matches();
     return ref_code == int'(code) && ref_searching == dut.u_window.searching
-        && ref_reacquiring == dut.u_window.reacquiring && ref_index == int'(dut.u_window.step_index)
+        && ref_reacquiring == dut.u_window.reacquiring && ref_lighter == dut.u_window.lighter
+        && ref_index == int'(dut.u_window.step_index)
         && ref_fresh == dut.u_window.fresh && ref_big_prev == dut.u_window.big_prev
         && ref_last_step == dut.u_window.last_step;
   endfunction
@@ -304,7 +328,7 @@ module hs_ctrl_tb;
     int off_table, tracked, searched, restarts, kind, holds_up, holds_down, trend_holds;
     int from, settle, last_n_b, error, rose_out, ready_out, ready_late, supply_low, top, top_restarts;
     int ends[11], rates[11], lengths[11], jumps[2];
-    bit ok, fell, saw_set, was_ready, was_searching, was_fresh;
+    bit ok, fell, saw_set, was_ready, was_searching, was_fresh, was_settling;
     string part;
 
     #1;
@@ -322,7 +346,7 @@ module hs_ctrl_tb;
         ok &= (sar_code >= target - 2) && (sar_code <= target + 2) && !ready;
       end
       if (w == 7) ok &= ready;
-      if (ready && magnitude(int'(n_b) - int'(n_r)) > BAND_OUT) ready_out++;
+      if (ready && magnitude(int'(n_b) - int'(n_r)) > band_out(int'(n_r))) ready_out++;
     end
     ok &= !alarm && (alarm_window < 0) && (code >= target - 3) && (code <= target + 3) && (ready_out == 0);
     $sformat(text, {"target %0d, SAR code %0d, code at window 20 %0d, ready %0b, alarm %0b, ",
@@ -597,6 +621,7 @@ module hs_ctrl_tb;
         was_ready = ready;
         was_searching = dut.u_window.searching;
         was_fresh = dut.u_window.fresh;
+        was_settling = dut.u_window.was_fresh;
         last_n_b = n_b;
         wait_windows_done(start + w);
         error = int'(n_b) - int'(n_r);
@@ -604,11 +629,11 @@ module hs_ctrl_tb;
         if (restarted()) restarts++;
         if (ready && !was_ready) begin
           if (settle < 0) settle = w;
-          if (magnitude(error) > BAND_IN
-              || (was_fresh && magnitude(error + int'(n_b) - 2 * int'(dut.u_window.n_first)) > BAND_IN)
-              || (!was_fresh && magnitude(int'(n_b) - last_n_b) > 3)) rose_out++;
+          if (magnitude(error) > band_in(int'(n_r))
+              || (was_fresh && magnitude(error + int'(n_b) - 2 * int'(dut.u_window.n_first)) > band_in(int'(n_r)))
+              || (!was_fresh && !was_settling && magnitude(int'(n_b) - last_n_b) > 3)) rose_out++;
         end
-        if ((w > 2 && ready && magnitude(error) > BAND_OUT) || (ready && was_searching)) ready_out++;
+        if ((w > 2 && ready && magnitude(error) > band_out(int'(n_r))) || (ready && was_searching)) ready_out++;
       end
       ok &= fell && (restarts >= 1) && (settle > 0) && (rose_out == 0) && (ready_out == 0) && ready
          && (magnitude(int'(code) - target) <= 2);
@@ -643,7 +668,7 @@ module hs_ctrl_tb;
       wait_windows_done(start + w);
       if (restarted()) restarts++;
       if (settle < 0 && ready) settle = w;
-      if ((w > 2 && ready && magnitude(int'(n_b) - int'(n_r)) > BAND_OUT) || (ready && was_searching)) ready_out++;
+      if ((w > 2 && ready && magnitude(int'(n_b) - int'(n_r)) > band_out(int'(n_r))) || (ready && was_searching)) ready_out++;
     end
     ok &= (restarts >= 1) && (settle > 0) && (settle <= 12) && (ready_out == 0) && ready && !alarm
        && (alarm_window < 0) && (magnitude(int'(code) - target) <= 2);
@@ -726,7 +751,7 @@ module hs_ctrl_tb;
       wait_windows_done(start + w);
       if (restarted()) restarts++;
       if (top < 0 && code == CODE_TOP) top = w;
-      if (ready && (alarm || magnitude(int'(n_b) - int'(n_r)) > BAND_OUT)) ready_out++;
+      if (ready && (alarm || magnitude(int'(n_b) - int'(n_r)) > band_out(int'(n_r)))) ready_out++;
     end
     ok &= alarm && (alarm_window >= 0) && (top > 0) && (code == CODE_TOP) && !ready && (ready_out == 0);
     $sformat(text, {"code 65 after %0d windows, alarm after %0d windows, %0d restarts, ",

@@ -39,14 +39,14 @@ transistors. Rows that are not met stand in [signoff/pending](signoff/pending) w
 
 | Row | What | Limit | Figure | Run | From |
 |---|---|---|---|---|---|
-| `function_tt` | attenuation at 20 MHz, whole macro, tt, controller as RTL, its own current left out | ≥ 34 dB | 62.4 dB | CI run, regulate, tt | extracted |
-| `function` | attenuation at 20 MHz, whole macro, every corner, controller as RTL, its own current left out | ≥ 34 dB | 52.2 dB (ff_hot); 62.4 tt, 72.8 ss_cold | CI run, regulate, 3 corners | extracted |
-| `attenuation` | attenuation, extracted, controller as RTL, its own current left out | ≥ 34 dB | 52.2 dB (ff_hot) | CI run, regulate, 3 corners | extracted |
-| `attenuation_stretch` | attenuation, stretch, controller as RTL, its own current left out | ≥ 46 dB | 52.2 dB (ff_hot) | CI run, regulate, 3 corners | extracted |
-| `vaes_min` | lowest V_AES from READY's first rise to 12.5 us | ≥ 0.68 V | 0.703 V (ff_hot) | CI run, regulate, 3 corners | extracted |
-| `vaes_max` | highest V_AES from READY's first rise to 12.5 us | ≤ 0.80 V | 0.760 V (ss_cold) | CI run, regulate, 3 corners | extracted |
-| `loop_stability` | code peak to peak from READY's first rise to 12.5 us | ≤ 2 slices | 0.5 slice | CI run, regulate, 3 corners | extracted |
-| `wakeup` | PD falling to READY with every check decided, READY and V_AES in band from then to 12.5 us | ≤ 8 us | 7.11 us at the bench's CLK phase; fails 8 us at tt when CLK starts 47 ns later (8.10 us, `make clk_late`, signoff/pending `clk_late`) | CI run, regulate, 3 corners | extracted |
+| `function_tt` | attenuation at 20 MHz, whole macro, tt, controller as RTL, its own current left out | ≥ 34 dB | 68.7 dB | CI run, regulate, tt | extracted |
+| `function` | attenuation at 20 MHz, whole macro, every corner, controller as RTL, its own current left out | ≥ 34 dB | 53.2 dB (ff_hot); 68.7 tt, 53.3 ss_cold | CI run, regulate, 3 corners | extracted |
+| `attenuation` | attenuation, extracted, controller as RTL, its own current left out | ≥ 34 dB | 53.2 dB (ff_hot) | CI run, regulate, 3 corners | extracted |
+| `attenuation_stretch` | attenuation, stretch, controller as RTL, its own current left out | ≥ 46 dB | 53.2 dB (ff_hot) | CI run, regulate, 3 corners | extracted |
+| `vaes_min` | lowest V_AES from READY's first rise to 12 us | ≥ 0.68 V | 0.703 V (tt) | CI run, regulate, 3 corners | extracted |
+| `vaes_max` | highest V_AES from READY's first rise to 12 us | ≤ 0.80 V | 0.784 V (ff_hot) | CI run, regulate, 3 corners | extracted |
+| `loop_stability` | code peak to peak from READY's first rise to 12 us | ≤ 2 slices | 0.5 slice | CI run, regulate, 3 corners | extracted |
+| `wakeup` | PD falling to READY with every check decided, READY and V_AES in band from then to 12 us | ≤ 8 us | 6.61 us at every corner | CI run, regulate, 3 corners | extracted |
 | `ready_falls` (project) | READY falls after its first rise, wake-up at rated load | 0 | 0 | CI run, regulate, 3 corners | extracted |
 | `alarm_quiet_loaded` | alarms at rated load | 0 | 0 | CI run, regulate, 3 corners | extracted |
 | `alarm_quiet` | alarm at 1.14 and 1.32 V, V_AES 0.80 V | 0 | 0 in 30 runs | CI run, detector, 3 corners x 2 supplies x 5 samples | extracted |
@@ -63,7 +63,7 @@ transistors. Rows that are not met stand in [signoff/pending](signoff/pending) w
 | `bias_top_startup` | VBP settled after PD falls | ≤ 1000 ns | 429 ns (ss_cold) | CI run, bias, 3 corners | extracted |
 | `bias_casc_startup` | VBC settled after PD falls | ≤ 1000 ns | 592 ns (ss_cold) | CI run, bias, 3 corners | extracted |
 | `powerdown` | VDD current in power-down, ff_hot | ≤ 5 uA | 1.040 uA (1.032 uA with hs_ctrl on transistors, make powerdown_controller) | CI run, powerdown, ff_hot | extracted, VDDA held at 0 V (header bound) |
-| `overhead` | VDD current other than the slices', tt | ≤ 120 uA | 112.0 uA: macro 62.4, hs_ctrl's ring parts 23.5, its CLK part 26.1 | CI run, overhead, tt | extracted; hs_ctrl as kit-cell transistors by clock domain |
+| `overhead` | VDD current other than the slices', tt | ≤ 120 uA | 110.9 uA: macro 62.4, hs_ctrl's ring parts 23.5, its CLK part 24.9 | CI run, overhead, tt | extracted; hs_ctrl as kit-cell transistors by clock domain |
 | `vaes_min_edges` (project) | lowest V_AES at the lowest resting code | ≥ 0.68 V | 0.695 V (ff_hot, code 14) | CI run, edges, ff_hot side 0 | extracted |
 | `vaes_max_edges` (project) | highest V_AES at the highest resting code | ≤ 0.80 V | 0.788 V (ss_cold, code 54) | CI run, edges, ss_cold side 1 | extracted |
 | `attenuation_edges` (project) | attenuation at the lowest resting code | ≥ 34 dB | 51.5 dB (ff_hot, code 14) | CI run, edges, ff_hot side 0 | extracted |
@@ -77,37 +77,33 @@ transistors. Rows that are not met stand in [signoff/pending](signoff/pending) w
 | `flow_violations` | routing and antenna violations of the controller's flow | 0 | 0 | CI run, ctrl_flow | ORFS on hs_ctrl |
 | `flow_setup_slow`, `flow_hold_slow` | controller slack, slow corner, 5 % derate | ≥ 0 ns | setup 4.49 ns, hold 0.249 ns | CI run, ctrl_flow | ORFS on hs_ctrl |
 | `flow_setup_fast`, `flow_hold_fast` | controller slack, fast corner, 5 % derate | ≥ 0 ns | setup 4.79 ns, hold 0.104 ns | CI run, ctrl_flow | ORFS on hs_ctrl |
-| `ctrl_current` (project) | hs_ctrl's current at rated load, tt | ≤ 40 uA | missed: 49.6 uA, in signoff/pending | CI run, overhead, tt | kit-cell transistors by clock domain |
-| `ctrl_line` (project) | hs_ctrl's 20 MHz line from its charge once a window, tt | ≤ 0.5 uA | missed: 40.3 uA (20.1 pC a window), in signoff/pending | CI run, overhead, tt | kit-cell transistors |
+| `ctrl_current` (project) | hs_ctrl's current at rated load, tt | ≤ 40 uA | missed: 48.5 uA, in signoff/pending | CI run, overhead, tt | kit-cell transistors by clock domain |
+| `ctrl_line` (project) | hs_ctrl's 20 MHz line from its charge once a window, tt | ≤ 0.5 uA | missed: 37.9 uA (18.9 pC a window), in signoff/pending | CI run, overhead, tt | kit-cell transistors |
 | `slice_saturation` (project) | smaller of Vds - Vdsat of MT and MC, unit slice on both bias generators, V_AES 0.68 and 0.80 V | ≥ 0 mV | 22.4 mV (MC, ff_hot, 0.80 V); MT 27.8 mV (ss_cold, 0.80 V) | CI run, saturation, 3 corners x 2 | extracted bias generators, slice schematic |
-| `vaes_min_1v32`, `vaes_max_1v32` (project) | V_AES from READY's first rise to 12.5 us, rated load, tt, VDD 1.32 V | 0.68 to 0.80 V | 0.706 to 0.754 V | CI run, regulate at tt and 1.32 V | extracted |
-| `wakeup_1v32`, `ready_falls_1v32` (project) | the same wake-up, and READY's falls after its first rise | ≤ 8 us, 0 | 7.11 us at the bench's CLK phase; fails 8 us when CLK starts 47 ns later (10.10 us, `make clk_late`), because the search drops its second bit; 0 | CI run, regulate at tt and 1.32 V | extracted |
-| `alarm_quiet_1v32`, `attenuation_1v32` (project) | alarms and attenuation there | 0, ≥ 34 dB | 0, 64.6 dB | CI run, regulate at tt and 1.32 V | extracted |
-| `vaes_min_step`, `vaes_max_step` (project) | V_AES with READY high through a load stop and restart | 0.68 to 0.80 V | 0.707 to 0.750 V | CI run, load_step, ss_cold | extracted |
+| `vaes_min_1v32`, `vaes_max_1v32` (project) | V_AES from READY's first rise to 12 us, rated load, tt, VDD 1.32 V | 0.68 to 0.80 V | 0.693 to 0.768 V | CI run, regulate at tt and 1.32 V | extracted |
+| `wakeup_1v32`, `ready_falls_1v32` (project) | the same wake-up, and READY's falls after its first rise | ≤ 8 us, 0 | 6.61 us; 0 | CI run, regulate at tt and 1.32 V | extracted |
+| `alarm_quiet_1v32`, `attenuation_1v32` (project) | alarms and attenuation there | 0, ≥ 34 dB | 0, 61.9 dB | CI run, regulate at tt and 1.32 V | extracted |
+| `wakeup_clk_late`, `ready_falls_clk_late` (project) | the rated-load wake-up at tt with CLK's first edge 47 ns later, and READY's falls after its first rise | ≤ 8 us, 0 | 6.60 us; 0 | CI run, regulate at tt with t_clk 47 ns | extracted |
+| `vaes_min_clk_late`, `vaes_max_clk_late`, `alarm_quiet_clk_late`, `attenuation_clk_late` (project) | V_AES from READY's first rise to 12 us, alarms and attenuation there | 0.68 to 0.80 V, 0, ≥ 34 dB | 0.713 to 0.767 V, 0, 55.0 dB | CI run, regulate at tt with t_clk 47 ns | extracted |
+| `vaes_min_step`, `vaes_max_step` (project) | V_AES with READY high through a load stop and restart | 0.68 to 0.80 V | 0.711 to 0.754 V | CI run, load_step, ss_cold | extracted |
 | `ready_out_step` (project) | windows with READY high and V_AES out of band, beyond the two after each step | 0 | 0 | CI run, load_step, ss_cold | extracted |
 | `recovery_step` (project) | windows from a load step to a whole window with READY high and V_AES in band | ≤ 12 | 8 | CI run, load_step, ss_cold | extracted |
 | `alarm_quiet_step` (project) | alarms through the load steps | 0 | 0 | CI run, load_step, ss_cold | extracted |
 
 The attenuation of the whole macro with its controller's current is not shown; its 20 MHz line
-alone is 40.3 uA by the bound of row `ctrl_line`.
+alone is 37.9 uA by the bound of row `ctrl_line`.
 
-The loop itself is checked on the fitted model over VDD 1.14 to 1.32 V, two CLK phases and five
-load cases by `make loop_grid` (doc/records/loop_grid.txt, doc/loop.rst): V_AES stays in band from
-READY's first rise in every case where READY rises, while READY comes late in most light-load
-wake-ups and, on the model only, in four of the eighteen rated-load wake-ups (signoff/pending
-`loop_grid`). On transistors the rated-load wake-up is on time at the bench's CLK phase, but not at
-every other. `make clk_phase` runs it with CLK's first edge half a cycle (31.25 ns) later at each
-corner and at tt with 1.32 V: READY at 7.08 us, V_AES at 0.703 to 0.768 V from READY on, no READY
-fall (doc/records/clk_phase_*.txt). `make clk_late` runs the same four with CLK's first edge 47 ns
-later, about three quarters of a cycle: on time at ss_cold with 1.14 V and ff_hot with 1.32 V (7.10
-us), late at tt with 1.20 V (8.10 us) and 1.32 V (10.10 us), for the causes in doc/loop.rst; V_AES
-stays at 0.703 to 0.783 V from READY on and READY does not fall in all four
-(doc/records/clk_late_*.txt, signoff/pending `clk_late`). `make supply_ends` runs it at the other
-supply ends, at the bench's CLK phase only: on time on transistors at the bench's CLK phase at tt
-with 1.14 V, ss_cold with 1.32 V and ff_hot with 1.14 and 1.20 V, and late at ss_cold with 1.20 V
-(8.11 us, signoff/pending `supply_ends`), with V_AES at 0.708 to 0.771 V from READY on and no READY
-fall in all five (doc/records/supply_end_*.txt). Other CLK phases were not run at these supplies.
-All of these records simulate every leaf extracted.
+The loop itself is checked on the fitted model over VDD 1.14 to 1.32 V, four CLK phases and five
+load cases by `make loop_grid` (doc/records/loop_grid.txt, doc/loop.rst): every rated-load wake-up
+raises READY by 7.61 us and every load step gets READY back in time, V_AES stays in band from
+READY's first rise in every wake-up, and READY comes late in 28 light-load wake-ups (signoff/pending
+`loop_grid`). On transistors the rated-load wake-up raises READY at its first chance, 6.57 to 6.61
+us after PD, at each corner and at tt with 1.32 V with CLK's first edge at the bench's phase and
+15.6, 31.25 and 47 ns later (CI rows, `make clk_quarter`, `make clk_phase` and `make clk_late`,
+doc/records/clk_*.txt), with V_AES at 0.691 to 0.784 V from READY on and no READY fall. `make
+supply_ends` runs the other supply ends at the bench's phase and 47 ns later: READY at 6.60 to 6.61
+us in nine of the ten runs and at 7.61 us at ss_cold with 1.32 V at the bench's phase, V_AES at
+0.699 to 0.771 V from READY on, no READY fall (doc/records/supply_end_*.txt). All of these records simulate every leaf extracted.
 
 "Extracted" means the whole macro with every analog leaf extracted, and the kit cells between the
 controller and the analog blocks (enable inverters, buffers and the power-good gate) extracted from
@@ -116,7 +112,7 @@ the kit's own layout. The attenuation figures carry the trapezoidal rule's error
 
 The overhead row sums three transistor runs of its bench: the macro settled at rated load with the
 controller in d_cosim, hs_ctrl's three ring parts on the ring periods of that run, and its CLK part
-over window 0 after reset. No part of it comes from a Liberty estimate (doc/datasheet.rst,
+over the sixteen cycles after reset (window 0 and the first half of window 1). No part of it comes from a Liberty estimate (doc/datasheet.rst,
 Overhead).
 
 ## Sign-off
@@ -148,8 +144,8 @@ every finger as a device of its own and the whole-macro benches ran several time
 | `make meas_test` | the correlation measurement's pytest cases (meas/tests; a case listed in meas/tests/misses.txt is a known miss and does not fail) |
 | `make verif_gates` | the controller's Icarus cases on the synthesized netlist |
 | `make plots` | checks or installs matplotlib and numpy, reruns the wake-up at tt, the trip bench of signoff/hs_sense.toml, the model bench and the attenuation sweep at tt, and redraws doc/wakeup_tt.png, doc/trip_tt.png, doc/knee_model_tt.png, doc/attenuation_ac_tt.png and the seven layout pictures |
-| `make loop_grid` | the controller around the fitted model at tt, ss_cold and ff_hot, over VDD 1.14, 1.20 and 1.32 V and five load cases (wake-up at rated load and with the bleed alone, load stop, restart, start after READY), recorded in doc/records/loop_grid.txt; a few CPU-minutes |
-| `make records` | the recorded runs outside CI, each also a target of its own, kept in doc/records/: `xtrtol_check`, `numerics_check` (the integration settings against a reference), `vaes_mismatch_sweep`, `load_stop`, `load_step` (tt and ff_hot), `start_after_ready`, `wake_0v95`, `wake_1v32`, `supply_ends` (rated-load wake-ups at the other supply ends), `vdd_step_deep` (VDD stepped to 0.75 and 0.65 V), `clk_phase` (rated-load wake-ups with CLK half a cycle later), `clk_late` (the same with CLK 47 ns later), `powerdown_controller` (power-down with hs_ctrl on transistors, against the header bound of the powerdown row), `loop_grid` and `crossed` (the short benches at crossed corners) |
+| `make loop_grid` | the controller around the fitted model at tt, ss_cold and ff_hot, over VDD 1.14, 1.20 and 1.32 V, four CLK phases and five load cases (wake-up at rated load and with the bleed alone, load stop, restart, start after READY), recorded in doc/records/loop_grid.txt; about 5 CPU-minutes |
+| `make records` | the recorded runs outside CI, each also a target of its own, kept in doc/records/: `xtrtol_check`, `numerics_check` (the integration settings against a reference), `vaes_mismatch_sweep`, `load_stop`, `load_step` (tt and ff_hot), `start_after_ready`, `wake_0v95`, `wake_1v32`, `supply_ends` (rated-load wake-ups at the other supply ends), `vdd_step_deep` (VDD stepped to 0.75 and 0.65 V), `clk_quarter`, `clk_phase` and `clk_late` (rated-load wake-ups with CLK's first edge 15.6, 31.25 and 47 ns later), `powerdown_controller` (power-down with hs_ctrl on transistors, against the header bound of the powerdown row), `loop_grid` and `crossed` (the short benches at crossed corners) |
 
 `.ci/run` installs what the build uses (pytest into build/pydeps where the Python has none) and calls `make check`.
 
