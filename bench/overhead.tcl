@@ -219,8 +219,9 @@ proc window_deck {vdda clk_period} {
 
     return "overhead, the controller's CLK part over the sixteen cycles after reset
 .include header.spice
-* Gear at 2 ns steps, see doc/numerics.rst
-.option method=gear
+* Gear at 2 ns steps, and 1e12 ohm from every node to ground, because some syntheses of the part
+* stopped on the time step at the read edge without it (see doc/numerics.rst)
+.option method=gear rshunt=1e12
 .include sg13g2_stdcell.spice
 .include hs_ctrl_window.spice
 .param vdda=$vdda

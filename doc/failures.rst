@@ -534,3 +534,10 @@ Wake-up at tt late with CLK's first edge 47 ns later
   level shifter coming back on as a rising rail (half counts 5 and 16) and stepped down once, so
   V_AES was still at 0.64 to 0.71 V when the run ended, where the former controller was back in
   band three windows after the restart. It is open (doc/datasheet.rst, Load contract).
+
+CLK part stopped on the time step on another synthesis
+  A clean-clone CI run of the half-window controller failed the overhead row: the CLK part's run
+  stopped on the time step at window 0's read edge (563.8 ns), where the same RTL built here ran
+  through. Yosys had given a different netlist of the part (1,490 cells against 1,495). The deck
+  now sets rshunt 1e12, which ran that netlist through (doc/numerics.rst).
+

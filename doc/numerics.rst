@@ -160,3 +160,10 @@ With CLK edges of 0.2 ns the CLK part's run stopped on the time step at the read
 buffer, once the supply was 1.199248 V from the macro's run instead of the 1.199 V of the runs
 above, with Gear at 1 and 2 ns steps alike. With 0.5 ns edges it ran (read cycle 4.00 pC, line
 3.41 uA), and so did 0.2 ns edges with rshunt 1e12 (3.99 pC, 3.46 uA). The bench uses 0.5 ns edges.
+
+Yosys does not give the same netlist of the CLK part on every build: two builds of the same RTL
+gave 1,495 and 1,490 cells. With one of them the CLK part's run stopped on the time
+step at window 0's read edge (563.8 ns, node n2 of the part), with 1 ns clock edges it stopped
+earlier (375 ns, in the clock buffer), and a looser abstol did not help. With rshunt 1e12 it ran
+through (read cycle 4.92 pC, 25.2 uA, 1,163 s), and the bench now sets it: 1e12 ohm from each of
+the part's nodes draws about 1 pA, under a ten-thousandth of its current.
