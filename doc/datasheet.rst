@@ -242,7 +242,7 @@ figures below come from the same clean-clone CI run.
 
 Every attenuation figure runs the controller as RTL in d_cosim, which draws nothing, so its own
 current is left out. The attenuation of the whole macro with its controller's current is not shown;
-its 20 MHz line alone is 37.9 uA by the bound of row ``ctrl_line`` (Overhead).
+its 20 MHz line alone is 38.0 uA by the bound of row ``ctrl_line`` (Overhead).
 
 V_AES budget
 ------------
@@ -569,7 +569,7 @@ with the figures of the CI run:
        run (bleed 45.5, reference 47.8, divider 67.4 MHz) through the kit buffer that drives them in
        hs_core, with one select and one clear a window
    * - hs_ctrl's CLK part
-     - 24.9 uA
+     - 25.0 uA
      - the rest of hs_ctrl synthesized on its own, over the sixteen cycles after reset, through a
        kit buffer as its clock tree
    * - total
@@ -592,7 +592,7 @@ because its operating point no longer converged within the bench's time.
 
 What the controller draws once a window makes lines at every multiple of 1 MHz, 20 MHz among them,
 which the attenuation benches do not see because d_cosim draws nothing. The charge beyond the
-ordinary cycles, 18.9 pC, bounds that line at 37.9 uA, against the plan's 0.5 uA. That needs under 0.25 pC a window, less than a tenth of
+ordinary cycles, 19.0 pC, bounds that line at 38.0 uA, against the plan's 0.5 uA. That needs under 0.25 pC a window, less than a tenth of
 what the read cycle alone takes, so the row is not met. The line is the same in every window and
 does not follow the accelerator's data. The ring parts' counting sits at the ring rates and their
 halves, not at 20 MHz, except where a ring runs near 40 MHz (the slow corners), whose first
@@ -616,8 +616,8 @@ Budgets missed
 - The drawn rings run at 49.6 MHz at 0.74 V (tt) against the 60 to 100 MHz budget, because the
   common-centroid crossing adds 3 to 4 fF to nand and OUT besides the long-gate devices' own poly.
   At ss_hot the reference ring runs at 35 MHz, 3 MHz above the acknowledge's need.
-- hs_ctrl draws about 18.9 pC once a window beyond its ordinary cycles, against the 0.25 pC
-  budget, so the bound on its line at 20 MHz is 37.9 uA against 0.5 uA (row ``ctrl_line``, see
+- hs_ctrl draws about 19.0 pC once a window beyond its ordinary cycles, against the 0.25 pC
+  budget, so the bound on its line at 20 MHz is 38.0 uA against 0.5 uA (row ``ctrl_line``, see
   Overhead), and 48.5 uA in all against its 40 uA (row ``ctrl_current``).
 
 Controller
@@ -675,17 +675,17 @@ corner carry a 5 % derate. The figures come from the ctrl_flow bench of the CI r
    * - Result
      - Value
    * - core
-     - 53,900 um2, about 232 x 232 um
+     - 55,700 um2, about 236 x 236 um
    * - cells
-     - 26,583 um2, 49 % of the core
+     - 27,093 um2, 49 % of the core
    * - routing
      - 0 DRC and 0 antenna violations
    * - setup slack
      - 4.49 ns slow, 4.79 ns fast (ring clocks)
    * - hold slack
-     - 0.249 ns slow, 0.104 ns fast
+     - 0.247 ns slow, 0.103 ns fast
    * - power, flow estimate
-     - 193 uW slow, 300 uW fast
+     - 191 uW slow, 296 uW fast
 
 The power figure is the flow's vectorless report with every ring clock at 100 MHz, and about three
 quarters of it is the four clock trees. It is not the controller's supply current, which is judged

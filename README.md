@@ -50,7 +50,7 @@ transistors. Rows that are not met stand in [signoff/pending](signoff/pending) w
 | `ready_falls` (project) | READY falls after its first rise, wake-up at rated load | 0 | 0 | CI run, regulate, 3 corners | extracted |
 | `alarm_quiet_loaded` | alarms at rated load | 0 | 0 | CI run, regulate, 3 corners | extracted |
 | `alarm_quiet` | alarm at 1.14 and 1.32 V, V_AES 0.80 V | 0 | 0 in 30 runs | CI run, detector, 3 corners x 2 supplies x 5 samples | extracted |
-| `alarm_before_knee` | attenuation in the window before ALARM, VDD falling | ≥ 20 dB | 43.9 dB (ff_hot sample 1), ALARM at 0.910 V | CI run, knee from 0.95 V, 3 corners x 3 samples | extracted |
+| `alarm_before_knee` | attenuation in the window before ALARM, VDD falling | ≥ 20 dB | 44.4 dB (ss_cold sample 3), ALARM at 0.910 V | CI run, knee from 0.95 V, 3 corners x 3 samples | extracted |
 | `offset_sigma` (project) | detector offset in VDD, sigma | ≤ 15 mV | 4.64 mV (mean trip 983 mV) | CI run, trip, 30 samples at tt | extracted |
 | `offset_sigma` (hs_sense) | the same, in the block's own configuration | ≤ 15 mV | 4.72 mV (mean trip 983 mV) | CI run of signoff/hs_sense.toml | extracted sensing core, the rest schematics |
 | `attenuation` (hs_slices) | attenuation of the drawn array, V_AES 0.68 and 0.80 V | ≥ 34 dB | 53.0 dB (ff_hot, 0.80 V); up to 65.3 dB | CI run of signoff/hs_slices.toml | extracted array, the rest schematics |
@@ -63,7 +63,7 @@ transistors. Rows that are not met stand in [signoff/pending](signoff/pending) w
 | `bias_top_startup` | VBP settled after PD falls | ≤ 1000 ns | 429 ns (ss_cold) | CI run, bias, 3 corners | extracted |
 | `bias_casc_startup` | VBC settled after PD falls | ≤ 1000 ns | 592 ns (ss_cold) | CI run, bias, 3 corners | extracted |
 | `powerdown` | VDD current in power-down, ff_hot | ≤ 5 uA | 1.040 uA (1.032 uA with hs_ctrl on transistors, make powerdown_controller) | CI run, powerdown, ff_hot | extracted, VDDA held at 0 V (header bound) |
-| `overhead` | VDD current other than the slices', tt | ≤ 120 uA | 110.9 uA: macro 62.4, hs_ctrl's ring parts 23.5, its CLK part 24.9 | CI run, overhead, tt | extracted; hs_ctrl as kit-cell transistors by clock domain |
+| `overhead` | VDD current other than the slices', tt | ≤ 120 uA | 110.9 uA: macro 62.4, hs_ctrl's ring parts 23.5, its CLK part 25.0 | CI run, overhead, tt | extracted; hs_ctrl as kit-cell transistors by clock domain |
 | `vaes_min_edges` (project) | lowest V_AES at the lowest resting code | ≥ 0.68 V | 0.695 V (ff_hot, code 14) | CI run, edges, ff_hot side 0 | extracted |
 | `vaes_max_edges` (project) | highest V_AES at the highest resting code | ≤ 0.80 V | 0.788 V (ss_cold, code 54) | CI run, edges, ss_cold side 1 | extracted |
 | `attenuation_edges` (project) | attenuation at the lowest resting code | ≥ 34 dB | 51.5 dB (ff_hot, code 14) | CI run, edges, ff_hot side 0 | extracted |
@@ -75,10 +75,10 @@ transistors. Rows that are not met stand in [signoff/pending](signoff/pending) w
 | `ctrl_bench` | failures of the controller bench around the model | 0 | 0 failed of 38 checks, no known miss | CI run, ctrl_bench | RTL in Icarus, model plant |
 | `ctrl_reset` | unknown output bits of hs_ctrl and hs_alarm after reset | 0 | 0 (RTL 0, gates 0) | CI run, ctrl_reset | RTL, and the synthesized netlist on the kit's Verilog cells |
 | `flow_violations` | routing and antenna violations of the controller's flow | 0 | 0 | CI run, ctrl_flow | ORFS on hs_ctrl |
-| `flow_setup_slow`, `flow_hold_slow` | controller slack, slow corner, 5 % derate | ≥ 0 ns | setup 4.49 ns, hold 0.249 ns | CI run, ctrl_flow | ORFS on hs_ctrl |
-| `flow_setup_fast`, `flow_hold_fast` | controller slack, fast corner, 5 % derate | ≥ 0 ns | setup 4.79 ns, hold 0.104 ns | CI run, ctrl_flow | ORFS on hs_ctrl |
+| `flow_setup_slow`, `flow_hold_slow` | controller slack, slow corner, 5 % derate | ≥ 0 ns | setup 4.49 ns, hold 0.247 ns | CI run, ctrl_flow | ORFS on hs_ctrl |
+| `flow_setup_fast`, `flow_hold_fast` | controller slack, fast corner, 5 % derate | ≥ 0 ns | setup 4.79 ns, hold 0.103 ns | CI run, ctrl_flow | ORFS on hs_ctrl |
 | `ctrl_current` (project) | hs_ctrl's current at rated load, tt | ≤ 40 uA | missed: 48.5 uA, in signoff/pending | CI run, overhead, tt | kit-cell transistors by clock domain |
-| `ctrl_line` (project) | hs_ctrl's 20 MHz line from its charge once a window, tt | ≤ 0.5 uA | missed: 37.9 uA (18.9 pC a window), in signoff/pending | CI run, overhead, tt | kit-cell transistors |
+| `ctrl_line` (project) | hs_ctrl's 20 MHz line from its charge once a window, tt | ≤ 0.5 uA | missed: 38.0 uA (19.0 pC a window), in signoff/pending | CI run, overhead, tt | kit-cell transistors |
 | `slice_saturation` (project) | smaller of Vds - Vdsat of MT and MC, unit slice on both bias generators, V_AES 0.68 and 0.80 V | ≥ 0 mV | 22.4 mV (MC, ff_hot, 0.80 V); MT 27.8 mV (ss_cold, 0.80 V) | CI run, saturation, 3 corners x 2 | extracted bias generators, slice schematic |
 | `vaes_min_1v32`, `vaes_max_1v32` (project) | V_AES from READY's first rise to 12 us, rated load, tt, VDD 1.32 V | 0.68 to 0.80 V | 0.693 to 0.768 V | CI run, regulate at tt and 1.32 V | extracted |
 | `wakeup_1v32`, `ready_falls_1v32` (project) | the same wake-up, and READY's falls after its first rise | ≤ 8 us, 0 | 6.61 us; 0 | CI run, regulate at tt and 1.32 V | extracted |
@@ -91,7 +91,7 @@ transistors. Rows that are not met stand in [signoff/pending](signoff/pending) w
 | `alarm_quiet_step` (project) | alarms through the load steps | 0 | 0 | CI run, load_step, ss_cold | extracted |
 
 The attenuation of the whole macro with its controller's current is not shown; its 20 MHz line
-alone is 37.9 uA by the bound of row `ctrl_line`.
+alone is 38.0 uA by the bound of row `ctrl_line`.
 
 The loop itself is checked on the fitted model over VDD 1.14 to 1.32 V, four CLK phases and five
 load cases by `make loop_grid` (doc/records/loop_grid.txt, doc/loop.rst): every rated-load wake-up
@@ -153,45 +153,46 @@ every finger as a device of its own and the whole-macro benches ran several time
 
 The table gives each bench's CPU time in the clean-clone CI run of this cut (`.ci/run` with a copy
 of ../shared beside it, an empty HOME and CI=true, on this machine's 8 cores), from ngspice's own
-analysis time or the command bench's cpu_s, as `make check` prints it at the end. The run took 24.1
-minutes and 115.0 CPU-minutes of simulation, with nothing beside it. Two earlier clean-clone runs
-of the same circuits, benches and controller took 27.2 and 25.9 minutes and 136.8 and 126.6
-CPU-minutes (regulate 44.4 and 39.2, overhead 22.5 and 21.5, load_step 9.1 and 8.9): the figures
-move that much from run to run here.
+analysis time or the command bench's cpu_s, as `make check` prints it at the end. The run took 30.1
+minutes and 133.7 CPU-minutes of simulation, with nothing beside it, against about 120 and 30.
+Earlier clean-clone runs of the former controller took 115.0 to 136.8 CPU-minutes and 24.1 to 27.2
+minutes: the figures move by up to a fifth from run to run here.
 
 | Bench | Runs per CI | Simulated | CPU-minutes | Allowance |
 |---|---|---|---|---|
-| regulate, at the three corners and at tt with 1.32 V | 3 + 1 | 12.5 us from PD falling | 35.7 | 20 + 7 |
-| load_step | 1 | settled, stop, restart, 14 us at ss_cold | 7.8 | 8 |
-| knee | 9 | settled from 0.95 V to ALARM, about 2.1 us | 12.0 | 16 |
-| step | 3 | settled, to ALARM, about 3.1 us | 7.8 | 8 |
-| detector | 31 | 2.2 us, reduced circuit | 5.3 | 6 |
-| trip, in haulshield.toml and hs_sense.toml | 30 + 30 | search of 4 runs of 0.44 us each | 4.0 + 3.6 | 8 |
-| edges | 2 | settled, 1.1 us, the two worst cases | 2.1 | 10 with the next four |
+| regulate, at the three corners, at tt with 1.32 V and at tt with CLK 47 ns later | 3 + 1 + 1 | 12 us from time zero, PD falling at 0.2 us | 44.0 | 20 + 7, none for the last |
+| load_step | 1 | settled, stop, restart, 14 us at ss_cold | 9.4 | 8 |
+| knee | 9 | settled from 0.95 V to ALARM, about 2.1 us | 11.9 | 16 |
+| step | 3 | settled, to ALARM, about 3.1 us | 5.8 | 8 |
+| detector | 31 | 2.2 us, reduced circuit | 5.6 | 6 |
+| trip, in haulshield.toml and hs_sense.toml | 30 + 30 | search of 4 runs of 0.44 us each | 5.2 + 4.3 | 8 |
+| edges | 2 | settled, 1.1 us, the two worst cases | 2.0 | 10 with the next four |
 | powerdown | 1 | 0.4 us from a supply ramp, VDDA held at 0 V | 0.2 | (edges) |
-| bias | 3 | 3 us, biases and slices | 0.6 | (edges) |
-| powerup | 3 | 0.5 us, alarm path on transistors | 0.7 | (edges) |
+| bias | 3 | 3 us, biases and slices | 0.5 | (edges) |
+| powerup | 3 | 0.5 us, alarm path on transistors | 0.8 | (edges) |
 | saturation | 6 | operating point of a unit slice and both bias generators | under 0.1 | (edges) |
-| overhead | 1 | macro settled 1.1 us; hs_ctrl's ring parts 0.45 us and CLK part 1.1 us on transistors | 20.8 (macro 1.0, ring parts 5.2, CLK part 14.5) | 10 |
+| overhead | 1 | macro settled 1.1 us; hs_ctrl's ring parts 0.45 us and CLK part 1.1 us on transistors | 26.7 (macro 0.8, ring parts 6.3, CLK part 19.6) | 10 |
 | slices, in hs_slices.toml | 6 | operating point and one AC point | under 0.1 | 1 |
-| the later drawn leaves' configurations: bias twice, detector over the level shifters, powerdown, slices with the drawn capacitor | 3 + 3 + 18 + 1 + 6 | as above | 0.3 + 0.3 + 2.8 + 0.1 + under 0.1 | 8 |
-| model, correlation, ctrl_bench, ctrl_flow | 1 each | fit decks and model runs; ORFS on hs_ctrl on two threads | 3.7 + 0.7 + 0.7 + 5.6 | 11 |
-| total | | | 115.0 | 121 |
+| the later drawn leaves' configurations: bias twice, detector over the level shifters, powerdown, slices with the drawn capacitor | 3 + 3 + 18 + 1 + 6 | as above | 0.4 + 0.4 + 3.5 + 0.1 + under 0.1 | 8 |
+| model, correlation, ctrl_bench, ctrl_flow | 1 each | fit decks and model runs; ORFS on hs_ctrl on two threads | 3.5 + 0.6 + 0.6 + 8.2 | 11 |
+| total | | | 133.7 | 121 |
 
-The planted faults' reruns are not in the total: they took 40 s on the wall for haulshield.toml's
-two (bias_casc_low on the saturation row and ctrl_target_filter on the controller bench), 11 s for
-bias_top_decap, 4 s for slices_cascode_well and 3 s for vaes_cap_multiplier. Extracting the V_AES
+The planted faults' reruns are not in the total: they took 48 s on the wall for haulshield.toml's
+two (bias_casc_low on the saturation row and ctrl_target_filter on the controller bench), 14 s for
+bias_top_decap, 6 s for slices_cascode_well and 5 s for vaes_cap_multiplier. Extracting the V_AES
 capacitor array takes about 7 s of the build.
 
-In this run the benches are within the 120 CPU-minutes that CI must stay near and the 30 minutes
-on 8 cores, but regulate and overhead are over their allowances, and the two earlier runs of the
-same design were over 120 CPU-minutes and load_step's 8; signoff/pending lists this as `ci_cost`,
-`overhead_cpu` and `load_step_cpu`. The regulate bench runs 12.5 us, half again as long as before,
-so that a READY that falls or a rail that leaves the band after tracking takes over is seen. The
-load_step bench needs 14 us because the re-acquisition after the restart takes eight windows, and
-the CLK part of the overhead bench grew with the controller (doc/failures.rst). The powerdown row
-costs 0.2 CPU-minutes, against 10.2 with hs_ctrl on transistors, and the faults rerun short benches
-rather than the model.
+This run is over the 120 CPU-minutes that CI must stay near and at the 30 minutes on 8 cores, and
+regulate, overhead, load_step and the flow are over their allowances; signoff/pending lists this as
+`ci_cost`, `overhead_cpu` and `load_step_cpu`. The regulate bench's fifth run, at tt with CLK's
+first edge 47 ns later, holds the wake-up at the phase where it was seen late and has no allowance
+of its own; the bench now ends at 12 us instead of 12.5 us, still five windows past READY's first
+chance, which pays for about a fifth of that run. The CLK part of the overhead bench took 19.6
+CPU-minutes against 14.5 for the former controller, which had 14,028 transistors against 15,164;
+a run of it here without rshunt (doc/numerics.rst) took 19.0. It sets the run's length on the wall:
+the macro, then the ring and CLK parts side by side. The load_step bench needs 14 us because
+the re-acquisition after the restart takes eight windows. The powerdown row costs 0.2 CPU-minutes,
+against 10.2 with hs_ctrl on transistors, and the faults rerun short benches rather than the model.
 
 ## Files
 
