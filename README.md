@@ -153,46 +153,48 @@ every finger as a device of its own and the whole-macro benches ran several time
 
 The table gives each bench's CPU time in the clean-clone CI run of this cut (`.ci/run` with a copy
 of ../shared beside it, an empty HOME and CI=true, on this machine's 8 cores), from ngspice's own
-analysis time or the command bench's cpu_s, as `make check` prints it at the end. The run took 30.1
-minutes and 133.7 CPU-minutes of simulation, with nothing beside it, against about 120 and 30.
-Earlier clean-clone runs of the former controller took 115.0 to 136.8 CPU-minutes and 24.1 to 27.2
-minutes: the figures move by up to a fifth from run to run here.
+analysis time or the command bench's cpu_s, as `make check` prints it at the end. The run took 27.7
+minutes and 112.2 CPU-minutes of simulation, with nothing beside it. The run before it, of the same
+circuits, benches and controller, took 30.1 minutes and 133.7 CPU-minutes (regulate 44.0, overhead
+26.7, load_step 9.4, knee 11.9, ctrl_flow 8.2) with the same figures: the cost moves by a fifth
+from run to run here, and the earlier runs of the former controller took 115.0 to 136.8.
 
 | Bench | Runs per CI | Simulated | CPU-minutes | Allowance |
 |---|---|---|---|---|
-| regulate, at the three corners, at tt with 1.32 V and at tt with CLK 47 ns later | 3 + 1 + 1 | 12 us from time zero, PD falling at 0.2 us | 44.0 | 20 + 7, none for the last |
-| load_step | 1 | settled, stop, restart, 14 us at ss_cold | 9.4 | 8 |
-| knee | 9 | settled from 0.95 V to ALARM, about 2.1 us | 11.9 | 16 |
-| step | 3 | settled, to ALARM, about 3.1 us | 5.8 | 8 |
-| detector | 31 | 2.2 us, reduced circuit | 5.6 | 6 |
-| trip, in haulshield.toml and hs_sense.toml | 30 + 30 | search of 4 runs of 0.44 us each | 5.2 + 4.3 | 8 |
-| edges | 2 | settled, 1.1 us, the two worst cases | 2.0 | 10 with the next four |
-| powerdown | 1 | 0.4 us from a supply ramp, VDDA held at 0 V | 0.2 | (edges) |
+| regulate, at the three corners, at tt with 1.32 V and at tt with CLK 47 ns later | 3 + 1 + 1 | 12 us from time zero, PD falling at 0.2 us | 35.1 | 20 + 7, none for the last |
+| load_step | 1 | settled, stop, restart, 14 us at ss_cold | 7.7 | 8 |
+| knee | 9 | settled from 0.95 V to ALARM, about 2.1 us | 9.2 | 16 |
+| step | 3 | settled, to ALARM, about 3.1 us | 5.2 | 8 |
+| detector | 31 | 2.2 us, reduced circuit | 4.7 | 6 |
+| trip, in haulshield.toml and hs_sense.toml | 30 + 30 | search of 4 runs of 0.44 us each | 4.5 + 4.7 | 8 |
+| edges | 2 | settled, 1.1 us, the two worst cases | 1.7 | 10 with the next four |
+| powerdown | 1 | 0.4 us from a supply ramp, VDDA held at 0 V | 0.1 | (edges) |
 | bias | 3 | 3 us, biases and slices | 0.5 | (edges) |
-| powerup | 3 | 0.5 us, alarm path on transistors | 0.8 | (edges) |
+| powerup | 3 | 0.5 us, alarm path on transistors | 0.6 | (edges) |
 | saturation | 6 | operating point of a unit slice and both bias generators | under 0.1 | (edges) |
-| overhead | 1 | macro settled 1.1 us; hs_ctrl's ring parts 0.45 us and CLK part 1.1 us on transistors | 26.7 (macro 0.8, ring parts 6.3, CLK part 19.6) | 10 |
+| overhead | 1 | macro settled 1.1 us; hs_ctrl's ring parts 0.45 us and CLK part 1.1 us on transistors | 24.1 (macro 0.7, ring parts 5.2, CLK part 18.2) | 10 |
 | slices, in hs_slices.toml | 6 | operating point and one AC point | under 0.1 | 1 |
-| the later drawn leaves' configurations: bias twice, detector over the level shifters, powerdown, slices with the drawn capacitor | 3 + 3 + 18 + 1 + 6 | as above | 0.4 + 0.4 + 3.5 + 0.1 + under 0.1 | 8 |
-| model, correlation, ctrl_bench, ctrl_flow | 1 each | fit decks and model runs; ORFS on hs_ctrl on two threads | 3.5 + 0.6 + 0.6 + 8.2 | 11 |
-| total | | | 133.7 | 121 |
+| the later drawn leaves' configurations: bias twice, detector over the level shifters, powerdown, slices with the drawn capacitor | 3 + 3 + 18 + 1 + 6 | as above | 0.4 + 0.4 + 3.3 + 0.1 + under 0.1 | 8 |
+| model, correlation, ctrl_bench, ctrl_flow | 1 each | fit decks and model runs; ORFS on hs_ctrl on two threads | 2.9 + 0.6 + 0.6 + 5.8 | 11 |
+| total | | | 112.2 | 121 |
 
-The planted faults' reruns are not in the total: they took 48 s on the wall for haulshield.toml's
+The planted faults' reruns are not in the total: they took 56 s on the wall for haulshield.toml's
 two (bias_casc_low on the saturation row and ctrl_target_filter on the controller bench), 14 s for
-bias_top_decap, 6 s for slices_cascode_well and 5 s for vaes_cap_multiplier. Extracting the V_AES
+bias_top_decap, 5 s for slices_cascode_well and 6 s for vaes_cap_multiplier. Extracting the V_AES
 capacitor array takes about 7 s of the build.
 
-This run is over the 120 CPU-minutes that CI must stay near and at the 30 minutes on 8 cores, and
-regulate, overhead, load_step and the flow are over their allowances; signoff/pending lists this as
-`ci_cost`, `overhead_cpu` and `load_step_cpu`. The regulate bench's fifth run, at tt with CLK's
-first edge 47 ns later, holds the wake-up at the phase where it was seen late and has no allowance
-of its own; the bench now ends at 12 us instead of 12.5 us, still five windows past READY's first
-chance, which pays for about a fifth of that run. The CLK part of the overhead bench took 19.6
-CPU-minutes against 14.5 for the former controller, which had 14,028 transistors against 15,164;
-a run of it here without rshunt (doc/numerics.rst) took 19.0. It sets the run's length on the wall:
-the macro, then the ring and CLK parts side by side. The load_step bench needs 14 us because
-the re-acquisition after the restart takes eight windows. The powerdown row costs 0.2 CPU-minutes,
-against 10.2 with hs_ctrl on transistors, and the faults rerun short benches rather than the model.
+This run is within the 120 CPU-minutes that CI must stay near and the 30 minutes on 8 cores, but
+the run before it was not, and regulate and overhead are over their allowances here; signoff/pending
+lists this as `ci_cost`, `overhead_cpu` and `load_step_cpu`. The regulate bench's fifth run, at tt
+with CLK's first edge 47 ns later, holds the wake-up at the phase where it was seen late and has no
+allowance of its own; the bench now ends at 12 us instead of 12.5 us, still five windows past
+READY's first chance, which pays for about a fifth of that run. The CLK part of the overhead bench
+took 18.2 and 19.6 CPU-minutes in the two runs, against 14.5 for the former controller, which had
+14,028 transistors against 15,164; a run of it here without rshunt (doc/numerics.rst) took 19.0. It
+sets the run's length on the wall: the macro, then the ring and CLK parts side by side. The
+load_step bench needs 14 us because the re-acquisition after the restart takes eight windows. The
+powerdown row costs 0.1 CPU-minutes, against 10.2 with hs_ctrl on transistors, and the faults rerun
+short benches rather than the model.
 
 ## Files
 
